@@ -1,0 +1,35 @@
+SHELL := /bin/bash
+CONFIG := signoff/residual_monitor.toml
+BUILD := build
+
+.PHONY: all rtl ctrl-bench test pytest signoff clean
+
+all: rtl
+	signoff sim $(CONFIG) cal --corner tt
+	signoff sim $(CONFIG) track --corner tt
+
+rtl: $(BUILD)/rtl/cal_ctrl.vvp
+
+$(BUILD)/rtl/cal_ctrl.vvp: rtl/cal_ctrl.sv
+	mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -Wall -o $@ $<
+
+$(BUILD)/rtl/cal_ctrl_tb.vvp: rtl/cal_ctrl.sv tb/cal_ctrl_tb.sv
+	mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -Wall -o $@ $^
+
+ctrl-bench: $(BUILD)/rtl/cal_ctrl_tb.vvp
+	vvp -n $< | tee $(BUILD)/rtl/ctrl_bench.log
+	grep -q '^failures = ' $(BUILD)/rtl/ctrl_bench.log
+	grep -q '^unknown_outputs = ' $(BUILD)/rtl/ctrl_bench.log
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff: rtl
+	signoff run $(CONFIG)
+
+test: pytest signoff
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,47 @@
+residual monitor: ve to vout response, code at mid-scale
+.include $ROOT/cells/biquad.sp
+.include $ROOT/cells/residual_monitor.sp
+
+* supply and references
+vsupply vdd 0 {vdd}
+vcmsource cmsource 0 0.9
+rcmsource cmsource vcm 10k
+ireference vdd iref 10n
+rreference vdd iref 10g
+
+* input through the electrode's series resistance
+vinput source 0 dc 0.9 ac 1
+rseries source ve 5k
+
+* static controls through the drive resistance of a logic cell
+vhigh high 0 {vdd}
+vlow low 0 0
+rcode6 high code6 1k
+rcode5 low code5 1k
+rcode4 low code4 1k
+rcode3 low code3 1k
+rcode2 low code2 1k
+rcode1 low code1 1k
+rcode0 low code0 1k
+rinit low init 1k
+rcal low cal 1k
+rcmpclk low cmp_clk 1k
+ccmp cmp 0 5f
+
+xmonitor ve vout vcm iref code0 code1 code2 code3 code4 code5 code6 init cal cmp_clk cmp vdd 0 residual_monitor
+cnext vout 0 5p
+
+.control
+set num_threads=1
+ac dec 40 1m 1k
+let gain = vdb(vout) - vdb(ve)
+meas ac gain_dc find gain at=1m
+let corner_level = gain_dc - 3
+meas ac f3db when gain=corner_level fall=1
+meas ac gain_50 find gain at=50
+let atten = gain_dc - gain_50
+echo "f3db_hz = $&f3db"
+echo "atten50_db = $&atten"
+echo "gain_dc_db = $&gain_dc"
+.endc
+.end

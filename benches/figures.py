@@ -1,0 +1,126 @@
+#!/usr/bin/env python3
+import os
+import sys
+
+import numpy as np
+
+
+class FigureError(Exception):
+    pass
+
+
+def read_columns(path, names):
+    if not os.path.isfile(path):
+        raise FigureError(f"no waveform file {path}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise FigureError(f"unreadable waveform file {path}: {error}")
+    # wrdata writes a time column before every vector
+    if data.shape[0] < 2 or data.shape[1] != 2 * len(names):
+        raise FigureError(f"{path} has {data.shape[1]} columns, expected {2 * len(names)}")
+    if not np.all(np.isfinite(data)):
+        raise FigureError(f"{path} holds non-finite values")
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise FigureError(f"{path} has time running backwards")
+    return time, {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
+
+
+def crossing(time, signal, level, rising=True, after=None):
+    above = signal > level
+    edges = np.nonzero(above[1:] != above[:-1])[0]
+    for index in edges:
+        if above[index + 1] != rising:
+            continue
+        t0, t1 = time[index], time[index + 1]
+        v0, v1 = signal[index], signal[index + 1]
+        t = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+        if after is None or t > after:
+            return t
+    edge = "rising" if rising else "falling"
+    raise FigureError(f"no {edge} crossing of {level}" + ("" if after is None else f" after {after}"))
+
+
+def window_mean(time, signal, start, stop):
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise FigureError(f"window {start}..{stop} s lies outside the record {time[0]}..{time[-1]} s")
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    values = np.interp(grid, time, signal)
+    return np.trapezoid(values, grid) / (stop - start)
+
+
+def logic_word(levels, threshold):
+    word = 0
+    for bit, level in enumerate(levels):
+        if level > threshold:
+            word |= 1 << bit
+    return word
+
+
+def calibration(time, waves, vdd, settle=2.5, average=1.0):
+    half = vdd / 2
+    release = crossing(time, waves["rst_n"], half, rising=True)
+    done = crossing(time, waves["done"], half, rising=True, after=release)
+    first_strobe = crossing(time, waves["cmp_clk"], half, rising=True, after=release)
+    if time[-1] - done < settle + average:
+        raise FigureError(f"record ends {time[-1] - done:.2f} s after done, too soon to settle")
+    error = waves["vout"] - waves["ve"]
+    before = window_mean(time, error, first_strobe - 0.3, first_strobe - 0.01)
+    after = window_mean(time, error, time[-1] - average, time[-1]) if average > 0 else float("nan")
+    bits = [waves[f"code{bit}"][-1] for bit in range(7)]
+    code = logic_word(bits, half)
+    return {
+        "cal_time_s": done - release,
+        "offset_before_mv": 1e3 * before,
+        "offset_after_mv": abs(1e3 * after),
+        "final_code": code,
+        "code_at_rail": int(code in (0, 127)),
+    }
+
+
+def tracking(time, waves, start, period, periods):
+    stop = start + period * periods
+    output = window_mean(time, waves["vout"], start, stop)
+    electrode = window_mean(time, waves["ve"], start, stop)
+    supply = window_mean(time, waves["idd"], start, stop)
+    return {
+        "error_mv": abs(1e3 * (output - electrode)),
+        "residual_mv": 1e3 * (electrode - window_mean(time, waves["vcm"], start, stop)),
+        "idd_ua": abs(1e6 * supply),
+    }
+
+
+CAL_COLUMNS = ["vout", "ve", "rst_n", "done", "cmp_clk"] + [f"code{bit}" for bit in range(7)]
+TRACK_COLUMNS = CAL_COLUMNS + ["vcm", "idd"]
+
+
+def main(arguments):
+    if len(arguments) < 1 or arguments[0] not in ("cal", "track"):
+        raise FigureError("usage: figures.py cal | figures.py track START PERIOD COUNT")
+    if "SIGNOFF_DIR" not in os.environ or "SIGNOFF_VDD" not in os.environ:
+        raise FigureError("SIGNOFF_DIR and SIGNOFF_VDD must name the run folder and its supply")
+    folder = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    if arguments[0] == "cal":
+        time, waves = read_columns(os.path.join(folder, "cal.txt"), CAL_COLUMNS)
+        figures = calibration(time, waves, vdd)
+    else:
+        time, waves = read_columns(os.path.join(folder, "track.txt"), TRACK_COLUMNS)
+        if len(arguments) != 4:
+            raise FigureError("usage: figures.py track START PERIOD COUNT")
+        start, period, periods = float(arguments[1]), float(arguments[2]), int(arguments[3])
+        calibrated = calibration(time, waves, vdd, settle=0.5, average=0.0)
+        figures = {"cal_time_s": calibrated["cal_time_s"], "final_code": calibrated["final_code"]}
+        figures.update(tracking(time, waves, start, period, periods))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except FigureError as error:
+        print(f"figures: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,49 @@
+first transconductor: mean output shift under biphasic input pulses
+* bias as in the whole circuit: the bias cell from the reference, vt through the trim resistor
+
+vsupply vdd 0 {vdd}
+vcmsource cmsource 0 0.9
+rcmsource cmsource vcm 10k
+ireference vdd iref 10n
+rreference vdd iref 10g
+xbias iref vcm vcasn vcasn1 vcasp ib_gm1 ib_gm2 ib_gm3 ib_gm4 ib_dac ib_buf vdd 0 bias
+
+* loads standing in for the other consumers of the bias
+xloaddac ib_dac ib_dac 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xloadbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xloadgm2 ib_gm2 ib_gm2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xloadgm3 ib_gm3 ib_gm3 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xloadgm4 ib_gm4 ib_gm4 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* biphasic +/-200 mV, 200 us a phase at 50 Hz, through the electrode's series resistance
+.param amplitude=0.2 step=0 period=20m phase=200u
+vpulse source 0 pulse({0.9+step} {0.9+step+amplitude} 0 1u 1u {phase-1u} {period})
+vreturn source2 source pulse(0 {-amplitude} {phase} 1u 1u {phase-1u} {period})
+rseries source2 ve 5k
+rtrim vt vcm 2meg
+
+* output held at vcm, its current measured
+vhold x cmhold 0
+rhold cmhold vcm 1
+
+xgm1 ve vt x vcasn1 vcasp ib_gm1 vdd 0 rct
+
+.control
+set num_threads=1
+save i(vhold)
+tran 2u 300m 0 20u
+meas tran pulsed avg i(vhold) from=100m to=300m
+alterparam amplitude=0
+reset
+tran 2u 300m 0 20u
+meas tran quiet avg i(vhold) from=100m to=300m
+alterparam step=0.01
+reset
+tran 2u 300m 0 20u
+meas tran stepped avg i(vhold) from=100m to=300m
+let gm = (stepped - quiet) / 0.01
+let shift = 1e3 * abs((quiet - pulsed) / gm)
+echo "gm_pav = $&gm"
+echo "shift_mv = $&shift"
+.endc
+.end

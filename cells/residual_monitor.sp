@@ -1,0 +1,20 @@
+.subckt residual_monitor ve vout vcm iref code0 code1 code2 code3 code4 code5 code6 init cal cmp_clk cmp vdd vss
+
+xbias iref vcm vcasn vcasn1 vcasp ib_gm1 ib_gm2 ib_gm3 ib_gm4 ib_dac ib_buf vdd vss bias
+
+xcore ve vt vcm x y init vcasn vcasn1 vcasp ib_gm1 ib_gm2 ib_gm3 ib_gm4 vdd vss biquad
+
+xdac code0 code1 code2 code3 code4 code5 code6 cal vt vcm ib_dac vdd vss trim_dac
+
+xbuffer y vout ib_buf vdd vss buffer
+
+* comparator reference branch
+* matched to vout's load so kickback lands on equal impedances
+xrkick vcm inn vss sky130_fd_pr__res_xhigh_po w=0.35 l=50
+xckick inn vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+xcomparator vout inn cmp_clk cmp vdd vss comparator
+
+* calibration short of the input
+xcalswitch ve vcm cal vdd vss tgate
+.ends

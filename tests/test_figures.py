@@ -1,0 +1,144 @@
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import figures  # noqa: E402
+
+
+def edge(time, at, vdd=1.8, rising=True):
+    level = np.clip((time - at) / 1e-6, 0, 1) * vdd
+    return level if rising else vdd - level
+
+
+def cal_record(offset_before=2e-3, offset_after=-0.7e-3, code=74, end=29.0, vdd=1.8):
+    time = np.unique(np.concatenate([np.linspace(0, end, 28001), [1.2, 1.2 + 1e-6, 24.5, 24.5 + 1e-6]]))
+    ve = 0.9 + 1e-4 * np.sin(2 * np.pi * 3 * time)
+    error = np.where(time < 24.5, offset_before, offset_after)
+    strobe = np.zeros_like(time)
+    for start in np.arange(6.0, 24.0, 3.0):
+        strobe = np.maximum(strobe, edge(time, start, vdd) - edge(time, start + 0.5, vdd))
+    waves = {
+        "vout": ve + error,
+        "ve": ve,
+        "rst_n": edge(time, 1.2, vdd),
+        "done": edge(time, 24.5, vdd),
+        "cmp_clk": np.clip(strobe, 0, vdd),
+    }
+    for bit in range(7):
+        waves[f"code{bit}"] = np.full_like(time, vdd if code >> bit & 1 else 0.0)
+    return time, waves
+
+
+def test_crossing_finds_the_right_edge():
+    time = np.linspace(0, 10, 1001)
+    triangle = np.where(time < 5, time, 10 - time)
+    assert figures.crossing(time, triangle, 2.0, rising=True) == pytest.approx(2.0)
+    assert figures.crossing(time, triangle, 2.0, rising=False) == pytest.approx(8.0)
+    assert figures.crossing(time, triangle, 2.0, rising=False, after=3.0) == pytest.approx(8.0)
+    with pytest.raises(figures.FigureError):
+        figures.crossing(time, triangle, 2.0, rising=True, after=3.0)
+    with pytest.raises(figures.FigureError):
+        figures.crossing(time, triangle, 6.0)
+
+
+def test_window_mean_of_a_known_signal():
+    time = np.linspace(0, 2, 20001)
+    signal = 3e-3 + 0.2 * np.sin(2 * np.pi * 50 * time)
+    assert figures.window_mean(time, signal, 0.5, 1.5) == pytest.approx(3e-3, abs=2e-6)
+    with pytest.raises(figures.FigureError):
+        figures.window_mean(time, signal, 1.5, 2.5)
+
+
+def test_calibration_figures():
+    time, waves = cal_record()
+    result = figures.calibration(time, waves, 1.8)
+    assert result["cal_time_s"] == pytest.approx(23.3, abs=1e-3)
+    assert result["offset_before_mv"] == pytest.approx(2.0, abs=0.01)
+    assert result["offset_after_mv"] == pytest.approx(0.7, abs=0.01)
+    assert result["final_code"] == 74
+    assert result["code_at_rail"] == 0
+
+
+def test_calibration_sign_and_rails():
+    time, waves = cal_record(offset_before=-4e-3, offset_after=1.4e-3, code=127)
+    result = figures.calibration(time, waves, 1.8)
+    assert result["offset_before_mv"] == pytest.approx(-4.0, abs=0.01)
+    assert result["offset_after_mv"] == pytest.approx(1.4, abs=0.01)
+    assert result["code_at_rail"] == 1
+
+
+def test_code_bit_order():
+    time, waves = cal_record(code=0b0000101)
+    assert figures.calibration(time, waves, 1.8)["final_code"] == 5
+
+
+def test_calibration_needs_settling_time():
+    time, waves = cal_record(end=27.0)
+    with pytest.raises(figures.FigureError):
+        figures.calibration(time, waves, 1.8)
+
+
+def test_calibration_needs_done():
+    time, waves = cal_record()
+    waves["done"] = np.zeros_like(time)
+    with pytest.raises(figures.FigureError):
+        figures.calibration(time, waves, 1.8)
+
+
+def test_tracking_error_over_whole_periods():
+    time = np.linspace(0, 4, 400001)
+    phase = np.mod(time, 0.02)
+    pulses = np.where(phase < 2e-4, 0.2, np.where(phase < 4e-4, -0.14, 0.0))
+    ve = 0.91 + pulses
+    waves = {"vout": np.full_like(time, 0.9106 - 2.5e-3), "ve": ve,
+             "vcm": np.full_like(time, 0.9), "idd": np.full_like(time, -3e-7)}
+    result = figures.tracking(time, waves, 2.0, 0.02, 50)
+    assert result["residual_mv"] == pytest.approx(10.0 + 0.6, abs=0.01)
+    assert result["error_mv"] == pytest.approx(2.5, abs=0.01)
+    assert result["idd_ua"] == pytest.approx(0.3, abs=1e-6)
+
+
+def test_missing_and_garbled_files(tmp_path):
+    with pytest.raises(figures.FigureError):
+        figures.read_columns(str(tmp_path / "absent.txt"), ["a"])
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0 1 0\n1 2 1\n")
+    with pytest.raises(figures.FigureError):
+        figures.read_columns(str(garbled), ["a", "b"])
+    text = tmp_path / "text.txt"
+    text.write_text("time value\nx y\n")
+    with pytest.raises(figures.FigureError):
+        figures.read_columns(str(text), ["a"])
+    good = tmp_path / "good.txt"
+    good.write_text("0 1 0 5\n1 2 1 6\n")
+    time, waves = figures.read_columns(str(good), ["a", "b"])
+    assert list(waves["b"]) == [5, 6]
+
+
+def write_record(path, time, waves, names):
+    columns = []
+    for name in names:
+        columns += [time, waves[name]]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def test_command_line(tmp_path, monkeypatch, capsys):
+    time, waves = cal_record()
+    write_record(tmp_path / "cal.txt", time, waves, figures.CAL_COLUMNS)
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    with pytest.raises(figures.FigureError):
+        figures.main(["cal"])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert figures.main(["cal"]) == 0
+    printed = capsys.readouterr().out
+    assert "offset_after_mv = 0.7" in printed
+    assert "final_code = 74" in printed
+    with pytest.raises(figures.FigureError):
+        figures.main(["track"])
+    with pytest.raises(figures.FigureError):
+        figures.main(["noise"])
