@@ -2,13 +2,19 @@ SHELL := /bin/bash
 CONFIG := signoff/residual_monitor.toml
 BUILD := build
 
-.PHONY: all rtl ctrl-bench test pytest signoff clean
+.PHONY: all rtl generated ctrl-bench test pytest signoff clean
 
 all: rtl
 	signoff sim $(CONFIG) cal --corner tt
 	signoff sim $(CONFIG) track --corner tt
 
 rtl: $(BUILD)/rtl/cal_ctrl.vvp
+
+generated: $(BUILD)/generated/trim_dac.sp
+
+$(BUILD)/generated/trim_dac.sp: tools/trim_dac_netlist.py
+	mkdir -p $(BUILD)/generated
+	python3 $< > $@
 
 $(BUILD)/rtl/cal_ctrl.vvp: rtl/cal_ctrl.sv
 	mkdir -p $(BUILD)/rtl
@@ -26,7 +32,7 @@ ctrl-bench: $(BUILD)/rtl/cal_ctrl_tb.vvp
 pytest:
 	python3 -m pytest -q tests
 
-signoff: rtl
+signoff: rtl generated
 	signoff run $(CONFIG)
 
 test: pytest signoff
