@@ -33,17 +33,20 @@ set num_threads=1
 save i(vhold)
 tran 2u 300m 0 20u
 meas tran pulsed avg i(vhold) from=100m to=300m
+set pulsed_value = $&pulsed
 alterparam amplitude=0
 reset
 tran 2u 300m 0 20u
 meas tran quiet avg i(vhold) from=100m to=300m
+set quiet_value = $&quiet
 alterparam step=0.01
 reset
 tran 2u 300m 0 20u
 meas tran stepped avg i(vhold) from=100m to=300m
-let gm = (stepped - quiet) / 0.01
-let shift = 1e3 * abs((quiet - pulsed) / gm)
-echo "gm_pav = $&gm"
+let gm = (stepped - $quiet_value) / 0.01
+let shift = 1e3 * abs(($pulsed_value - $quiet_value) / gm)
+let gm_pav = 1e12 * gm
+echo "gm_pav = $&gm_pav"
 echo "shift_mv = $&shift"
 .endc
 .end

@@ -1,0 +1,57 @@
+.subckt biquad ve vt vcm x y init vcasn vcasn1 vcasp ib_gm1 ib_gm2 ib_gm3 ib_gm4 vdd vss
+
+* transconductors
+xgm1 ve vt x vcasn1 vcasp ib_gm1 vdd vss rct
+xgm2 vcm y x vcasn vcasp ib_gm2 vdd vss rct
+xgm3 x vcm y vcasn vcasp ib_gm3 vdd vss rct
+xgm4 vcm y y vcasn vcasp ib_gm4 vdd vss rct
+
+* c1 at x, 49.1 pF in 1.82 pF units
+xc1_1 x vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_2 x vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_3 x vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_4 x vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_5 x vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_6 x vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_7 x vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_8 x vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_9 x vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_10 x vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_11 x vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_12 x vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_13 x vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_14 x vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_15 x vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_16 x vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_17 x vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_18 x vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_19 x vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_20 x vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_21 x vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_22 x vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_23 x vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_24 x vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_25 x vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_26 x vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_27 x vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* c2 at y, 25.5 pF in 1.82 pF units
+xc2_1 y vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_2 y vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_3 y vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_4 y vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_5 y vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_6 y vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_7 y vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_8 y vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_9 y vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_10 y vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_11 y vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_12 y vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_13 y vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_14 y vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* init switches
+xinitx x vcm init vdd vss tgate
+xinity y vcm init vdd vss tgate
+.ends

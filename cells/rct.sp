@@ -1,0 +1,37 @@
+.subckt rct inp inr out vcasn vcasp ib vdd vss
+
+* follower bias
+* one diode unit on ib, two units on each sink, so each follower runs at twice ib
+xbd ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsp1 tp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsp2 tp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsr1 tr ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsr2 tr ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* input followers
+* native devices sit near zero vgs, so each stack top stays within 0.2 V of its input
+xfp vdd inp tp vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.9 nf=4 ad=7.25 as=14.5 pd=51.16 ps=102.32
+xfr vdd inr tr vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.9 nf=4 ad=7.25 as=14.5 pd=51.16 ps=102.32
+
+* input stacks
+* m15 is short because its drain-induced barrier lowering sets the effective early voltage near 1.5 V
+xm15pa tp vcasn sp vss sky130_fd_pr__nfet_01v8 w=1000 l=0.15 nf=10 ad=145 as=159.5 pd=1003 ps=1103
+xm15pb tp vcasn sp vss sky130_fd_pr__nfet_01v8 w=1000 l=0.15 nf=10 ad=145 as=159.5 pd=1003 ps=1103
+xm16p sp sp vss vss sky130_fd_pr__nfet_01v8 w=75 l=20 ad=21.75 as=21.75 pd=150.58 ps=150.58
+xm15ra tr vcasn sr vss sky130_fd_pr__nfet_01v8 w=1000 l=0.15 nf=10 ad=145 as=159.5 pd=1003 ps=1103
+xm15rb tr vcasn sr vss sky130_fd_pr__nfet_01v8 w=1000 l=0.15 nf=10 ad=145 as=159.5 pd=1003 ps=1103
+xm16r sr sr vss vss sky130_fd_pr__nfet_01v8 w=75 l=20 ad=21.75 as=21.75 pd=150.58 ps=150.58
+
+* nmos mirrors
+xm26p np sp vss vss sky130_fd_pr__nfet_01v8 w=75 l=20 ad=21.75 as=21.75 pd=150.58 ps=150.58
+xm36p pgate vcasn np vss sky130_fd_pr__nfet_01v8 w=800 l=4 nf=8 ad=58 as=72.5 pd=401.16 ps=501.45
+xm26r nr sr vss vss sky130_fd_pr__nfet_01v8 w=75 l=20 ad=21.75 as=21.75 pd=150.58 ps=150.58
+xm36r out vcasn nr vss sky130_fd_pr__nfet_01v8 w=800 l=4 nf=8 ad=58 as=72.5 pd=401.16 ps=501.45
+
+* pmos mirror
+* low-voltage cascode on vcasp, since two stacked pmos diodes leave no room for out at 1.62 V
+xm27 qp pgate vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=12 ad=145 as=145 pd=1000.58 ps=1000.58
+xm37 pgate vcasp qp vdd sky130_fd_pr__pfet_01v8 w=80 l=8 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16
+xm28 hp pgate vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=12 ad=145 as=145 pd=1000.58 ps=1000.58
+xm38 out vcasp hp vdd sky130_fd_pr__pfet_01v8 w=80 l=8 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16
+.ends
