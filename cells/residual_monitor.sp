@@ -9,9 +9,9 @@ xdac code0 code1 code2 code3 code4 code5 code6 cal vt vcm ib_dac vdd vss trim_da
 xbuffer y vout ib_buf vdd vss buffer
 
 * comparator reference branch
-* matched to vout's load so kickback lands on equal impedances
-xrkick vcm inn vss sky130_fd_pr__res_xhigh_po w=0.35 l=50
-xckick inn vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* 5.43 pf matches vout as the comparator sees it, the 5 pf next stage plus the buffer's own output
+xkickresistor vcm inn vss sky130_fd_pr__res_high_po w=0.35 l=100
+xkickcapacitor inn vss sky130_fd_pr__cap_mim_m3_1 w=51.95 l=51.95
 
 xcomparator vout inn cmp_clk cmp vdd vss comparator
 

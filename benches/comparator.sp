@@ -1,0 +1,106 @@
+comparator threshold with the buffer on vout and the matched branch on inn
+
+.param ramp_center=0.9 ramp_span=3m ramp_step=0.2m period=1m
+.param ramp_time={2*ramp_span/ramp_step*period}
+.param start={5*period}
+.csparam period={period}
+.csparam ramp_time={ramp_time}
+.csparam start={start}
+
+vsupply vdd 0 {vdd}
+vmeter vdd vdd_comparator 0
+
+* every source carries a steady current so that its branch converges at abstol 1e-19
+rmeter_bleed vdd_comparator 0 1.8meg
+rcm_bleed cm_source 0 1meg
+rclk_bleed clock_source cm_source 3meg
+
+* buffer bias
+iib vdd ib 10n
+rib vdd ib 1g
+
+* biquad output node y, a triangle through the node's own capacitance
+vramp ramp 0 pwl(0 {ramp_center-ramp_span} {start} {ramp_center-ramp_span}
++ {start+ramp_time} {ramp_center+ramp_span} {start+2*ramp_time} {ramp_center-ramp_span})
+rramp ramp y 10meg
+cy y 0 25p
+
+xbuffer y vout ib vdd 0 buffer
+xload vout 0 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+
+* common mode with its source impedance, and the inn branch
+* 5.43 pF matches the 5 pF load plus the buffer's own output capacitance at vout
+vcm cm_source 0 0.9
+rcm cm_source vcm 10k
+xbranch vcm inn 0 sky130_fd_pr__res_high_po w=0.35 l=100
+xbranch_cap inn 0 sky130_fd_pr__cap_mim_m3_1 w=51.95 l=51.95
+
+* strobe with 1 us edges, high for half a period
+vclk clock_source 0 pulse(0 {vdd} {period/2} 1u 1u {period/2-1u} {period})
+rclk clock_source clk 10k
+
+xcomparator vout inn clk out vdd_comparator 0 comparator
+
+.option itl1=2000 itl2=500 itl4=200
+
+.control
+set num_threads=1
+save vout inn out vdd_comparator vmeter#branch
+let first_edge = period/2
+let stop = start + 2*ramp_time
+tran 1u $&stop
+
+* the difference is read 5 us before each strobe; the threshold is the midpoint
+* of the last strobe decided the old way and the first decided the new way
+let vhalf = 0.9
+let difference = v(vout) - v(inn)
+let found = 0
+
+let t_up = -1
+meas tran t_up when v(out)=vhalf rise=1 td=$&start
+if t_up > start & t_up < start + ramp_time
+  let k = floor((t_up - first_edge)/period)
+  let t_new = first_edge + k*period - 5u
+  let t_old = t_new - period
+  meas tran d_new find difference at=$&t_new
+  meas tran d_old find difference at=$&t_old
+  let thr_up_mv = 500*(d_new + d_old)
+  let found = found + 1
+  echo "thr_up_mv = $&thr_up_mv"
+else
+  echo "error: no upward flip while the input rises"
+end
+
+let t_down = -1
+let td_down = start + ramp_time
+meas tran t_down when v(out)=vhalf fall=1 td=$&td_down
+if t_down > start + ramp_time & t_down < stop
+  let k = floor((t_down - first_edge)/period)
+  let t_new = first_edge + k*period - 5u
+  let t_old = t_new - period
+  meas tran e_new find difference at=$&t_new
+  meas tran e_old find difference at=$&t_old
+  let thr_down_mv = 500*(e_new + e_old)
+  let found = found + 1
+  echo "thr_down_mv = $&thr_down_mv"
+else
+  echo "error: no downward flip while the input falls"
+end
+
+if found = 2
+  let thr_mv = (thr_up_mv + thr_down_mv)/2
+  echo "thr_mv = $&thr_mv"
+end
+
+* static current in the hold phase and in reset, away from the edges
+let t_hold = start + 0.7m
+let t_reset = start + 1.2m
+meas tran i_hold avg vmeter#branch from=$&t_hold to=$&t_hold+0.25m
+meas tran i_reset avg vmeter#branch from=$&t_reset to=$&t_reset+0.25m
+meas tran v_hold avg v(vdd_comparator) from=$&t_hold to=$&t_hold+0.25m
+let idd_hold_pa = (i_hold - v_hold/1.8meg)*1e12
+let idd_reset_pa = (i_reset - v_hold/1.8meg)*1e12
+echo "idd_hold_pa = $&idd_hold_pa"
+echo "idd_reset_pa = $&idd_reset_pa"
+.endc
+.end
