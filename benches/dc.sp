@@ -31,9 +31,7 @@ ccmp cmp 0 5f
 xmonitor ve vout vcm iref code0 code1 code2 code3 code4 code5 code6 init cal cmp_clk cmp vdd 0 residual_monitor
 cnext vout 0 5p
 
-* the filter loop at femtoampere currents needs a start near its operating point
-.option itl1=2000
-.nodeset v(xmonitor.x)=0.9 v(xmonitor.y)=0.9 v(vout)=0.9 v(xmonitor.vcasn)=0.32 v(xmonitor.vcasn1)=0.32 v(xmonitor.vcasp)=0.75
+.include $ROOT/benches/monitor_start.inc
 
 .control
 set num_threads=1
@@ -45,30 +43,36 @@ if settled > 0.1
   echo "error: operating point not found, y sits at $&v(xmonitor.y) V"
   quit 1
 end
-dc vinput 0.7 1.1 0.05
-let input = v(ve)
-let output = v(vout)
-let segments = length(input) - 1
+
+* sweep outward from vcm in both directions, so each step starts from the last solution
+let worst_low = 1e9
+let worst_high = -1e9
+let segments = 0
+foreach direction 0.05 -0.05
+  let stop = 0.9 + 4 * $direction
+  dc vinput 0.9 $&stop $direction
+  let input = v(ve)
+  let output = v(vout)
+  let index = 0
+  while index < length(input) - 1
+    let slope = (output[index+1] - output[index]) / (input[index+1] - input[index])
+    let slope_db = -200
+    if slope > 0
+      let slope_db = 20 * log10(slope)
+    end
+    if slope_db < worst_low
+      let worst_low = slope_db
+    end
+    if slope_db > worst_high
+      let worst_high = slope_db
+    end
+    let segments = segments + 1
+    let index = index + 1
+  end
+end
 if segments ne 8
   echo "error: expected 8 segments"
   quit 1
-end
-let worst_low = 1e9
-let worst_high = -1e9
-let index = 0
-while index < segments
-  let slope = (output[index+1] - output[index]) / (input[index+1] - input[index])
-  let slope_db = -200
-  if slope > 0
-    let slope_db = 20 * log10(slope)
-  end
-  if slope_db < worst_low
-    let worst_low = slope_db
-  end
-  if slope_db > worst_high
-    let worst_high = slope_db
-  end
-  let index = index + 1
 end
 echo "gain_min_db = $&worst_low"
 echo "gain_max_db = $&worst_high"

@@ -31,9 +31,7 @@ ccmp cmp 0 5f
 xmonitor ve vout vcm iref code0 code1 code2 code3 code4 code5 code6 init cal cmp_clk cmp vdd 0 residual_monitor
 cnext vout 0 5p
 
-* the filter loop at femtoampere currents needs a start near its operating point
-.option itl1=2000
-.nodeset v(xmonitor.x)=0.9 v(xmonitor.y)=0.9 v(vout)=0.9 v(xmonitor.vcasn)=0.32 v(xmonitor.vcasn1)=0.32 v(xmonitor.vcasp)=0.75
+.include $ROOT/benches/monitor_start.inc
 
 .control
 set num_threads=1

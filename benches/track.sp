@@ -24,7 +24,7 @@ ifirst return ve pulse(0 {stimulus} {pulses_from} 1u 1u {phase-1u} {period})
 isecond ve return pulse(0 {stimulus*(1-imbalance)} {pulses_from+phase} 1u 1u {phase-1u} {period})
 
 * clock and reset with real edges
-vclock clocksource 0 pulse(0 {vdd} 1m 1u 1u 0.5 1)
+vclock clocksource 0 pulse(0 {vdd} 2m 1u 1u 0.5 1)
 rclock clocksource clock 1k
 cclock clock 0 10f
 vreset resetsource 0 pwl(0 0 1.2 0 1.200001 {vdd})
@@ -37,7 +37,8 @@ abridgein [clock reset cmpin] [clock_d reset_d cmp_d] bridgein
 actrl [clock_d reset_d cmp_d] [init_d cal_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d cmp_clk_d done_d] controller
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_ctrl.vvp"]
 abridgeout [init_d cal_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d cmp_clk_d done_d] [init_b cal_b code6_b code5_b code4_b code3_b code2_b code1_b code0_b cmp_clk_b done] bridgeout
-.model bridgeout dac_bridge out_low=0 out_high={vdd} t_rise=1u t_fall=1u
+* 10 us edges: with 1 us edges the solver stopped at a strobe, time step too small
+.model bridgeout dac_bridge out_low=0 out_high={vdd} t_rise=10u t_fall=10u
 rinit init_b init 1k
 rcal cal_b cal 1k
 rcode6 code6_b code6 1k
@@ -58,7 +59,8 @@ cnext vout 0 5p
 .control
 set num_threads=1
 save v(vout) v(ve) v(reset) v(done) v(cmp_clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(vcm) i(vsupply)
-tran 1m 30.2 0 20m
+* a 1 ms step limit keeps each strobe's regeneration within reach of the solver
+tran 1m 30.2 0 1m
 wrdata track.txt v(vout) v(ve) v(reset) v(done) v(cmp_clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(vcm) i(vsupply)
 .endc
 .end

@@ -1,0 +1,63 @@
+# Design notes
+
+Each entry is a failure met while designing, with its cause and its fix.
+
+## Controller
+
+**Recovery violation on the reset release.** The first flow run showed -0.17 ns of recovery slack from rst_n to the falling-edge strobe register at the fast corner. The power-on reset is released at any time relative to the 1 Hz clock, so no input delay can be promised. A two-stage synchroniser now releases the internal reset, and rst_n is a false path in the flow constraints. The sequence therefore starts two clock edges after rst_n rises (26 edges from release to done instead of 24).
+
+**Unknown strobe in reset.** In Icarus, cmp_clk was unknown at the first clock edge of a reset that was low from time zero, because the falling-edge strobe register had seen neither a reset edge nor a clock edge. cmp_clk is now gated by the synchronised reset.
+
+**No outputs before the first event.** Under d_cosim the controller evaluates only on an input event, so with rst_n low from time zero its outputs stay undriven until the first clock edge. The whole-circuit benches start the clock 1 ms after the supply ramp so that init and cal are asserted within the first millisecond.
+
+## Transmission gate
+
+**On-resistance at the slow corner.** With standard-threshold devices of W = 1 um and L = 0.5 um, the switch measured 23 kOhm at tt but 1 MOhm at ss, 1.62 V, 0 C with both terminals at 0.9 V, since neither device has much gate drive at mid-rail. Low-threshold devices bring it to 24 kOhm at that corner. Their off leakage is 43 fA at ff, 60 C, which on x or y is about 0.2 mV of offset and is trimmed.
+
+## Trim DAC
+
+**Differential non-linearity at the major carry.** Units of W = 1.5 um, L = 8 um gave -0.85 LSB at the major carry for one mismatch seed, because the unit mismatch in weak inversion came out near 5%. Units of W = 3 um, L = 16 um (four times the area) bring the worst of six seeds to 0.40 LSB.
+
+**Bench reference current.** An 8 nA source with 1 GOhm in parallel from vdd delivered 9.46 nA into the DAC, because 1.46 nA flowed through the parallel resistor, and the step read 0.59 mV. The bench source is set to 8 nA less the resistor's current at the pin voltage.
+
+**Time step too small at the carry.** Behavioural code sources that switched in zero time stopped the transient at the 63 to 64 step. The step is now driven by pulse sources with 1 us edges, and the behavioural sources serve only the DC sweep.
+
+## Reverse cascode transconductor
+
+**Early voltage of the input stack.** A V_E of about 1 V on M15 was not reached on nfet_01v8. Measured with the stack top at 1.0 V, V_E is about 1.5 V at L = 0.15 um, 2 V at 0.18 um, 4 V at 0.25 um and 10 V at 0.5 um, and native devices were no better. M15 stays at the shortest length, and the stack runs at about 390 pA for 222 pA/V with a mirror ratio of one.
+
+**Model bin limit.** M15 at W = 2000 um in one instance found no model bin, because the kit's bins stop at W = 1000 um. It is drawn as two instances.
+
+**Output headroom of the PMOS mirror.** A mirror of stacked PMOS diodes needed a source-gate drop of about 1.4 V and left the output no room at 1.62 V. The mirror now uses low-voltage cascodes biased from vcasp.
+
+**Open-loop gain at ff_hot.** The first output cascodes (M36 at L = 2 um, M37 and M38 at L = 4 um) gave an open-loop gain of 289 at ff, 60 C. Lengthening them to 4 um and 8 um gave 375.
+
+**Untrimmed offset over seeds.** Four mismatch seeds at tt put y at +13.6, +9.1, +39.0 and +3.6 mV from vcm (about 21 mV rms), and one seed lies beyond the trim range. The stack's current mismatch is multiplied by V_E, which is 1.5 V instead of the planned 1 V, and the short M15 is small in area. This is open (R8).
+
+## Bias
+
+**Fatal model error at ss.** The pfet_01v8 bin at W = 0.42 um, L = 20 um stops ngspice at the ss corner with a negative Pclm. The vcasp generator uses ten W = 1 um, L = 20 um devices in series instead.
+
+**Series composite ratio.** The 40-unit series composite that loads the replica gave about 1.6 times its ideal 1/N current, so its unit count was set from a run.
+
+**High output currents.** The ib_* outputs measure 20% (10 nA outputs) to 46% (1 nA outputs) above their targets at tt. The cause is not yet isolated. It is open.
+
+## Simulator settings
+
+**abstol.** At abstol = 1e-19 ngspice found no operating point once the bias and a transconductor shared a deck, and fell back silently to a transient operating point that left vcasp at 1.79 V and y at 0 V. The same setting made the transient time step collapse (0.6 ms of the rectification bench in five minutes). abstol = 1e-15 converges and runs the rectification bench in 43 s, and 1e-16 against 1e-15 moved Gm, V_E and the stack current by under 0.1%. The project uses 1e-15, 1 fA against a smallest measured difference of about 0.4 pA.
+
+**Operating point of the whole filter.** With the filter loop closed, Newton's method, gmin stepping and source stepping all failed, and the transient fallback returned x and y near 0 V. The AC, DC and noise benches start from a node set on x, y, vout and the cascode voltages with a larger iteration limit, and they refuse to print a figure when y is not within 100 mV of vcm.
+
+## Buffer
+
+**Silent fallback operating point.** The first loop-gain bench reported 22 dB of loop gain and a 2.7 Hz unity-gain frequency from a transient operating point. A node set at 0.9 V and a higher iteration limit fixed it, and the bench now prints nothing when the operating point is more than 10 mV off.
+
+## Comparator
+
+**Hysteresis of 2.3 mV.** A NAND set-reset latch loaded the StrongARM outputs with a capacitance that depended on the held state. An inverter on each StrongARM output now feeds a NOR latch, so both outputs see equal loads.
+
+**Static current of 1.3 nA.** Minimum-length logic devices leaked (0.42 nA for one off pfet at tt). Every logic device is now at L = 0.5 um, for 4 to 10 pA at tt.
+
+**Systematic threshold of -0.93 mV.** The reference branch had 5.00 pF while vout presents 5.43 pF at high frequency (the 5 pF next stage plus the buffer's output), against a common-mode kick of about 30 mV. The reference capacitor is now 5.43 pF.
+
+**Time step too small at the strobe.** Voltage-source branches that carry almost no static current could not converge at the strobe edges. The threshold bench gives every source a small steady current through a bleed resistor and drives the clock through 10 kOhm.
