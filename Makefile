@@ -5,8 +5,8 @@ BUILD := build
 .PHONY: all rtl generated ctrl-bench test pytest signoff clean
 
 all: rtl
-	signoff sim $(CONFIG) cal --corner tt
-	signoff sim $(CONFIG) track --corner tt
+	signoff sim $(CONFIG) cal --corner tt --samples 0
+	signoff sim $(CONFIG) track --corner tt --samples 0
 
 rtl: $(BUILD)/rtl/cal_ctrl.vvp
 

@@ -55,7 +55,7 @@ cnext vout 0 5p
 set num_threads=1
 save v(vout) v(ve) v(reset) v(done) v(cmp_clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 * a 1 ms step limit keeps each strobe's regeneration within reach of the solver
-tran 1m 30 0 1m
+tran 1m 31 0 1m
 wrdata cal.txt v(vout) v(ve) v(reset) v(done) v(cmp_clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 .endc
 .end

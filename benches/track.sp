@@ -19,7 +19,7 @@ rfaradaic electrode return 1meg
 rstimulator ve return 100meg
 
 * biphasic stimulator, second phase short by the imbalance that leaves the residual
-.param stimulus=27u imbalance=0.035 pulses_from=27 period=20m phase=200u
+.param stimulus=27u imbalance=0.035 pulses_from=28 period=20m phase=200u
 ifirst return ve pulse(0 {stimulus} {pulses_from} 1u 1u {phase-1u} {period})
 isecond ve return pulse(0 {stimulus*(1-imbalance)} {pulses_from+phase} 1u 1u {phase-1u} {period})
 
@@ -60,7 +60,7 @@ cnext vout 0 5p
 set num_threads=1
 save v(vout) v(ve) v(reset) v(done) v(cmp_clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(vcm) i(vsupply)
 * a 1 ms step limit keeps each strobe's regeneration within reach of the solver
-tran 1m 30.2 0 1m
+tran 1m 31.2 0 1m
 wrdata track.txt v(vout) v(ve) v(reset) v(done) v(cmp_clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(vcm) i(vsupply)
 .endc
 .end

@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan was reviewed before design by reading and hand calculation (R1 to R13). Two further cases (C1, C2) came from a second reading of the plan. Changes made to the architecture while the first cut was built were reviewed in the same way by a reviewer with no part in them (D rows). Each row names the test or run that covers it, and its status now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run, and status
+   * - R1
+     - The search kept a bit when vout < vcm, although a higher code lowers vout: +5 mV of offset ran to code 0.
+     - high
+     - A bit is kept when cmp = 1 (vout above vcm).
+     - ``make ctrl-bench``: offsets of both signs and beyond both ends give the expected code, codes 0 and 127 at the ends. Cal bench at tt: +1.43 mV before, code 66, 0.007 mV after. Closed.
+   * - R2
+     - Strobe and read had no slot between them, so a bit could be decided on the previous trial.
+     - high
+     - cmp_clk rises on the falling edge of each bit's third cycle, cmp is read on the next rising edge, and cmp_clk falls on that edge.
+     - ``make ctrl-bench`` with a comparator model that is unknown until its first strobe: no unknown code. Closed.
+   * - R3
+     - From a 0 V supply ramp x and y needed 30 s or more to reach vcm.
+     - high
+     - init switches hold x and y at vcm during reset.
+     - Cal bench from a 0 V ramp at tt. Closed at tt; ss_cold and ff_hot run in CI.
+   * - R4
+     - The feed of each input node and the stack current were set apart, so a 10 mV error in vcasn gave 35 mV of offset.
+     - high
+     - Each stack top is driven by a native follower that supplies the stack current.
+     - rct bench prints each stack's current at vcm (385.7 pA on both sides at tt). Untrimmed offset over seeds is R8.
+   * - R5
+     - x swung 1.5 times y, which cost headroom and DC gain at the ends.
+     - medium
+     - Followers remove the loading and four equal cells give x = y at DC.
+     - dc bench segments at three corners and eight seeds, in CI. Open until the ss_cold figures are in.
+   * - R6
+     - With the thesis's 30 dB open-loop gain, H(0) was -0.84 dB.
+     - high
+     - Cascoded long-L outputs, A of at least 300.
+     - rct bench: A = 606 (tt), 682 (ss_cold), 375 (ff_hot). Closed.
+   * - R7
+     - Default tolerances cannot resolve a 110 fA trim step or a 0.4 fA rectification limit.
+     - high
+     - Tight tolerances, small figures as differences of two runs of one deck.
+     - abstol 1e-19 left the operating point unsolved and the transient stalled, so the project runs abstol 1e-15 and chgtol 1e-16 (design notes). The halving target and a known-answer test of the rectification measurement are not written yet. Open.
+   * - R8
+     - Trim range shrinks to about +/-25 mV at ff_hot, and a pseudo-differential cell has more mismatch sources than budgeted.
+     - high
+     - Large devices in Gm1 and Gm2, no lvt in matched paths, final code printed with a flag at 0 and 127.
+     - Four seeds of the biquad at tt gave +13.6, +9.1, +39.0 and +3.6 mV at y (about 21 mV rms), one beyond the range. The V_E of 1.5 V instead of 1 V is the main cause. Open.
+   * - R9
+     - Junction leakage of a wide M15 at the stack top, all of one sign, at 60 C.
+     - high
+     - Followers supply the leakage.
+     - Cal bench at ff_hot in CI. Open.
+   * - R10
+     - M15's Cgd carried the pulses into the shared vcasn.
+     - medium
+     - Gm1 has its own vcasn1 from its own replica.
+     - rect bench: 1.21 mV at tt (limit 2 mV). ss_cold and ff_hot in CI.
+   * - R11
+     - Kickback landed on unequal impedances at inp and inn.
+     - medium
+     - inn is fed from vcm through 94 kOhm and a 5.43 pF MIM matched to what vout presents.
+     - Comparator threshold bench: 0.069 (tt), 0.114 (ss_cold), 0.133 mV (ff_hot) of systematic shift. Closed.
+   * - R12
+     - A one-sided residual of up to one step, plus comparator offset, reached 3.4 to 4.0 mV at 3 sigma.
+     - medium
+     - A half-unit sink, switched by cal (C2), and a comparator of 0.8 mV sigma.
+     - ``make ctrl-bench`` checks the residual within half a step. Model over 10,000 seeds at 6 mV untrimmed sigma: residual sigma 0.82 mV, 0.03% beyond 3 mV. Cal bench eight seeds per corner in CI.
+   * - R13
+     - Whole-circuit transients could exceed CI's time.
+     - medium
+     - One run measured first, faults aimed at short benches.
+     - One cal run at tt takes 4.0 CPU minutes (ngspice, one thread). CI wall time is recorded in the README.
+   * - C1
+     - A 200 fF coupling from ve to y in the layout would leave the corner frequency unchanged but cut 50 Hz attenuation to 42 dB, and only f3db was planned on the extracted core.
+     - high
+     - The extracted-core configuration must carry both corner_frequency and attenuation_50hz at every corner.
+     - Not built yet: the layout item in signoff/pending carries the rule.
+   * - C2
+     - A constant half-unit sink is trimmed out with the rest of the offset and does not centre the residual, which reaches a full step at ss_cold.
+     - medium
+     - The half unit is steered to vt only while cal is high, so dropping it after the search moves vt by half a step.
+     - DAC bench prints the shift when cal falls (+0.281 mV at tt, +0.318 ss_cold, +0.244 ff_hot). ``make ctrl-bench`` residual check. Fixed.

@@ -1,0 +1,18 @@
+.subckt biquad ve vt vcm x y init vcasn vcasn1 vcasp ib_gm1 ib_gm2 ib_gm3 ib_gm4 vdd vss
+
+* transconductors
+xgm1 ve vt x vcasn1 vcasp ib_gm1 vdd vss rct
+xgm2 vcm y x vcasn vcasp ib_gm2 vdd vss rct
+xgm3 x vcm y vcasn vcasp ib_gm3 vdd vss rct
+xgm4 vcm y
++ y vcasn vcasp ib_gm4 vdd vss rct
+
+* capacitors
+xc1_1 x vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_2 x vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_3 vss x sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xc2_1 y vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3
+
+xinitx x vcm init vdd vss tgate
+xinity y vcm init vdd vss tgate
+.ends

@@ -48,6 +48,10 @@ Each entry is a failure met while designing, with its cause and its fix.
 
 **Operating point of the whole filter.** With the filter loop closed, Newton's method, gmin stepping and source stepping all failed, and the transient fallback returned x and y near 0 V. The AC, DC and noise benches start from a node set on x, y, vout and the cascode voltages with a larger iteration limit, and they refuse to print a figure when y is not within 100 mV of vcm.
 
+**Strobe regeneration in the whole-circuit transient.** The calibration run stopped with "time step too small" at the first comparator strobe, the trouble node moving between the set-reset latch, the controller's bridge outputs and the supply source. A comparator alone with a 10 us clock edge reproduced it. A charge tolerance of 1e-21 C was the cause (1e-16 C, 2 uV on 50 pF, passes), together with the 20 ms step limit, which let the solver arrive at a strobe from far away. The whole-circuit benches now use chgtol = 1e-16 and a 1 ms step limit, and the controller's bridge outputs have 10 us edges, because with 1 us edges one run in three still stopped at a strobe. A calibration run at tt then takes 4.0 CPU minutes.
+
+**Coinciding breakpoints.** With the clock's first edge at 1 ms, exactly where the supply ramp ends, the run stopped at that edge. The clock now starts at 2 ms.
+
 ## Buffer
 
 **Silent fallback operating point.** The first loop-gain bench reported 22 dB of loop gain and a 2.7 Hz unity-gain frequency from a transient operating point. A node set at 0.9 V and a higher iteration limit fixed it, and the bench now prints nothing when the operating point is more than 10 mV off.
