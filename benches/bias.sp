@@ -4,7 +4,7 @@ vdd vdd 0 pwl(0 0 100u 0 1.1m {vdd})
 
 * reference and common mode through their source impedances
 iref vdd iref 10n
-rref vdd iref 1g
+rref vdd iref 10g
 vcm0 vcm0 0 0.9
 rcm vcm0 vcm 10k
 
@@ -43,7 +43,7 @@ let i3 = @m.xl3.msky130_fd_pr__nfet_01v8[id][n]*1e9
 let i4 = @m.xl4.msky130_fd_pr__nfet_01v8[id][n]*1e9
 let idac = @m.xld.msky130_fd_pr__nfet_01v8[id][n]*1e9
 let ibuf = @m.xlb.msky130_fd_pr__nfet_01v8[id][n]*1e9
-let iref_total = 10 + (v(vdd)[n]-v(iref)[n])
+let iref_total = 10 + (v(vdd)[n]-v(iref)[n])/10
 let iown = -i(vdd)[n]*1e9 - iref_total - i1 - i2 - i3 - i4 - idac - ibuf
 echo "ib_gm1_na = $&i1"
 echo "ib_gm2_na = $&i2"

@@ -10,7 +10,7 @@ comparator threshold with the buffer on vout and the matched branch on inn
 vsupply vdd 0 {vdd}
 vmeter vdd vdd_comparator 0
 
-* every source carries a steady current so that its branch converges at abstol 1e-19
+* every source carries a steady current so that its branch converges at the tight abstol
 rmeter_bleed vdd_comparator 0 1.8meg
 rcm_bleed cm_source 0 1meg
 rclk_bleed clock_source cm_source 3meg
@@ -25,11 +25,13 @@ vramp ramp 0 pwl(0 {ramp_center-ramp_span} {start} {ramp_center-ramp_span}
 rramp ramp y 10meg
 cy y 0 25p
 
+* next stage on vout, and the inp branch as in the analog top
 xbuffer y vout ib vdd 0 buffer
-xload vout 0 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+cnext vout 0 5p
+xsignal vout inp 0 sky130_fd_pr__res_high_po w=0.35 l=100
+xsignal_cap inp 0 sky130_fd_pr__cap_mim_m3_1 w=51.95 l=51.95
 
-* common mode with its source impedance, and the inn branch
-* 5.43 pF matches the 5 pF load plus the buffer's own output capacitance at vout
+* common mode with its source impedance, and the inn branch equal to the inp branch
 vcm cm_source 0 0.9
 rcm cm_source vcm 10k
 xbranch vcm inn 0 sky130_fd_pr__res_high_po w=0.35 l=100
@@ -39,7 +41,7 @@ xbranch_cap inn 0 sky130_fd_pr__cap_mim_m3_1 w=51.95 l=51.95
 vclk clock_source 0 pulse(0 {vdd} {period/2} 1u 1u {period/2-1u} {period})
 rclk clock_source clk 10k
 
-xcomparator vout inn clk out vdd_comparator 0 comparator
+xcomparator inp inn clk out vdd_comparator 0 comparator
 
 .option itl1=2000 itl2=500 itl4=200
 

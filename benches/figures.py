@@ -79,20 +79,24 @@ def calibration(time, waves, vdd, settle=2.5, average=1.0):
     }
 
 
-def tracking(time, waves, start, period, periods):
+def tracking(time, waves, start, period, periods, done):
+    if start < done + 1.0:
+        raise FigureError(f"tracking window starts at {start} s, less than 1 s after done at {done:.3f} s")
     stop = start + period * periods
     output = window_mean(time, waves["vout"], start, stop)
     electrode = window_mean(time, waves["ve"], start, stop)
-    supply = window_mean(time, waves["idd"], start, stop)
+    # spice currents flow into the positive terminal, so a source that delivers reads negative
+    supply = -window_mean(time, waves["idd"], start, stop)
+    common_mode = -window_mean(time, waves["icm"], start, stop)
     return {
         "error_mv": abs(1e3 * (output - electrode)),
         "residual_mv": 1e3 * (electrode - window_mean(time, waves["vcm"], start, stop)),
-        "idd_ua": abs(1e6 * supply),
+        "idd_ua": 1e6 * (supply + max(common_mode, 0.0)),
     }
 
 
 CAL_COLUMNS = ["vout", "ve", "rst_n", "done", "cmp_clk"] + [f"code{bit}" for bit in range(7)]
-TRACK_COLUMNS = CAL_COLUMNS + ["vcm", "idd"]
+TRACK_COLUMNS = CAL_COLUMNS + ["vcm", "idd", "icm"]
 
 
 def main(arguments):
@@ -111,8 +115,9 @@ def main(arguments):
             raise FigureError("usage: figures.py track START PERIOD COUNT")
         start, period, periods = float(arguments[1]), float(arguments[2]), int(arguments[3])
         calibrated = calibration(time, waves, vdd, settle=0.5, average=0.0)
+        done = crossing(time, waves["done"], vdd / 2, rising=True)
         figures = {"cal_time_s": calibrated["cal_time_s"], "final_code": calibrated["final_code"]}
-        figures.update(tracking(time, waves, start, period, periods))
+        figures.update(tracking(time, waves, start, period, periods, done))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

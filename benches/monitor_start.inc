@@ -1,7 +1,7 @@
 * initial guess for the whole monitor's operating point
 * the filter loop has a second, saturated solution, so newton must start near the right one
 .option itl1=2000
-.nodeset v(xmonitor.x)=0.9 v(xmonitor.y)=0.9 v(vout)=0.9 v(xmonitor.vt)=0.9 v(xmonitor.inn)=0.9
+.nodeset v(xmonitor.x)=0.9 v(xmonitor.y)=0.9 v(vout)=0.9 v(xmonitor.vt)=0.9 v(xmonitor.inp)=0.9 v(xmonitor.inn)=0.9
 + v(xmonitor.vcasn)=0.32 v(xmonitor.vcasn1)=0.32 v(xmonitor.vcasp)=0.75
 + v(xmonitor.xcore.xgm1.tp)=1.01 v(xmonitor.xcore.xgm1.tr)=1.01 v(xmonitor.xcore.xgm1.sp)=0.22 v(xmonitor.xcore.xgm1.sr)=0.22 v(xmonitor.xcore.xgm1.np)=0.185 v(xmonitor.xcore.xgm1.nr)=0.185
 + v(xmonitor.xcore.xgm1.pgate)={vdd-0.6} v(xmonitor.xcore.xgm1.qp)={vdd-0.32} v(xmonitor.xcore.xgm1.hp)={vdd-0.32}

@@ -4,7 +4,7 @@ vdd vdd 0 {vdd}
 
 * reference and common mode through their source impedances
 iref vdd iref 10n
-rref vdd iref 1g
+rref vdd iref 10g
 vcm0 vcm0 0 0.9
 rcm vcm0 vcm 10k
 

@@ -58,9 +58,9 @@ cnext vout 0 5p
 
 .control
 set num_threads=1
-save v(vout) v(ve) v(reset) v(done) v(cmp_clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(vcm) i(vsupply)
+save v(vout) v(ve) v(reset) v(done) v(cmp_clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(vcm) i(vsupply) i(vcmsource)
 * a 1 ms step limit keeps each strobe's regeneration within reach of the solver
 tran 1m 31.2 0 1m
-wrdata track.txt v(vout) v(ve) v(reset) v(done) v(cmp_clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(vcm) i(vsupply)
+wrdata track.txt v(vout) v(ve) v(reset) v(done) v(cmp_clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(vcm) i(vsupply) i(vcmsource)
 .endc
 .end

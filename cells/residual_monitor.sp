@@ -8,12 +8,15 @@ xdac code0 code1 code2 code3 code4 code5 code6 cal vt vcm ib_dac vdd vss trim_da
 
 xbuffer y vout ib_buf vdd vss buffer
 
-* comparator reference branch
-* 5.43 pf matches vout as the comparator sees it, the 5 pf next stage plus the buffer's own output
-xkickresistor vcm inn vss sky130_fd_pr__res_high_po w=0.35 l=100
-xkickcapacitor inn vss sky130_fd_pr__cap_mim_m3_1 w=51.95 l=51.95
+* comparator input branches
+* equal kit resistors and mims on both inputs, so kickback sees the same impedance at every corner
+* whatever the next stage hangs on vout
+xsignalresistor vout inp vss sky130_fd_pr__res_high_po w=0.35 l=100
+xsignalcapacitor inp vss sky130_fd_pr__cap_mim_m3_1 w=51.95 l=51.95
+xreferenceresistor vcm inn vss sky130_fd_pr__res_high_po w=0.35 l=100
+xreferencecapacitor inn vss sky130_fd_pr__cap_mim_m3_1 w=51.95 l=51.95
 
-xcomparator vout inn cmp_clk cmp vdd vss comparator
+xcomparator inp inn cmp_clk cmp vdd vss comparator
 
 * calibration short of the input
 xcalswitch ve vcm cal vdd vss tgate

@@ -94,11 +94,19 @@ def test_tracking_error_over_whole_periods():
     pulses = np.where(phase < 2e-4, 0.2, np.where(phase < 4e-4, -0.14, 0.0))
     ve = 0.91 + pulses
     waves = {"vout": np.full_like(time, 0.9106 - 2.5e-3), "ve": ve,
-             "vcm": np.full_like(time, 0.9), "idd": np.full_like(time, -3e-7)}
-    result = figures.tracking(time, waves, 2.0, 0.02, 50)
+             "vcm": np.full_like(time, 0.9), "idd": np.full_like(time, -3e-7),
+             "icm": np.full_like(time, -1.7e-8)}
+    result = figures.tracking(time, waves, 2.0, 0.02, 50, done=0.5)
     assert result["residual_mv"] == pytest.approx(10.0 + 0.6, abs=0.01)
     assert result["error_mv"] == pytest.approx(2.5, abs=0.01)
-    assert result["idd_ua"] == pytest.approx(0.3, abs=1e-6)
+    assert result["idd_ua"] == pytest.approx(0.317, abs=1e-6)
+
+    # current pushed into vcm by the monitor is already counted at vdd
+    waves["icm"] = np.full_like(time, 1.7e-8)
+    assert figures.tracking(time, waves, 2.0, 0.02, 50, done=0.5)["idd_ua"] == pytest.approx(0.3, abs=1e-6)
+
+    with pytest.raises(figures.FigureError):
+        figures.tracking(time, waves, 2.0, 0.02, 50, done=1.5)
 
 
 def test_missing_and_garbled_files(tmp_path):
