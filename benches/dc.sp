@@ -45,9 +45,10 @@ if settled > 0.1
 end
 
 * sweep outward from vcm in both directions, so each step starts from the last solution
-let worst_low = 1e9
-let worst_high = -1e9
-let segments = 0
+* results are carried in variables, because every sweep opens a plot of its own
+set worst_low = 1e9
+set worst_high = -1e9
+set segments = 0
 foreach direction 0.05 -0.05
   let stop = 0.9 + 4 * $direction
   dc vinput 0.9 $&stop $direction
@@ -60,21 +61,22 @@ foreach direction 0.05 -0.05
     if slope > 0
       let slope_db = 20 * log10(slope)
     end
-    if slope_db < worst_low
-      let worst_low = slope_db
+    if slope_db < $worst_low
+      set worst_low = "$&slope_db"
     end
-    if slope_db > worst_high
-      let worst_high = slope_db
+    if slope_db > $worst_high
+      set worst_high = "$&slope_db"
     end
-    let segments = segments + 1
+    let count = $segments + 1
+    set segments = "$&count"
     let index = index + 1
   end
 end
-if segments ne 8
+if $segments ne 8
   echo "error: expected 8 segments"
   quit 1
 end
-echo "gain_min_db = $&worst_low"
-echo "gain_max_db = $&worst_high"
+echo "gain_min_db = $worst_low"
+echo "gain_max_db = $worst_high"
 .endc
 .end

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reading and hand calculation (R1 to R13). Two further cases (C1, C2) came from a second reading of the plan. Changes made to the architecture while the first cut was built were reviewed in the same way by a reviewer with no part in them (D rows). Each row names the test or run that covers it, and its status now.
+The plan was reviewed before design by reading and hand calculation (R1 to R13). Two further cases (C1, C2) came from a second reading of the plan. Changes made to the architecture while the first cut was built (DAC polarity, the cal-switched half unit, the reset synchroniser, the bias replicas, the transconductor as built, the comparator's reference branch and the whole-circuit bench settings) were reviewed in the same way by a reviewer with no part in them (D rows). That review found no fault in the DAC, the half unit, the synchroniser's logic or the bias loops, and it did not cover rect, ac, dc, noise, the buffer, layout or the flow. Each row names the test or run that covers it, and its status now.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +87,28 @@ The plan was reviewed before design by reading and hand calculation (R1 to R13).
      - medium
      - The half unit is steered to vt only while cal is high, so dropping it after the search moves vt by half a step.
      - DAC bench prints the shift when cal falls (+0.281 mV at tt, +0.318 ss_cold, +0.244 ff_hot). ``make ctrl-bench`` residual check. Fixed.
+   * - D1
+     - After the reset synchroniser moved done to 27.0 s, the cal record ended 3.0 s after done, short of the 2.5 s settling and 1 s average that the figures need, so every cal row would fail.
+     - high
+     - The cal transient runs to 31 s.
+     - Cal bench at every corner in CI. Fixed.
+   * - D2
+     - The tracking window lay beyond the end of the record, and the first pulse arrived while ve was still shorted to vcm.
+     - medium
+     - Pulses start at 28 s and the record runs to 31.2 s. The figure script refuses a window that starts less than 1 s after done.
+     - Track bench in CI. pytest case for a window before done. Fixed.
+   * - D3
+     - The inn capacitor is a kit MIM that tracks the corner while the next stage on vout does not: with an ideal 5 pF on vout the threshold moved to +0.91 mV at ss_cold and -1.07 mV at ff_hot, against 0.5 mV.
+     - medium
+     - Both comparator inputs now reach the StrongARM through equal res_high_po and MIM branches, inp from vout and inn from vcm.
+     - Comparator threshold bench with an ideal 5 pF next stage at three corners, in CI. Fixed in the circuit.
+   * - D4
+     - The bias and rct benches fed the reference through 1 GOhm, which added 1.4 nA to the 10 nA reference, and the NMOS copies of the reference sit at a different drain voltage from the diode.
+     - low
+     - The benches now use 10 GOhm (0.14 nA). The copies' drain voltage is left for the corners work.
+     - Bias bench at three corners, in CI. Open for the copies.
+   * - D5
+     - The supply figure left out the 16 to 18 nA that the DAC draws from vcm.
+     - low
+     - idd_ua adds the current that the vcm source delivers.
+     - Track bench, pytest cases for both directions of the vcm current. Fixed.

@@ -32,7 +32,38 @@ The controller holds init and cal high in reset with code 64. The release of rst
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (no layout is drawn yet), from the CI run of `signoff run signoff/residual_monitor.toml` on the commit that added this table, unless the row says otherwise. Eight mismatch seeds run at each corner where a row asks for samples. That run took 31 min 42 s of wall time and 244 CPU minutes on 8 cores. One calibration run at tt takes about 4 CPU minutes.
+
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| offset after calibration (nominal) | at most 3 mV | 0.033 | 0.038 | 0.251 | met nominal |
+| offset after calibration (8 seeds) | at most 3 mV | 0.71 worst, one seed voided | 0.94 worst | 3.52 worst (code 0) | pending |
+| offset before trim (nominal; 8 seeds) | reported | +1.43; -30.4 to +15.0 | +1.64; -30.1 to +14.7 | +2.56; -34.8 to +20.0 | reported |
+| calibration time | at most 30 s | 25.8 | 25.8 | 25.8 | met |
+| tracking error, whole circuit | at most 6 mV | 0.61 | 0.63 | 0.41 | met |
+| supply current while tracking | at most 0.5 uA | 0.305 | | | met |
+| pulse rejection, first transconductor | at most 2 mV | 0.91 | 0.95 | 0.76 | met |
+| corner frequency | 0.4 to 2.5 Hz | 0.870 | no operating point | no operating point | pending |
+| attenuation at 50 Hz | at least 45 dB | 72.5 | no operating point | no operating point | pending |
+| DC gain over +/-200 mV | -1 to +1 dB | no operating point | no operating point | no operating point | pending |
+| buffer phase margin, 5 pF | at least 55 deg | 73.8 | 73.8 | 73.5 | met |
+| noise 0.05 to 5 Hz (.noise estimate) | at most 2 mVrms (stretch) | 2.26 | no operating point | no operating point | stretch, unmet |
+| model against transistors, f3db | at most 10% | 1.83 | no operating point | no operating point | pending |
+| controller bench failures, unknown outputs | 0 | 0, 0 | | | met |
+| controller flow: route violations, slack slow, slack fast | 0, at least 0 ns | 0, 1.52 ns, 0.18 ns | | | met |
+
+Block figures from runs outside CI (schematic, nominal):
+
+| figure | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|
+| rct Gm (pA/V) | 221 | 236 | 173 | benches/rct.sp with a 1 GOhm reference source |
+| rct open-loop gain | 606 | 682 | 375 | benches/rct.sp |
+| rct V_E (V) | 1.48 | 1.36 | 1.88 | benches/rct.sp |
+| DAC step (mV) | 0.525 | 0.598 | 0.451 | benches/dac.sp |
+| DAC shift when cal falls (mV) | 0.281 | 0.318 | 0.244 | benches/dac.sp |
+| comparator systematic threshold (mV) | 0.069 | 0.114 | 0.133 | benches/comparator.sp, before the input branches were made equal |
+
+The Python model (model/records.py, from block runs at each corner) gives a worst tracking error of 0.65 mV over 60 s records with the imbalance stepped to +/-7%, and over 10,000 seeds with 6 mV of untrimmed sigma and 0.8 mV of comparator sigma a residual sigma of 0.82 mV with 0.03% of seeds beyond 3 mV. The untrimmed offset measured on transistors is about 20 mV rms, so the model's 6 mV assumption is not yet met.
 
 ## Using it
 

@@ -32,7 +32,7 @@ Each entry is a failure met while designing, with its cause and its fix.
 
 **Open-loop gain at ff_hot.** The first output cascodes (M36 at L = 2 um, M37 and M38 at L = 4 um) gave an open-loop gain of 289 at ff, 60 C. Lengthening them to 4 um and 8 um gave 375.
 
-**Untrimmed offset over seeds.** Four mismatch seeds at tt put y at +13.6, +9.1, +39.0 and +3.6 mV from vcm (about 21 mV rms), and one seed lies beyond the trim range. The stack's current mismatch is multiplied by V_E, which is 1.5 V instead of the planned 1 V, and the short M15 is small in area. This is open (R8).
+**Untrimmed offset over seeds.** Four mismatch seeds at tt put y at +13.6, +9.1, +39.0 and +3.6 mV from vcm (about 21 mV rms), and one seed lies beyond the trim range. The stack's current mismatch is multiplied by V_E, which is 1.5 V instead of the planned 1 V, and the short M15 is small in area. This is open (R8). Eight seeds of the whole circuit at tt (cal bench, mismatch on) gave +15.0, +0.3, -30.4, -24.8, -28.9, +13.5, +0.8 and -24.0 mV before trim (about 20 mV rms), and every one of them calibrated to within 0.71 mV, with codes from 9 to 89. That run ended 3 s after done and its figures were taken with 2 s of settling and a 0.9 s average, so they are not the signed-off figures.
 
 ## Bias
 
@@ -61,6 +61,8 @@ Each entry is a failure met while designing, with its cause and its fix.
 **Hysteresis of 2.3 mV.** A NAND set-reset latch loaded the StrongARM outputs with a capacitance that depended on the held state. An inverter on each StrongARM output now feeds a NOR latch, so both outputs see equal loads.
 
 **Static current of 1.3 nA.** Minimum-length logic devices leaked (0.42 nA for one off pfet at tt). Every logic device is now at L = 0.5 um, for 4 to 10 pA at tt.
+
+**Reference branch that did not track the next stage.** A 5.43 pF MIM on inn matched vout only while the next stage was a kit MIM of the same corner. With an ideal 5 pF next stage the threshold moved to +0.91 mV at ss_cold and -1.07 mV at ff_hot. Both comparator inputs now reach the StrongARM through equal res_high_po and MIM branches (inp from vout, inn from vcm), so the kickback sees equal impedances whatever hangs on vout.
 
 **Systematic threshold of -0.93 mV.** The reference branch had 5.00 pF while vout presents 5.43 pF at high frequency (the 5 pF next stage plus the buffer's output), against a common-mode kick of about 30 mV. The reference capacitor is now 5.43 pF.
 
