@@ -32,12 +32,12 @@ The controller holds init and cal high in reset with code 64. The release of rst
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet), from the CI run of `signoff run signoff/residual_monitor.toml` on the commit that added this table, unless the row says otherwise. Eight mismatch seeds run at each corner where a row asks for samples. That run took 31 min 42 s of wall time and 244 CPU minutes on 8 cores. One calibration run at tt takes about 4 CPU minutes.
+All figures are from the schematic (no layout is drawn yet), from a CI run of `signoff run signoff/residual_monitor.toml` made before this table was written, unless the row says otherwise. Since that run only the DC bench's bookkeeping across its two sweeps has changed. Eight mismatch seeds run at each corner where a row asks for samples. That run took 31 min 42 s of wall time and 244 CPU minutes on 8 cores. One calibration run at tt takes about 4 CPU minutes.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
 | offset after calibration (nominal) | at most 3 mV | 0.033 | 0.038 | 0.251 | met nominal |
-| offset after calibration (8 seeds) | at most 3 mV | 0.71 worst, one seed voided | 0.94 worst | 3.52 worst (code 0) | pending |
+| offset after calibration (8 seeds) | at most 3 mV | 0.66 worst, one seed voided | 0.94 worst | 3.52 worst (code 0) | pending |
 | offset before trim (nominal; 8 seeds) | reported | +1.43; -30.4 to +15.0 | +1.64; -30.1 to +14.7 | +2.56; -34.8 to +20.0 | reported |
 | calibration time | at most 30 s | 25.8 | 25.8 | 25.8 | met |
 | tracking error, whole circuit | at most 6 mV | 0.61 | 0.63 | 0.41 | met |
