@@ -26,7 +26,7 @@ The plan was reviewed before design by reading and hand calculation (R1 to R13).
      - From a 0 V supply ramp x and y needed 30 s or more to reach vcm.
      - high
      - init switches hold x and y at vcm during reset.
-     - Cal bench from a 0 V ramp at tt. Closed at tt; ss_cold and ff_hot run in CI.
+     - Cal bench from a 0 V ramp: calibrated at tt, ss_cold and ff_hot (nominal offsets after 0.033, 0.038 and 0.251 mV). Closed.
    * - R4
      - The feed of each input node and the stack current were set apart, so a 10 mV error in vcasn gave 35 mV of offset.
      - high
@@ -36,7 +36,7 @@ The plan was reviewed before design by reading and hand calculation (R1 to R13).
      - x swung 1.5 times y, which cost headroom and DC gain at the ends.
      - medium
      - Followers remove the loading and four equal cells give x = y at DC.
-     - dc bench segments at three corners and eight seeds, in CI. Open until the ss_cold figures are in.
+     - dc bench segments at three corners and eight seeds, in CI. The bench finds no operating point yet, so this is open.
    * - R6
      - With the thesis's 30 dB open-loop gain, H(0) was -0.84 dB.
      - high
@@ -51,17 +51,17 @@ The plan was reviewed before design by reading and hand calculation (R1 to R13).
      - Trim range shrinks to about +/-25 mV at ff_hot, and a pseudo-differential cell has more mismatch sources than budgeted.
      - high
      - Large devices in Gm1 and Gm2, no lvt in matched paths, final code printed with a flag at 0 and 127.
-     - Four seeds of the biquad at tt gave +13.6, +9.1, +39.0 and +3.6 mV at y (about 21 mV rms), one beyond the range. The V_E of 1.5 V instead of 1 V is the main cause. Open.
+     - Cal bench, eight seeds a corner: untrimmed offsets from -30.4 to +15.0 mV at tt and -34.8 to +20.0 mV at ff_hot (about 20 mV rms). ff_hot seed 3 ends at code 0 with 3.52 mV left. The V_E of 1.5 V instead of 1 V is the main cause. Open.
    * - R9
      - Junction leakage of a wide M15 at the stack top, all of one sign, at 60 C.
      - high
      - Followers supply the leakage.
-     - Cal bench at ff_hot in CI. Open.
+     - Cal bench at ff_hot: nominal offset after calibration 0.251 mV, before 2.56 mV. Closed at nominal; the seeds are R8.
    * - R10
      - M15's Cgd carried the pulses into the shared vcasn.
      - medium
      - Gm1 has its own vcasn1 from its own replica.
-     - rect bench: 1.21 mV at tt (limit 2 mV). ss_cold and ff_hot in CI.
+     - rect bench: 0.91 (tt), 0.95 (ss_cold) and 0.76 mV (ff_hot) against 2 mV. 50 Hz attenuation at the corners waits for the operating-point fix. Closed for rectification.
    * - R11
      - Kickback landed on unequal impedances at inp and inn.
      - medium
@@ -76,7 +76,7 @@ The plan was reviewed before design by reading and hand calculation (R1 to R13).
      - Whole-circuit transients could exceed CI's time.
      - medium
      - One run measured first, faults aimed at short benches.
-     - One cal run at tt takes 4.0 CPU minutes (ngspice, one thread). CI wall time is recorded in the README.
+     - One cal run at tt takes 4.0 CPU minutes (ngspice, one thread). A whole CI run took 31 min 42 s of wall time (244 CPU minutes on 8 cores). Closed for now.
    * - C1
      - A 200 fF coupling from ve to y in the layout would leave the corner frequency unchanged but cut 50 Hz attenuation to 42 dB, and only f3db was planned on the extracted core.
      - high

@@ -46,7 +46,7 @@ Each entry is a failure met while designing, with its cause and its fix.
 
 **abstol.** At abstol = 1e-19 ngspice found no operating point once the bias and a transconductor shared a deck, and fell back silently to a transient operating point that left vcasp at 1.79 V and y at 0 V. The same setting made the transient time step collapse (0.6 ms of the rectification bench in five minutes). abstol = 1e-15 converges and runs the rectification bench in 43 s, and 1e-16 against 1e-15 moved Gm, V_E and the stack current by under 0.1%. The project uses 1e-15, 1 fA against a smallest measured difference of about 0.4 pA.
 
-**Operating point of the whole filter.** With the filter loop closed, Newton's method, gmin stepping and source stepping all failed, and the transient fallback returned x and y near 0 V. The AC, DC and noise benches start from a node set on x, y, vout and the cascode voltages with a larger iteration limit, and they refuse to print a figure when y is not within 100 mV of vcm.
+**Operating point of the whole filter.** With the filter loop closed, Newton's method, gmin stepping and source stepping all failed, and the transient fallback returned x and y near 0 V. The AC, DC and noise benches start from a node set on x, y, vout and the cascode voltages with a larger iteration limit, and they refuse to print a figure when y is not within 100 mV of vcm. The node set is enough at tt without mismatch, but not at ss_cold or ff_hot nor with mismatch on, and the DC sweep loses the right branch between its 50 mV steps. A continuation from the init-clamped solution, sweeping the init drive from 1.8 V down (the clamped operating point always converges), stopped at 0.65 V of drive at ss_cold with every point needing gmin stepping. The operating point of the closed filter is open.
 
 **Strobe regeneration in the whole-circuit transient.** The calibration run stopped with "time step too small" at the first comparator strobe, the trouble node moving between the set-reset latch, the controller's bridge outputs and the supply source. A comparator alone with a 10 us clock edge reproduced it. A charge tolerance of 1e-21 C was the cause (1e-16 C, 2 uV on 50 pF, passes), together with the 20 ms step limit, which let the solver arrive at a strobe from far away. The whole-circuit benches now use chgtol = 1e-16 and a 1 ms step limit, and the controller's bridge outputs have 10 us edges, because with 1 us edges one run in three still stopped at a strobe. A calibration run at tt then takes 4.0 CPU minutes.
 
