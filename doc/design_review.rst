@@ -76,7 +76,7 @@ The plan was reviewed before design by reading and hand calculation (R1 to R13).
      - Whole-circuit transients could exceed CI's time.
      - medium
      - One run measured first, faults aimed at short benches.
-     - One cal run at tt takes 4.0 CPU minutes (ngspice, one thread). A whole CI run took 31 min 42 s of wall time (244 CPU minutes on 8 cores). Closed for now.
+     - One cal run at tt takes 4.0 CPU minutes (ngspice, one thread). A whole CI run took 31 min 42 s of wall time (244 CPU minutes on 8 cores), the last one 29 min 56 s. Closed for now.
    * - C1
      - A 200 fF coupling from ve to y in the layout would leave the corner frequency unchanged but cut 50 Hz attenuation to 42 dB, and only f3db was planned on the extracted core.
      - high

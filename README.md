@@ -32,7 +32,7 @@ The controller holds init and cal high in reset with code 64. The release of rst
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet), from a CI run of `signoff run signoff/residual_monitor.toml` made before this table was written, unless the row says otherwise. Since that run only the DC bench's bookkeeping across its two sweeps has changed. Eight mismatch seeds run at each corner where a row asks for samples. That run took 31 min 42 s of wall time and 244 CPU minutes on 8 cores. One calibration run at tt takes about 4 CPU minutes.
+All figures are from the schematic (no layout is drawn yet), from a CI run of `signoff run signoff/residual_monitor.toml` made before this table was written, unless the row says otherwise. Since that run only the DC bench's bookkeeping across its two sweeps has changed. Eight mismatch seeds run at each corner where a row asks for samples. That run took 31 min 42 s of wall time and 244 CPU minutes on 8 cores, and the final CI run of this commit's predecessor 29 min 56 s. One calibration run at tt takes about 4 CPU minutes.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -45,7 +45,7 @@ All figures are from the schematic (no layout is drawn yet), from a CI run of `s
 | pulse rejection, first transconductor | at most 2 mV | 0.91 | 0.95 | 0.76 | met |
 | corner frequency | 0.4 to 2.5 Hz | 0.870 | no operating point | no operating point | pending |
 | attenuation at 50 Hz | at least 45 dB | 72.5 | no operating point | no operating point | pending |
-| DC gain over +/-200 mV | -1 to +1 dB | no operating point | no operating point | no operating point | pending |
+| DC gain over +/-200 mV | -1 to +1 dB | no operating point | no operating point | -0.098 to -0.065 (seed 3 only) | pending |
 | buffer phase margin, 5 pF | at least 55 deg | 73.8 | 73.8 | 73.5 | met |
 | noise 0.05 to 5 Hz (.noise estimate) | at most 2 mVrms (stretch) | 2.26 | no operating point | no operating point | stretch, unmet |
 | model against transistors, f3db | at most 10% | 1.83 | no operating point | no operating point | pending |
