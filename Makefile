@@ -1,5 +1,6 @@
 SHELL := /bin/bash
 CONFIG := signoff/residual_monitor.toml
+CONFIGS := signoff/residual_monitor.toml signoff/biquad.toml
 BUILD := build
 
 .PHONY: all rtl generated ctrl-bench test pytest signoff clean
@@ -33,7 +34,7 @@ pytest:
 	python3 -m pytest -q tests
 
 signoff: rtl generated
-	signoff run $(CONFIG)
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: pytest signoff
 
