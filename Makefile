@@ -3,7 +3,7 @@ CONFIG := signoff/residual_monitor.toml
 CONFIGS := signoff/residual_monitor.toml signoff/biquad.toml
 BUILD := build
 
-.PHONY: all rtl generated ctrl-bench test pytest signoff clean
+.PHONY: all rtl generated ctrl-bench test pytest signoff crossings clean
 
 all: rtl
 	signoff sim $(CONFIG) cal --corner tt --samples 0
@@ -37,6 +37,9 @@ signoff: rtl generated
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: pytest signoff
+
+crossings: rtl generated
+	bash tools/crossings.sh
 
 clean:
 	rm -rf $(BUILD)

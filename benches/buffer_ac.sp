@@ -17,7 +17,25 @@ xamplifier y inn out ib vdd_buffer 0 buffer_amplifier
 lloop out inn 1e12
 cinject inn inject 1
 vinject inject 0 dc 0 ac 1
-xload out 0 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+
+* next stage, 5 pF in three mim units
+xload1 out 0 sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
+xload2 out 0 sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
+xload3 out 0 sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
+
+* comparator input branch on the output, as in the analog top, comparator idle
+vcm cm_source 0 0.9
+rcm cm_source vcm 10k
+xsignalresistor out inp 0 sky130_fd_pr__res_high_po w=0.35 l=100
+xsignalcapacitor1 inp 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xsignalcapacitor2 inp 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xsignalcapacitor3 inp 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xreferenceresistor vcm inn_reference 0 sky130_fd_pr__res_high_po w=0.35 l=100
+xreferencecapacitor1 inn_reference 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xreferencecapacitor2 inn_reference 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xreferencecapacitor3 inn_reference 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+rclock clock 0 1k
+xcomparator inp inn_reference clock cmp vdd 0 comparator
 
 * closed loop for the step and the input range
 iib2 vdd ib2 10n
@@ -25,10 +43,16 @@ rib2 vdd ib2 1g
 vstep step_source 0 dc 0.9 pwl(0 0.9 100u 0.9 101u 0.91)
 rstep step_source step 100k
 xbuffer step vout ib2 vdd 0 buffer
-xload2 vout 0 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+xstepload1 vout 0 sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
+xstepload2 vout 0 sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
+xstepload3 vout 0 sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
+xstepresistor vout stepinp 0 sky130_fd_pr__res_high_po w=0.35 l=100
+xstepcapacitor1 stepinp 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xstepcapacitor2 stepinp 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xstepcapacitor3 stepinp 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 .option itl1=2000 itl2=500
-.nodeset v(out)=0.9 v(inn)=0.9 v(vout)=0.9
+.nodeset v(out)=0.9 v(inn)=0.9 v(vout)=0.9 v(inp)=0.9 v(stepinp)=0.9
 
 .control
 set num_threads=1

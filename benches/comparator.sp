@@ -29,13 +29,20 @@ cy y 0 25p
 xbuffer y vout ib vdd 0 buffer
 cnext vout 0 5p
 xsignal vout inp 0 sky130_fd_pr__res_high_po w=0.35 l=100
-xsignal_cap inp 0 sky130_fd_pr__cap_mim_m3_1 w=51.95 l=51.95
+xsignal_cap1 inp 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xsignal_cap2 inp 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xsignal_cap3 inp 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+cwire_vout vout 0 30f
+cwire_inp inp 0 20f
 
 * common mode with its source impedance, and the inn branch equal to the inp branch
 vcm cm_source 0 0.9
 rcm cm_source vcm 10k
 xbranch vcm inn 0 sky130_fd_pr__res_high_po w=0.35 l=100
-xbranch_cap inn 0 sky130_fd_pr__cap_mim_m3_1 w=51.95 l=51.95
+xbranch_cap1 inn 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xbranch_cap2 inn 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xbranch_cap3 inn 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+cwire_inn inn 0 20f
 
 * strobe with 1 us edges, high for half a period
 vclk clock_source 0 pulse(0 {vdd} {period/2} 1u 1u {period/2-1u} {period})

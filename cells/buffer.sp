@@ -21,6 +21,12 @@ xloadp first mirror vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=
 
 * output stage and miller capacitor
 * no nulling resistor: the right-half-plane zero gm/cc sits near 30 times the unity-gain frequency
-xdrive out first vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58
-xcompensation first out sky130_fd_pr__cap_mim_m3_1 w=34 l=34
+xdrive out first vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=4 ad=17.4 as=26.1 pd=121.16 ps=181.74
+xcompensation1 first out sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+xcompensation2 first out sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+
+* estimated wire loads
+cwirefirst first vss 5f
+cwiremirror mirror vss 3f
+cwiretail tail vss 3f
 .ends

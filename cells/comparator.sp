@@ -48,4 +48,11 @@ xoutp out qb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 p
 xoutn out qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdummyp dummy q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdummyn dummy q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* estimated wire loads, equal on each side of the latch
+cwiredp dp vss 3f
+cwiredn dn vss 3f
+cwirexp xp vss 3f
+cwirexn xn vss 3f
+cwiretail tail vss 2f
 .ends

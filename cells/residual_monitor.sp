@@ -11,10 +11,21 @@ xbuffer y vout ib_buf vdd vss buffer
 * comparator input branches
 * equal kit resistors and mims on both inputs, so kickback sees the same impedance at every corner
 * whatever the next stage hangs on vout
+* three 30 um mim units a side, 5.45 pF, the largest unit the layout generator draws
 xsignalresistor vout inp vss sky130_fd_pr__res_high_po w=0.35 l=100
-xsignalcapacitor inp vss sky130_fd_pr__cap_mim_m3_1 w=51.95 l=51.95
+xsignalcapacitor1 inp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xsignalcapacitor2 inp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xsignalcapacitor3 inp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xreferenceresistor vcm inn vss sky130_fd_pr__res_high_po w=0.35 l=100
-xreferencecapacitor inn vss sky130_fd_pr__cap_mim_m3_1 w=51.95 l=51.95
+xreferencecapacitor1 inn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xreferencecapacitor2 inn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xreferencecapacitor3 inn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* estimated wire loads, equal on both comparator inputs
+cwirevout vout vss 30f
+cwireinp inp vss 20f
+cwireinn inn vss 20f
+cwirevt vt vss 20f
 
 xcomparator inp inn cmp_clk cmp vdd vss comparator
 
