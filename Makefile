@@ -43,3 +43,7 @@ crossings: rtl generated
 
 clean:
 	rm -rf $(BUILD)
+
+.PHONY: halving
+halving: rtl generated
+	python3 tools/halving.py --out $(BUILD)/halving -j 3 cal track rect ac dc

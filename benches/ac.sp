@@ -36,16 +36,23 @@ cnext vout 0 5p
 .control
 set num_threads=1
 
-* refuse a fallback operating point that left the filter off its common mode
+* refuse a start that left the filter off its working branch
+* the saturated solution puts y near 0 V, while an untrimmed offset stays within 0.25 V
 op
 let settled = abs(v(xmonitor.y) - 0.9)
-if settled > 0.1
+if settled > 0.25
   echo "error: operating point not found, y sits at $&v(xmonitor.y) V"
   quit 1
 end
+
+* the ac run makes its own start, so it must pass dc too (the dc bench judges the gain itself)
 ac dec 40 1m 1k
 let gain = vdb(vout) - vdb(ve)
 meas ac gain_dc find gain at=1m
+if abs(gain_dc) > 3
+  echo "error: ac gain at 1 mHz is $&gain_dc dB, the ac run's operating point is off the working branch"
+  quit 1
+end
 let corner_level = gain_dc - 3
 meas ac f3db when gain=corner_level fall=1
 meas ac gain_50 find gain at=50

@@ -47,6 +47,16 @@ rcmpclk cmp_clk_b cmp_clk 1k
 rcmp cmp cmpin 1k
 ccmp cmpin 0 5f
 
+* step limit
+* strobes and code changes start on clock and bridge edges, which are breakpoints, so no strobe needs its own window
+* ngspice merges breakpoints closer than 5e-5 tmax and stops below a step of 1e-11 tmax, so the merge distance
+* must stay under the 1 us source edges (250 ns and 50 fs at 5 ms)
+.param tmax=5m
+.csparam tmax={tmax}
+
+* klu takes about a sixth off the cost of a time point; it stays out of the shared options because it breaks .noise
+.options klu
+
 * monitor and its next stage
 xmonitor ve vout vcm iref code0 code1 code2 code3 code4 code5 code6 init cal cmp_clk cmp vdd 0 residual_monitor
 cnext vout 0 5p
@@ -54,8 +64,11 @@ cnext vout 0 5p
 .control
 set num_threads=1
 save v(vout) v(ve) v(reset) v(done) v(cmp_clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
-* a 1 ms step limit keeps each strobe's regeneration within reach of the solver
-tran 1m 31 0 1m
+* start from the discharged circuit, the exact state at t = 0 where every source is zero
+* the operating point there is singular (xdac.load2) and is reached only through gmin stepping,
+* whose iterates also pass through the kit's res_xhigh_po expressions
+tran 1m 31 0 $&tmax uic
+rusage time totiter accept rejected
 wrdata cal.txt v(vout) v(ve) v(reset) v(done) v(cmp_clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 .endc
 .end

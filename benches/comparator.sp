@@ -98,7 +98,9 @@ end
 
 if found = 2
   let thr_mv = (thr_up_mv + thr_down_mv)/2
+  let thr_magnitude_mv = abs(thr_mv)
   echo "thr_mv = $&thr_mv"
+  echo "thr_magnitude_mv = $&thr_magnitude_mv"
 end
 
 * static current in the hold phase and in reset, away from the edges

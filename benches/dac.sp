@@ -55,9 +55,27 @@ cvt vt 0 50f
 
 xdac code0 code1 code2 code3 code4 code5 code6 cal vt vcm ib_dac vdd_dac 0 trim_dac
 
+* the same dac fed by the circuit's own bias from the 10 nA reference
+* its other outputs sink into a separate 0.9 V source
+* the bias needs source stepping at every point, so it is held unpowered until the last two operating points
+vcircuit vdd_circuit 0 {vdd}
+vrefsupply refsupply 0 {vdd}
+ireference refsupply iref 10n
+rreference refsupply iref 10g
+vbiasload biasload 0 0.9
+vcmcircuit cm_circuit_source 0 0.9
+rcmcircuit cm_circuit_source vcm_circuit 10k
+xbias iref vcm_circuit vcasn vcasn1 vcasp biasload biasload biasload biasload ib_bias biasload vdd_circuit 0 bias
+vibdac ib_bias ib_circuit 0
+cvtcircuit vt_circuit 0 50f
+xdaccircuit code0 code1 code2 code3 code4 code5 code6 cal vt_circuit vcm_circuit ib_circuit vdd_circuit 0 trim_dac
+
 .control
 set num_threads=1
-save vt vcm cal_source ib_dac xdac.load2 vdac#branch vcmsource#branch vsupply#branch @r.xdac.xload0.rend1[i]
+alter vcircuit dc = 0
+alter vrefsupply dc = 0
+alter ireference dc = 0
+save vt vcm vt_circuit vcm_circuit vibdac#branch cal_source ib_dac xdac.load2 vdac#branch vcmsource#branch vsupply#branch @r.xdac.xload0.rend1[i]
 
 * code sweep with cal high
 dc vsweep 0 127 1
@@ -137,6 +155,7 @@ echo "cal_shift_mv = $&cal_shift_mv"
 * major carry, 63 to 64 at 1 ms
 let high = v(cal_source)[0]
 alter vcal dc = $&high
+set supplyhigh = "$&high"
 alter vsweep dc = 63
 tran 1u 6m 0 20u
 let final = {$sweep_plot}.output[64]
@@ -181,5 +200,20 @@ echo "step_start_error_mv = $&step_start_error_mv"
 echo "step_end_error_mv = $&step_end_error_mv"
 echo "step_settle_us = $&step_settle_us"
 echo "step_glitch_mv = $&step_glitch_mv"
+
+* circuit bias at codes 0 and 127, cal high
+alter vcircuit dc = $supplyhigh
+alter vrefsupply dc = $supplyhigh
+alter ireference dc = 10n
+alter vsweep dc = 0
+op
+let circuit0 = v(vt_circuit) - v(vcm_circuit)
+let ib_circuit_na = 1e9 * i(vibdac)
+echo "ib_circuit_na = $&ib_circuit_na"
+set circuitzero = "$&circuit0"
+alter vsweep dc = 127
+op
+let lsb_circuit_mv = 1e3 * (v(vt_circuit) - v(vcm_circuit) - $circuitzero) / 127
+echo "lsb_circuit_mv = $&lsb_circuit_mv"
 .endc
 .end

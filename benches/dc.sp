@@ -10,7 +10,12 @@ ireference vdd iref 10n
 rreference vdd iref 10g
 
 * input through the electrode's series resistance
-vinput source 0 0.9
+* a staircase over vcm +/- 200 mV in 50 mV steps, each held 4 s
+* the .dc sweep cannot carry newton along the closed filter at every corner, so each level
+* settles in a transient instead
+* the first 2 s stay at vcm, the length of the power-up start, which may run on the source's own time
+vinput source 0 pwl(0 0.9 2 0.9 2.5 0.7 6.5 0.7 6.51 0.75 10.5 0.75 10.51 0.80 14.5 0.80 14.51 0.85 18.5 0.85
++ 18.51 0.90 22.5 0.90 22.51 0.95 26.5 0.95 26.51 1.00 30.5 1.00 30.51 1.05 34.5 1.05 34.51 1.10 38.5 1.10)
 rseries source ve 5k
 
 * static controls through the drive resistance of a logic cell
@@ -35,48 +40,79 @@ cnext vout 0 5p
 
 .control
 set num_threads=1
+save v(ve) v(vout) v(xmonitor.y)
+tran 10m 38.5 0 20m
 
-* refuse a fallback operating point that left the filter off its common mode
-op
-let settled = abs(v(xmonitor.y) - 0.9)
-if settled > 0.1
-  echo "error: operating point not found, y sits at $&v(xmonitor.y) V"
-  quit 1
-end
-
-* sweep outward from vcm in both directions, so each step starts from the last solution
-* results are carried in variables, because every sweep opens a plot of its own
-set worst_low = 1e9
-set worst_high = -1e9
-set segments = 0
-foreach direction 0.05 -0.05
-  let stop = 0.9 + 4 * $direction
-  dc vinput 0.9 $&stop $direction
-  let input = v(ve)
-  let output = v(vout)
-  let index = 0
-  while index < length(input) - 1
-    let slope = (output[index+1] - output[index]) / (input[index+1] - input[index])
-    let slope_db = -200
-    if slope > 0
-      let slope_db = 20 * log10(slope)
-    end
-    if slope_db < $worst_low
-      set worst_low = "$&slope_db"
-    end
-    if slope_db > $worst_high
-      set worst_high = "$&slope_db"
-    end
-    let count = $segments + 1
-    set segments = "$&count"
-    let index = index + 1
+* each level at its end and 1 s earlier, and its branch
+let level_end = vector(9) * 4 + 6.5
+let input = vector(9)
+let output = vector(9)
+let input_early = vector(9)
+let output_early = vector(9)
+let index = 0
+while index < 9
+  let stop = level_end[index]
+  let start = stop - 0.2
+  let early_stop = stop - 1
+  let early_start = early_stop - 0.2
+  let ve_level = -1
+  let vout_level = -1
+  let ve_early = -1
+  let vout_early = -1
+  let y_level = -1
+  meas tran ve_level avg v(ve) from=$&start to=$&stop
+  meas tran vout_level avg v(vout) from=$&start to=$&stop
+  meas tran ve_early avg v(ve) from=$&early_start to=$&early_stop
+  meas tran vout_early avg v(vout) from=$&early_start to=$&early_stop
+  meas tran y_level find v(xmonitor.y) at=$&stop
+  if ve_level < 0 or vout_level < 0 or ve_early < 0 or vout_early < 0 or y_level < 0
+    echo "error: a measure found no value at the level ending at $&stop s"
+    quit 1
   end
+  if abs(y_level - ve_level) > 0.25
+    echo "error: lost the working branch at ve = $&ve_level V, y sits at $&y_level V"
+    quit 1
+  end
+  let input[index] = ve_level
+  let output[index] = vout_level
+  let input_early[index] = ve_early
+  let output_early[index] = vout_early
+  let index = index + 1
 end
-if $segments ne 8
-  echo "error: expected 8 segments"
+
+* slope over each 50 mV segment, at the levels' ends and 1 s earlier
+let worst_low = 1e9
+let worst_high = -1e9
+let settling = 0
+let index = 0
+while index < 8
+  let slope = (output[index+1] - output[index]) / (input[index+1] - input[index])
+  let slope_early = (output_early[index+1] - output_early[index]) / (input_early[index+1] - input_early[index])
+  if slope <= 0 or slope_early <= 0
+    echo "error: segment from ve = $&input[index] V has slope $&slope"
+    quit 1
+  end
+  let slope_db = 20 * log10(slope)
+  let change = abs(slope_db - 20 * log10(slope_early))
+  if change > settling
+    let settling = change
+  end
+  if slope_db < worst_low
+    let worst_low = slope_db
+  end
+  if slope_db > worst_high
+    let worst_high = slope_db
+  end
+  let index = index + 1
+end
+
+* a segment whose slope still moves by 0.02 dB in the last second has not settled
+if settling > 0.02
+  echo "error: a segment's slope moved $&settling dB in the last second of its level"
   quit 1
 end
-echo "gain_min_db = $worst_low"
-echo "gain_max_db = $worst_high"
+echo "gain_min_db = $&worst_low"
+echo "gain_max_db = $&worst_high"
+echo "settling_db = $&settling"
 .endc
 .end

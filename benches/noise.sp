@@ -36,14 +36,23 @@ cnext vout 0 5p
 .control
 set num_threads=1
 
-* refuse a fallback operating point that left the filter off its common mode
+* refuse a start that left the filter off its working branch
+* the saturated solution puts y near 0 V, while an untrimmed offset stays within 0.25 V
 op
 let settled = abs(v(xmonitor.y) - 0.9)
-if settled > 0.1
+if settled > 0.25
   echo "error: operating point not found, y sits at $&v(xmonitor.y) V"
   quit 1
 end
+
+* the noise run makes its own start: its output over input noise is the gain, which must pass 0.05 Hz
 noise v(vout) vinput dec 40 0.05 5
+setplot noise1
+let gain_low = 20 * log10(onoise_spectrum[0] / inoise_spectrum[0])
+if abs(gain_low) > 3
+  echo "error: noise run gain at 0.05 Hz is $&gain_low dB, its operating point is off the working branch"
+  quit 1
+end
 setplot noise2
 let total = 1e3 * inoise_total
 echo "vn_mvrms = $&total"

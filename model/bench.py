@@ -31,6 +31,7 @@ HIGH_FREQUENCY = 10.0
 SWEEP_LIMIT = 0.25
 SWEEP_STEP = 0.05
 SPICE_TIMEOUT = 1500
+DC_GAIN_LIMIT = 3.0
 
 
 class BenchError(Exception):
@@ -106,10 +107,10 @@ def read_biquad(path):
         if not line.lower().startswith("x"):
             continue
         name, nodes, model, parameters = instance_parts(line)
-        if model == "rct":
-            if len(nodes) != len(RCT_PORTS):
-                raise BenchError(f"{name} has {len(nodes)} nodes, rct has {len(RCT_PORTS)}")
+        # a transconductor is any subcircuit with the rct ports, whatever its name
+        if not CAPACITOR.search(model) and model != "tgate" and len(nodes) == len(RCT_PORTS):
             pins = dict(zip(RCT_PORTS, nodes))
+            pins["cell"] = model
             for pin in ("vcasn", "vcasp", "ib"):
                 if pins[pin] not in BIAS_NETS:
                     raise BenchError(f"{name} takes {pin} from {pins[pin]}, which is no output of bias")
@@ -159,7 +160,7 @@ def spiceinit(folder):
         handle.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
 
 
-def run_spice(folder, name, deck):
+def run_spice(folder, name, deck, power_up=False):
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as handle:
         handle.write(deck)
@@ -179,8 +180,9 @@ def run_spice(folder, name, deck):
         lowered = line.lower()
         if ("error" in lowered and "reltol" not in lowered) or "aborted" in lowered or "singular" in lowered:
             raise BenchError(f"{name}: {line.strip()}")
-        # a transient operating point leaves femtoampere nodes where the ramp stopped
-        if "transient op" in lowered:
+        # a transient operating point leaves femtoampere nodes where the ramp stopped,
+        # unless the deck asked for a power-up long enough for the filter to settle
+        if "transient op" in lowered and not power_up:
             raise BenchError(f"{name}: no dc operating point, ngspice fell back to a transient one")
     return log
 
@@ -211,7 +213,7 @@ def cell_deck(role, found, drive, environment, folder):
     for pin in PINS:
         lines.append(f"v{pin} {pin} vcm dc 0 ac {1 if pin == drive else 0}\n")
     for index, pins in enumerate(found):
-        lines.append(f"x{role}_{index} inp inr out {pins['vcasn']} {pins['vcasp']} {pins['ib']} vdd 0 rct\n")
+        lines.append(f"x{role}_{index} inp inr out {pins['vcasn']} {pins['vcasp']} {pins['ib']} vdd 0 {pins['cell']}\n")
 
     currents = " ".join(f"i(v{pin})" for pin in PINS)
     control = [".control", "set num_threads=1", "op",
@@ -291,9 +293,22 @@ def cell_parameters(folder, capacitors):
     return cells, capacitance
 
 
+def check_ports(cells, folder):
+    """Each transconductor's subcircuit, read from its own cell file, must have the rct ports in order."""
+    for name in sorted({pins["cell"] for found in cells.values() for pins in found}):
+        path = os.path.join(folder, f"{name}.sp")
+        if not os.path.isfile(path):
+            raise BenchError(f"no cell file {path} for subcircuit {name}")
+        with open(path) as handle:
+            ports, body = subcircuit_body(handle.read(), name)
+        if tuple(ports) != RCT_PORTS:
+            raise BenchError(f"{name} has ports {' '.join(ports)}, expected {' '.join(RCT_PORTS)}")
+
+
 def measure_cells(environment):
     folder = environment["folder"]
     cells, capacitors = read_biquad(os.path.join(ROOT, "cells", "biquad.sp"))
+    check_ports(cells, os.path.join(ROOT, "cells"))
     for role, found in cells.items():
         for drive in PINS:
             run_spice(folder, f"{role}_{drive}", cell_deck(role, found, drive, environment, folder))
@@ -339,11 +354,23 @@ def transistor_deck(environment, folder):
             f".include {ROOT}/benches/monitor_start.inc\n\n"
             ".control\n"
             "set num_threads=1\n"
+            "op\n"
+            "if abs(v(xmonitor.y) - 0.9) > 0.25\n"
+            "  echo \"error: operating point not found, y sits at $&v(xmonitor.y) V\"\n"
+            "  quit 1\n"
+            "end\n"
             "ac dec 40 1m 1k\n"
             "let gain = vdb(vout) - vdb(ve)\n"
             f"wrdata {folder}/transistor_ac.txt gain\n"
             ".endc\n"
             ".end\n")
+
+
+def check_branch(frequency, gain_db):
+    """The filter must pass its lowest frequency, which the saturated solution does not."""
+    if len(frequency) < 1 or not math.isfinite(gain_db[0]) or abs(gain_db[0]) > DC_GAIN_LIMIT:
+        raise BenchError(f"transistor ac gain at {frequency[0]:g} Hz is {gain_db[0]:.3f} dB: "
+                         "its operating point is off the working branch")
 
 
 def corner_from_response(frequency, gain_db):
@@ -405,8 +432,9 @@ def main():
     sweep = read_table(os.path.join(folder, "gm1_sweep.txt"), 2)
     rectification = monitor.rectification_shift(sweep[:, 0], sweep[:, 1], gm=parameters["gm1"]["gm_inp"])
 
-    run_spice(folder, "transistor", transistor_deck(environment, folder))
+    run_spice(folder, "transistor", transistor_deck(environment, folder), power_up=True)
     response = read_table(os.path.join(folder, "transistor_ac.txt"), 2)
+    check_branch(response[:, 0], response[:, 1])
     transistor_hz = corner_from_response(response[:, 0], response[:, 1])
     model_hz = biquad.corner_frequency()
 

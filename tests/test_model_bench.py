@@ -239,3 +239,71 @@ def test_run_spice_fails_without_ngspice(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(bench.BenchError):
         bench.run_spice(str(tmp_path), "deck", "title\n.end\n")
+
+
+MATCHED = os.path.join(os.path.dirname(__file__), "cases", "model_biquad_matched.sp")
+
+
+def write_cell(folder, name, ports):
+    (folder / f"{name}.sp").write_text(f".subckt {name} {ports}\nm1 out inp vss vss nch\n.ends\n")
+
+
+def test_each_role_keeps_its_own_subcircuit(tmp_path):
+    cells, capacitors = bench.read_biquad(MATCHED)
+    assert [cells[role][0]["cell"] for role in ("gm1", "gm2", "gm3", "gm4")] == \
+        ["rct_matched", "rct_matched", "rct", "rct"]
+    assert cells["gm2"][0]["vcasn"] == "vcasn1"
+    environment = {"header": "h", "netlist": "n"}
+    assert "xgm1_0 inp inr out vcasn1 vcasp ib_gm1 vdd 0 rct_matched" in \
+        bench.cell_deck("gm1", cells["gm1"], "inp", environment, "/run")
+    assert "xgm3_0 inp inr out vcasn vcasp ib_gm3 vdd 0 rct\n" in \
+        bench.cell_deck("gm3", cells["gm3"], "inp", environment, "/run")
+    assert [(cap["w"], cap["m"]) for cap in capacitors["x"]] == [(30.0, 2)]
+
+    ports = " ".join(bench.RCT_PORTS)
+    write_cell(tmp_path, "rct", ports)
+    write_cell(tmp_path, "rct_matched", ports)
+    bench.check_ports(cells, str(tmp_path))
+
+
+def test_subcircuit_ports_must_match(tmp_path):
+    cells, _ = bench.read_biquad(MATCHED)
+    write_cell(tmp_path, "rct", " ".join(bench.RCT_PORTS))
+    with pytest.raises(bench.BenchError):
+        bench.check_ports(cells, str(tmp_path))
+    write_cell(tmp_path, "rct_matched", "inr inp out vcasn vcasp ib vdd vss")
+    with pytest.raises(bench.BenchError):
+        bench.check_ports(cells, str(tmp_path))
+    (tmp_path / "rct_matched.sp").write_text(".subckt rct_matched inp inr out vcasn vcasp ib vdd vss\n")
+    with pytest.raises(bench.BenchError):
+        bench.check_ports(cells, str(tmp_path))
+
+
+def test_unknown_subcircuit_wired_off_role_is_refused(tmp_path):
+    with open(MATCHED) as handle:
+        text = handle.read()
+    path = tmp_path / "biquad.sp"
+    path.write_text(text.replace("xgm2 vcm y x vcasn1", "xgm2 vcm x y vcasn1"))
+    with pytest.raises(bench.BenchError):
+        bench.read_biquad(str(path))
+
+
+def test_run_spice_passes_an_asked_power_up(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "Note: Transient op started\\nNote: Transient op finished successfully\\n")
+    assert "finished" in bench.run_spice(str(tmp_path), "deck", "title\n.end\n", power_up=True)
+
+
+def test_transistor_deck_uses_the_benches_start():
+    deck = bench.transistor_deck({"header": "h", "netlist": "n"}, "/run")
+    assert "benches/monitor_start.inc" in deck
+    assert deck.index("monitor_start.inc") < deck.index(".control")
+    assert "quit 1" in deck
+
+
+def test_branch_check_refuses_a_filter_that_does_not_pass_dc():
+    frequency = np.logspace(-3, 3, 241)
+    bench.check_branch(frequency, first_order(frequency, 1.0, gain_db=-0.2))
+    bench.check_branch(frequency, first_order(frequency, 1.0, gain_db=2.5))
+    for level in (-40.0, 3.5, float("nan")):
+        with pytest.raises(bench.BenchError):
+            bench.check_branch(frequency, first_order(frequency, 1.0, gain_db=level))

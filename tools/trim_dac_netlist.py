@@ -3,17 +3,25 @@ NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
 
 
-def junctions(width):
+def junctions(width, fingers=1):
+    finger = width / fingers
     area = round(width * 0.29, 4)
-    perimeter = round(2 * (width + 0.29), 4)
+    perimeter = round(2 * fingers * (finger + 0.29), 4)
     return f"ad={area} as={area} pd={perimeter} ps={perimeter}"
 
 
-UNIT_W, UNIT_L = 3, 16
+# ngspice picks the model bin from the whole width, not the finger width, and the bins of
+# nfet_01v8 are not continuous (a w=6 device carries 15 % more than two w=3 devices).
+# every unit device therefore lies in one bin, w 7 to 1010 um and l 8 to 20.2 um, from one
+# unit to the 64-unit msb, and every finger is one unit wide.
+UNIT_W, UNIT_L = 7.5, 8.5
 
 
-def element(name, drain, source="vss"):
-    return f"x{name} {drain} ib_dac {source} vss {NFET} w={UNIT_W} l={UNIT_L} {junctions(UNIT_W)}"
+def bank(name, drain, units, source="vss"):
+    width = UNIT_W * units
+    fingers = f" nf={units}" if units > 1 else ""
+    return (f"x{name} {drain} ib_dac {source} vss {NFET} w={width:g} l={UNIT_L}{fingers} "
+            f"{junctions(width, units)}")
 
 
 lines = []
@@ -27,31 +35,28 @@ for name in [f"code{bit}" for bit in range(7)] + ["cal"]:
     lines.append(f"x{name}_bufferp {name}_t {name}_b vdd vdd {PFET} w=0.42 l=0.5 {junctions(0.42)}")
     lines.append(f"x{name}_buffern {name}_t {name}_b vss vss {NFET} w=0.42 l=0.5 {junctions(0.42)}")
 lines.append("")
-lines.append("* unit array")
-lines.append(f"* every element is w={UNIT_W} l={UNIT_L} on the common gate ib_dac, 0.25 nA in weak inversion")
-lines.append("* 48 um2 gives about 2.5 % sigma per unit, near 0.3 lsb sigma of dnl at the major carry")
-lines.append("* draw each element apart, so each gets its own mismatch draw and a place in the centroid")
+lines.append("* current sinks")
+lines.append(f"* unit finger w={UNIT_W} l={UNIT_L} on the common gate ib_dac, 0.25 nA in weak inversion")
+lines.append("* each bit is one device of its whole width, so it gets one mismatch draw at its own area")
 lines.append("")
 lines.append("* input diode, 32 units for 8 nA")
-for index in range(32):
-    lines.append(element(f"diode{index}", "ib_dac"))
-for bit in range(6, -1, -1):
-    lines.append("")
-    lines.append(f"* bit {bit}, {2**bit} unit" + ("s" if bit else ""))
-    for index in range(2**bit):
-        lines.append(element(f"bit{bit}_{index}", f"branch{bit}"))
+lines.append(bank("diode", "ib_dac", 32))
 lines.append("")
-lines.append("* copy of the msb for the source, 64 units")
+lines.append("* binary bits")
+for bit in range(6, -1, -1):
+    lines.append(bank(f"bit{bit}", f"branch{bit}", 2**bit))
+lines.append("")
+lines.append("* copy of the msb for the source")
 lines.append("* placed with bit 6 in one common-centroid array")
-for index in range(64):
-    lines.append(element(f"copy{index}", "mirror"))
+lines.append(bank("copy", "mirror", 64))
 lines.append("")
 lines.append("* constant unit sink at vt")
-lines.append(element("constant0", "constant"))
+lines.append(bank("constant", "constant", 1))
 lines.append("")
-lines.append("* half unit, two elements in series")
-lines.append(element("half0", "halfmid"))
-lines.append(element("half1", "half", "halfmid"))
+lines.append("* half unit")
+lines.append("* two single units in series, since a device of half the width would fall in another bin")
+lines.append(bank("half0", "halfmid", 1))
+lines.append(bank("half1", "half", 1, "halfmid"))
 lines.append("")
 lines.append("* steering pairs")
 lines.append("* a branch sinks from vt while its bit is low and from vcm while it is high, so vt rises with code")
@@ -66,13 +71,12 @@ lines.append("* series device matched to the steering switches")
 lines.append(f"xsteerconstant vt vdd constant vss {NFET} {switch}")
 lines.append("")
 lines.append("* 64 unit source into vt")
-lines.append("* 1:1 mirror of the copy, eight elements a side, long l for output resistance against 2 meg")
+lines.append("* 1:1 mirror of the copy, long l for output resistance against 2 meg")
 lines.append("* its mismatch moves only the zero code, which calibration takes up")
-MIRROR_W, MIRROR_L = 2, 8
-for index in range(8):
-    lines.append(f"xmirror{index} mirror mirror vdd vdd {PFET} w={MIRROR_W} l={MIRROR_L} {junctions(MIRROR_W)}")
-for index in range(8):
-    lines.append(f"xsource{index} vt mirror vdd vdd {PFET} w={MIRROR_W} l={MIRROR_L} {junctions(MIRROR_W)}")
+MIRROR_W, MIRROR_L, MIRROR_FINGERS = 16, 8, 8
+mirror = f"w={MIRROR_W} l={MIRROR_L} nf={MIRROR_FINGERS} {junctions(MIRROR_W, MIRROR_FINGERS)}"
+lines.append(f"xmirror mirror mirror vdd vdd {PFET} {mirror}")
+lines.append(f"xsource vt mirror vdd vdd {PFET} {mirror}")
 lines.append("")
 lines.append("* load resistor, 2 meg in four segments")
 lines.append("xload0 vt load1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=RL")

@@ -1,0 +1,128 @@
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+import halving  # noqa: E402
+
+OPTIONS = "reltol=1e-4 vntol=1e-9 abstol=1e-15 chgtol=1e-16 gmin=1e-18 method=gear"
+
+
+def test_halve_option_known_answer():
+    halved, value = halving.halve_option(OPTIONS, "abstol")
+    assert value == 1e-15
+    assert "abstol=5e-16" in halved
+    assert "reltol=1e-4" in halved and "chgtol=1e-16" in halved and "vntol=1e-9" in halved
+
+
+def test_halve_option_does_not_touch_a_longer_name():
+    halved, _ = halving.halve_option("xreltol=3 reltol=1e-3", "reltol")
+    assert halved == "xreltol=3 reltol=0.0005"
+
+
+def test_halve_option_missing_or_repeated_fails():
+    with pytest.raises(halving.HalvingError):
+        halving.halve_option("reltol=1e-4 gmin=1e-18", "chgtol")
+    with pytest.raises(halving.HalvingError):
+        halving.halve_option("reltol=1e-4 reltol=1e-3", "reltol")
+
+
+def test_step_limit_from_parameter():
+    deck = "title\n.param tmax=10m\n.csparam tmax={tmax}\n.control\ntran 1m 31 0 $&tmax\n.endc\n"
+    text, value = halving.halve_step_limit(deck)
+    assert value == pytest.approx(10e-3)
+    assert ".param tmax=0.005\n" in text
+    assert "tran 1m 31 0 $&tmax" in text
+
+
+def test_step_limit_from_transient_lines():
+    deck = "title\n.control\ntran 2u 300m 0 20u\nmeas x\ntran 2u 300m 0 20u\n.endc\n"
+    text, value = halving.halve_step_limit(deck)
+    assert value == pytest.approx(20e-6)
+    assert text.count("tran 2u 300m 0 1e-05") == 2
+
+
+def test_step_limit_absent_or_unequal():
+    assert halving.halve_step_limit("title\n.control\nac dec 40 1m 1k\n.endc\n") is None
+    with pytest.raises(halving.HalvingError):
+        halving.halve_step_limit("t\ntran 1u 1m 0 1u\ntran 1u 1m 0 2u\n")
+    with pytest.raises(halving.HalvingError):
+        halving.halve_step_limit("t\n.param tmax=1m\n.param tmax=2m\n")
+    with pytest.raises(halving.HalvingError):
+        halving.halve_step_limit("t\n.param tmax=fast\n")
+
+
+def test_spice_numbers():
+    assert halving.spice_number("20u") == pytest.approx(20e-6)
+    assert halving.spice_number("2meg") == pytest.approx(2e6)
+    assert halving.spice_number("1.5m") == pytest.approx(1.5e-3)
+    assert halving.spice_number("3") == 3
+
+
+def test_parse_figures_known_answer():
+    output = "cal tt: offset_after_mv=0.0331, final_code=66, cal_time_s=25.8\nNot a sign-off.\n"
+    assert halving.parse_figures(output, "cal", "tt") == {
+        "offset_after_mv": 0.0331, "final_code": 66.0, "cal_time_s": 25.8}
+
+
+def test_parse_figures_error_line_fails():
+    output = "cal tt: ngspice: Error: 2.98725e+262 out of range for ^; see build/x/run.log\n"
+    with pytest.raises(halving.HalvingError):
+        halving.parse_figures(output, "cal", "tt")
+
+
+def test_parse_figures_missing_garbled_or_repeated_fails():
+    with pytest.raises(halving.HalvingError):
+        halving.parse_figures("Not a sign-off.\n", "cal", "tt")
+    with pytest.raises(halving.HalvingError):
+        halving.parse_figures("cal tt: offset_after_mv=0.03x\n", "cal", "tt")
+    with pytest.raises(halving.HalvingError):
+        halving.parse_figures("cal tt: a=1\ncal tt: a=2\n", "cal", "tt")
+    with pytest.raises(halving.HalvingError):
+        halving.parse_figures("cal tt: a=nan\n", "cal", "tt")
+
+
+def test_margin_takes_the_nearer_limit_in_both_orders():
+    rows = [{"min": 0.4}, {"max": 2.5}]
+    assert halving.margin(0.87, rows) == pytest.approx(0.47)
+    assert halving.margin(0.87, rows[::-1]) == pytest.approx(0.47)
+    assert halving.margin(2.0, rows) == pytest.approx(0.5)
+    assert halving.margin(2.0, rows[::-1]) == pytest.approx(0.5)
+
+
+def test_margin_stretch_row_is_the_tighter_one():
+    rows = [{"max": 3}, {"max": 1, "stretch": True}]
+    assert halving.margin(0.2, rows) == pytest.approx(0.8)
+    assert halving.margin(0.2, rows[::-1]) == pytest.approx(0.8)
+
+
+def test_judge_a_tenth_of_margin():
+    rows = [{"max": 3}]
+    assert halving.judge(0.5, 0.7, rows)[2] == "holds"
+    assert halving.judge(0.5, 0.8, rows)[2] == "moves"
+    assert halving.judge(0.5, 0.2, rows)[2] == "moves"
+    move, tenth, _ = halving.judge(0.5, 0.7, rows)
+    assert move == pytest.approx(0.2) and tenth == pytest.approx(0.25)
+
+
+def test_judge_limit_missed_and_no_limit():
+    assert halving.judge(3.5, 3.5, [{"max": 3}])[2] == "limit missed"
+    assert halving.judge(66, 70, [])[2] == "no limit"
+
+
+def test_config_text_replaces_options_and_deck():
+    text = 'include = "signoff/x.limits.toml"\n[spice]\noptions = "reltol=1e-4"\n[[bench]]\nname = "cal"\ndeck = "benches/cal.sp"\n'
+    changed = halving.config_text(text, "reltol=5e-05", {"benches/cal.sp": "build/halving/cal/cal.sp"})
+    assert 'options = "reltol=5e-05"' in changed
+    assert 'deck = "build/halving/cal/cal.sp"' in changed
+    assert 'include = "signoff/x.limits.toml"' in changed
+    with pytest.raises(halving.HalvingError):
+        halving.config_text(text, None, {"benches/track.sp": "x.sp"})
+    with pytest.raises(halving.HalvingError):
+        halving.config_text("[spice]\n", "reltol=1")
+
+
+def test_out_folder_of_signoff_is_refused():
+    with pytest.raises(halving.HalvingError):
+        halving.main(["--out", "build/signoff/residual_monitor", "cal"])
