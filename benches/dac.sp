@@ -75,7 +75,7 @@ set num_threads=1
 alter vcircuit dc = 0
 alter vrefsupply dc = 0
 alter ireference dc = 0
-save vt vcm vt_circuit vcm_circuit vibdac#branch cal_source ib_dac xdac.load2 vdac#branch vcmsource#branch vsupply#branch @r.xdac.xload0.rend1[i]
+save vt vcm vt_circuit vcm_circuit vibdac#branch cal_source ib_dac vdac#branch vcmsource#branch vsupply#branch @r.xdac.xload0.rend1[i]
 
 * code sweep with cal high
 dc vsweep 0 127 1
@@ -122,7 +122,6 @@ let idd_na = 1e9 * mean(supply)
 let idd_spread_pct = 100 * (maximum(supply) - minimum(supply)) / mean(supply)
 let ib_na = 1e9 * ib[64]
 let r_mohm = 1e-6 * output[127] / @r.xdac.xload0.rend1[i][127]
-let r_midpoint_mv = 1e3 * (v(xdac.load2)[64] - (v(vt)[64] + v(vcm)[64]) / 2)
 echo "lsb_mv = $&lsb_mv"
 echo "vt0_mv = $&vt0_mv"
 echo "vt64_mv = $&vt64_mv"
@@ -139,7 +138,6 @@ echo "idd_na = $&idd_na"
 echo "idd_spread_pct = $&idd_spread_pct"
 echo "ib_na = $&ib_na"
 echo "r_mohm = $&r_mohm"
-echo "r_midpoint_mv = $&r_midpoint_mv"
 set sweep_plot = $curplot
 
 * cal low at code 64
