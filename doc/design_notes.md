@@ -20,6 +20,10 @@ Each entry is a failure met while designing, with its cause and its fix.
 
 **Bench reference current.** An 8 nA source with 1 GOhm in parallel from vdd delivered 9.46 nA into the DAC, because 1.46 nA flowed through the parallel resistor, and the step read 0.59 mV. The bench source is set to 8 nA less the resistor's current at the pin voltage.
 
+**Model bins of wide devices.** Drawing each binary branch as one device of the bit's width at the old 3 um unit would have put the bits in three different nfet_01v8 bins, because ngspice picks the bin from the instance's whole width and not from its finger width. A 6 um device carried 15% more current than two 3 um devices. The unit finger is now 7.5 um by 8.5 um and each bit, the input diode and the copy is one instance with as many fingers as it has units (7.5 um to 480 um), all in the bin from 7 um to 1010 um wide. The DAC went from 291 devices to 63. Single units remain only in the constant sink and the series half unit, whose half width would fall in another bin.
+
+**False operating point of the load resistor.** With mismatch at ff_hot, five of eight power-up starts of the DC gain bench ended with the load chain at about 420 V a segment and vcm at -0.88 V. The kit's res_xhigh_po body carries a voltage coefficient that turns its resistance negative beyond about 470 V across one 68 um segment, and the three nodes inside the four-segment chain were free to run there. The load is now one 271 um body with no node inside, and all eight ff_hot seeds of the DC gain bench hold the working point.
+
 **Time step too small at the carry.** Behavioural code sources that switched in zero time stopped the transient at the 63 to 64 step. The step is now driven by pulse sources with 1 us edges, and the behavioural sources serve only the DC sweep.
 
 ## Reverse cascode transconductor
@@ -46,13 +50,27 @@ Each entry is a failure met while designing, with its cause and its fix.
 
 **abstol.** At abstol = 1e-19 ngspice found no operating point once the bias and a transconductor shared a deck, and fell back silently to a transient operating point that left vcasp at 1.79 V and y at 0 V. The same setting made the transient time step collapse (0.6 ms of the rectification bench in five minutes). abstol = 1e-15 converges and runs the rectification bench in 43 s, and 1e-16 against 1e-15 moved Gm, V_E and the stack current by under 0.1%. The project uses 1e-15, 1 fA against a smallest measured difference of about 0.4 pA.
 
-**Operating point of the whole filter.** With the filter loop closed, Newton's method, gmin stepping and source stepping all failed, and the transient fallback returned x and y near 0 V. The AC, DC and noise benches start from a node set on x, y, vout and the cascode voltages with a larger iteration limit, and they refuse to print a figure when y is not within 100 mV of vcm. The node set is enough at tt without mismatch, but not at ss_cold or ff_hot nor with mismatch on, and the DC sweep loses the right branch between its 50 mV steps. A continuation from the init-clamped solution, sweeping the init drive from 1.8 V down (the clamped operating point always converges), stopped at 0.65 V of drive at ss_cold with every point needing gmin stepping. The operating point of the closed filter is open.
+**Operating point of the whole filter.** With the filter loop closed, Newton's method, gmin stepping and source stepping all failed or ended on the saturated solution (x and y near 0 V), and a node set taken at tt started Newton with every PMOS mirror starved at ss_cold. A node set of x, y and vout alone held at ff_hot and failed at ss_cold, and a .dc continuation on a bench-only conductance from x and y to vcm held down to 3 nS and failed at 1 nS. ngspice starts the operating point of every analysis afresh, so no continuation carries into .ac or .noise. The AC, noise and DC gain benches now start every analysis from a 2 s power-up transient of the whole circuit from 0 V with init low (optran with no Newton, gmin or source stepping), which is how the circuit itself reaches its working point. Each bench refuses a start with y more than 0.25 V from vcm and an analysis whose own gain at its lowest frequency is more than 3 dB from 0 dB. At tt, where Newton still converges, the power-up start moved f3db by 0.1% and the DC gain by 0.002 dB.
+
+**DC gain sweep.** Newton failed at every step of the .dc sweep at ss_cold. The DC gain bench is a transient staircase from 0.7 V to 1.1 V in 50 mV levels held 4 s each, and a segment whose slope still moves by more than 0.02 dB in the last second of its level fails the run.
+
+**Saturated solution at start-up.** From x = y = 0 V with init low the filter returns to its working point within 3 mV after 2 s and 0.03 mV after 4 s at all three corners (start bench), so the saturated solution is a start point of Newton's method and not a state of the circuit.
 
 **Strobe regeneration in the whole-circuit transient.** The calibration run stopped with "time step too small" at the first comparator strobe, the trouble node moving between the set-reset latch, the controller's bridge outputs and the supply source. A comparator alone with a 10 us clock edge reproduced it. A charge tolerance of 1e-21 C was the cause (1e-16 C, 2 uV on 50 pF, passes), together with the 20 ms step limit, which let the solver arrive at a strobe from far away. The whole-circuit benches now use chgtol = 1e-16 and a 1 ms step limit, and the controller's bridge outputs have 10 us edges, because with 1 us edges one run in three still stopped at a strobe. A calibration run at tt then takes 4.0 CPU minutes.
+
+**Cost of the whole-circuit runs.** At reltol 1e-6 and a 1 ms step limit a calibration run took 62,000 time points and 17 to 25 CPU minutes with mismatch, and half of its devices were DAC units. With the DAC at one device a bit, reltol 1e-4, a 5 ms step limit, KLU and a start from the discharged circuit (uic), a calibration run takes 2.2 to 2.9 CPU minutes at the three corners with mismatch and its figures move by far less than a tenth of their margin against the tight run. The track record was cut to 1.4 s of pulses and a 10-period window, for 2.5 to 2.9 CPU minutes a run. The settings come from the halving record (doc/tolerance_halving.md).
+
+**Strobe stop at a long step limit.** ngspice merges breakpoints closer than 5e-5 of the step limit and stops below a step of 1e-11 of it, so at a 20 ms limit the merge distance equals the 1 us edges of the clock and reset sources. The whole-circuit decks keep the limit at 5 ms (250 ns merge distance), and none of about 30 runs at 5 or 10 ms stopped. This explanation comes from the simulator's source and was not confirmed by a 20 ms run.
+
+**Singular operating point at t = 0.** With every source at zero the operating point of the whole circuit is singular at the trim DAC's load and was reached only through gmin stepping, whose iterates pass through the res_xhigh_po expressions. The whole-circuit decks start from the discharged circuit with uic, which gave the same waveform to six digits over the first 4 s.
+
+**Filter state against the step limit.** Halving the calibration deck's step limit from 5 ms to 2.5 ms moved the offset before trim by 0.33 mV and the final code by one, while the 1 ms and 5 ms runs agree within 0.004 mV. Only x and y differ between the runs. The cause inside the simulator is not found, and the move exceeds a tenth of the 1 mV stretch row's margin (recorded in the halving record).
 
 **Coinciding breakpoints.** With the clock's first edge at 1 ms, exactly where the supply ramp ends, the run stopped at that edge. The clock now starts at 2 ms.
 
 ## Buffer
+
+**Phase margin with the comparator branch.** The loop-gain bench loaded the buffer with 5 pF alone. With the comparator's input branch on the output as in the analog top (94 kOhm, three 30 um MIM units and the comparator), the phase margin reads 67.0 to 67.2 deg at the three corners instead of 73.8 deg, close to the 68 deg found by hand.
 
 **Silent fallback operating point.** The first loop-gain bench reported 22 dB of loop gain and a 2.7 Hz unity-gain frequency from a transient operating point. A node set at 0.9 V and a higher iteration limit fixed it, and the bench now prints nothing when the operating point is more than 10 mV off.
 
