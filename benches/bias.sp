@@ -23,34 +23,74 @@ set num_threads=1
 save vdd iref vcasn vcasn1 vcasp i(vdd) @m.xl1.msky130_fd_pr__nfet_01v8[id] @m.xl2.msky130_fd_pr__nfet_01v8[id] @m.xl3.msky130_fd_pr__nfet_01v8[id] @m.xl4.msky130_fd_pr__nfet_01v8[id] @m.xld.msky130_fd_pr__nfet_01v8[id] @m.xlb.msky130_fd_pr__nfet_01v8[id]
 
 * start-up from a 1 ms supply ramp
-tran 10u 300m
-meas tran vcasn_ramp find v(vcasn) at=300m
-meas tran vcasn1_ramp find v(vcasn1) at=300m
-meas tran vcasp_ramp find v(vcasp) at=300m
-meas tran t_vcasn when v(vcasn)=0.95*vcasn_ramp rise=1
-let ts = t_vcasn*1e3
-echo "vcasn_v = $&vcasn_ramp"
-echo "vcasn1_v = $&vcasn1_ramp"
-echo "vcasp_v = $&vcasp_ramp"
-echo "vcasn_settle_ms = $&ts"
+tran 10u 300m 0 1m
+let n = length(time) - 1
+let i1 = @m.xl1.msky130_fd_pr__nfet_01v8[id]*1e9
+let i2 = @m.xl2.msky130_fd_pr__nfet_01v8[id]*1e9
+let i3 = @m.xl3.msky130_fd_pr__nfet_01v8[id]*1e9
+let i4 = @m.xl4.msky130_fd_pr__nfet_01v8[id]*1e9
+let idac = @m.xld.msky130_fd_pr__nfet_01v8[id]*1e9
+let ibuf = @m.xlb.msky130_fd_pr__nfet_01v8[id]*1e9
 
 * settled values at the end of the ramp run
-let n = length(time) - 1
-let v3 = v(vcasp)[n]
-let i1 = @m.xl1.msky130_fd_pr__nfet_01v8[id][n]*1e9
-let i2 = @m.xl2.msky130_fd_pr__nfet_01v8[id][n]*1e9
-let i3 = @m.xl3.msky130_fd_pr__nfet_01v8[id][n]*1e9
-let i4 = @m.xl4.msky130_fd_pr__nfet_01v8[id][n]*1e9
-let idac = @m.xld.msky130_fd_pr__nfet_01v8[id][n]*1e9
-let ibuf = @m.xlb.msky130_fd_pr__nfet_01v8[id][n]*1e9
+let vcasn_v = v(vcasn)[n]
+let vcasn1_v = v(vcasn1)[n]
+let vcasp_v = v(vcasp)[n]
+let ib_gm1_na = i1[n]
+let ib_gm2_na = i2[n]
+let ib_gm3_na = i3[n]
+let ib_gm4_na = i4[n]
+let ib_dac_na = idac[n]
+let ib_buf_na = ibuf[n]
 let iref_total = 10 + (v(vdd)[n]-v(iref)[n])/10
-let iown = -i(vdd)[n]*1e9 - iref_total - i1 - i2 - i3 - i4 - idac - ibuf
-echo "ib_gm1_na = $&i1"
-echo "ib_gm2_na = $&i2"
-echo "ib_gm3_na = $&i3"
-echo "ib_gm4_na = $&i4"
-echo "ib_dac_na = $&idac"
-echo "ib_buf_na = $&ibuf"
-echo "idd_own_na = $&iown"
+let idd_own_na = -i(vdd)[n]*1e9 - iref_total - ib_gm1_na - ib_gm2_na - ib_gm3_na - ib_gm4_na - ib_dac_na - ib_buf_na
+echo "vcasn_v = $&vcasn_v"
+echo "vcasn1_v = $&vcasn1_v"
+echo "vcasp_v = $&vcasp_v"
+echo "ib_gm1_na = $&ib_gm1_na"
+echo "ib_gm2_na = $&ib_gm2_na"
+echo "ib_gm3_na = $&ib_gm3_na"
+echo "ib_gm4_na = $&ib_gm4_na"
+echo "ib_dac_na = $&ib_dac_na"
+echo "ib_buf_na = $&ib_buf_na"
+echo "idd_own_na = $&idd_own_na"
+
+* settling, from the start of the ramp to the last time outside 5 % of the final value
+let ramp_start = 100u
+let settle_gm1_ms = 1e3*(vecmax(time*(abs(i1/ib_gm1_na - 1) gt 0.05)) - ramp_start)
+let settle_gm2_ms = 1e3*(vecmax(time*(abs(i2/ib_gm2_na - 1) gt 0.05)) - ramp_start)
+let settle_gm3_ms = 1e3*(vecmax(time*(abs(i3/ib_gm3_na - 1) gt 0.05)) - ramp_start)
+let settle_gm4_ms = 1e3*(vecmax(time*(abs(i4/ib_gm4_na - 1) gt 0.05)) - ramp_start)
+let settle_dac_ms = 1e3*(vecmax(time*(abs(idac/ib_dac_na - 1) gt 0.05)) - ramp_start)
+let settle_buf_ms = 1e3*(vecmax(time*(abs(ibuf/ib_buf_na - 1) gt 0.05)) - ramp_start)
+let settle_vcasn_ms = 1e3*(vecmax(time*(abs(v(vcasn)/vcasn_v - 1) gt 0.05)) - ramp_start)
+let settle_vcasn1_ms = 1e3*(vecmax(time*(abs(v(vcasn1)/vcasn1_v - 1) gt 0.05)) - ramp_start)
+echo "settle_gm1_ms = $&settle_gm1_ms"
+echo "settle_gm2_ms = $&settle_gm2_ms"
+echo "settle_gm3_ms = $&settle_gm3_ms"
+echo "settle_gm4_ms = $&settle_gm4_ms"
+echo "settle_dac_ms = $&settle_dac_ms"
+echo "settle_buf_ms = $&settle_buf_ms"
+echo "settle_vcasn_ms = $&settle_vcasn_ms"
+echo "settle_vcasn1_ms = $&settle_vcasn1_ms"
+
+* an output that stays near zero or settles late is a failed start
+let fraction_gm1 = ib_gm1_na/10
+let fraction_dac = ib_dac_na/8
+let fraction_buf = ib_buf_na/10
+compose fractions values $&fraction_gm1 $&ib_gm2_na $&ib_gm3_na $&ib_gm4_na $&fraction_dac $&fraction_buf
+compose settles values $&settle_gm1_ms $&settle_gm2_ms $&settle_gm3_ms $&settle_gm4_ms $&settle_dac_ms $&settle_buf_ms $&settle_vcasn_ms $&settle_vcasn1_ms
+let least_fraction = vecmin(fractions)
+let latest_ms = vecmax(settles)
+echo "least_fraction = $&least_fraction"
+echo "settle_ms = $&latest_ms"
+if least_fraction lt 0.5
+  echo "error: an output did not start, $&least_fraction of its target"
+  quit 1
+end
+if latest_ms gt 250
+  echo "error: an output has not settled by the end of the run"
+  quit 1
+end
 .endc
 .end

@@ -44,7 +44,9 @@ Each entry is a failure met while designing, with its cause and its fix.
 
 **Series composite ratio.** The 40-unit series composite that loads the replica gave about 1.6 times its ideal 1/N current, so its unit count was set from a run.
 
-**High output currents.** The ib_* outputs measure 20% (10 nA outputs) to 46% (1 nA outputs) above their targets at tt. The cause is not yet isolated. It is open.
+**High output currents.** The 1 nA outputs read 30.5% high and the 10 nA outputs 6.8% high at tt. Each 1 nA output was a series pair of units, and the pair carried 0.61 of a unit instead of half, because the upper device's subthreshold slope factor (about 2.2, from the run) is well above its body-effect factor (1.25). The NMOS copies of the reference sat at 0.95 V against the reference diode's 0.40 V, which gave +5.3% through drain-induced barrier lowering. The 1 nA outputs are now two parallel units each on a quarter-unit PMOS reference (0.5 nA a unit), and every NMOS copy has a cascode on vcm that holds its drain within 11 mV of the diode's. Every output is within 3.2% of its target at the three corners (bias bench).
+
+**Replica loop margin.** Broken at the gates of the replica's M15 (xr15 and xr151) with the whole biquad as load, each loop has one dominant pole on its control node and a second near 30 Hz inside the replica, and keeps at least 86.7 deg at every corner (bias_loop bench). No change was needed.
 
 ## Simulator settings
 
