@@ -78,9 +78,12 @@ echo "settle_vcasn1_ms = $&settle_vcasn1_ms"
 let fraction_gm1 = ib_gm1_na/10
 let fraction_dac = ib_dac_na/8
 let fraction_buf = ib_buf_na/10
-compose fractions values $&fraction_gm1 $&ib_gm2_na $&ib_gm3_na $&ib_gm4_na $&fraction_dac $&fraction_buf
+let fraction_gm2 = ib_gm2_na/10
+compose fractions values $&fraction_gm1 $&fraction_gm2 $&ib_gm3_na $&ib_gm4_na $&fraction_dac $&fraction_buf
 compose settles values $&settle_gm1_ms $&settle_gm2_ms $&settle_gm3_ms $&settle_gm4_ms $&settle_dac_ms $&settle_buf_ms $&settle_vcasn_ms $&settle_vcasn1_ms
 let least_fraction = vecmin(fractions)
+let error_pct = 100*vecmax(abs(fractions - 1))
+echo "ib_error_pct = $&error_pct"
 let latest_ms = vecmax(settles)
 echo "least_fraction = $&least_fraction"
 echo "settle_ms = $&latest_ms"

@@ -127,6 +127,8 @@ echo "vt0_mv = $&vt0_mv"
 echo "vt64_mv = $&vt64_mv"
 echo "vt127_mv = $&vt127_mv"
 echo "dnl_lsb = $&dnl_lsb"
+let dnl_magnitude_lsb = abs(dnl_lsb)
+echo "dnl_magnitude_lsb = $&dnl_magnitude_lsb"
 echo "dnl_code = $&dnl_code"
 echo "inl_lsb = $&inl_lsb"
 echo "inl_code = $&inl_code"

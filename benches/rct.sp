@@ -21,10 +21,12 @@ xlb ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps
 vin inp vcm 0
 vref inr vcm 0
 vout out vcm 0
-x1 inp inr out vcasn1 vcasp ib_gm1 vdd 0 rct
+x1 inp inr out vcasn1 vcasp ib_gm1 vdd 0 rct_matched
 
 .control
 set num_threads=1
+* newton alone can land on a false point with the bias collapsed, so the first point ends a short power-up
+optran 0 0 0 1m 0.5 0
 save vcasn vcasn1 vcasp v(x1.tp) v(x1.tr) i(vout) i(vdd) @m.x1.xm16p.msky130_fd_pr__nfet_01v8[id] @m.x1.xm16r.msky130_fd_pr__nfet_01v8[id] @m.x1.xfp.msky130_fd_pr__nfet_03v3_nvt[id]
 
 * operating point

@@ -26,7 +26,7 @@ rtrim vt vcm 2meg
 vhold x cmhold 0
 rhold cmhold vcm 1
 
-xgm1 ve vt x vcasn1 vcasp ib_gm1 vdd 0 rct
+xgm1 ve vt x vcasn1 vcasp ib_gm1 vdd 0 rct_matched
 
 .control
 set num_threads=1

@@ -1,7 +1,7 @@
 .subckt bias iref vcm vcasn vcasn1 vcasp ib_gm1 ib_gm2 ib_gm3 ib_gm4 ib_dac ib_buf vdd vss
 
 * reference diode
-* five unit devices at 2 nA each, the unit current of every copy below
+* five unit devices at 2 nA each, the unit current of the copies below
 xnref1 iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnref2 iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnref3 iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -9,18 +9,30 @@ xnref4 iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58
 xnref5 iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * pmos reference
-xnmp1 pref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnmp2 pref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnmp3 pref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnmp4 pref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnmp5 pref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnmp1 pref_n iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnmp2 pref_n iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnmp3 pref_n iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnmp4 pref_n iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* cascodes on vcm hold the nmos copies within 50 mV of the diode's drain, which would
+* otherwise sit 0.5 to 0.8 V higher and run the outputs 5 to 8% high
+xnmpc pref vcm pref_n vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpref1 pref_q pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpref2 pref_q pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpref3 pref_q pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpref4 pref_q pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpref5 pref_q pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * low-voltage cascodes on vcasp hold every pmos copy at the diode's drain voltage
 xprefc pref vcasp pref_q vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* pmos reference for the 1 nA outputs, one nmos unit into four diode units at 0.5 nA each
+* parallel units only: a series pair carried 0.61 of a unit, not half, because the upper
+* device's subthreshold slope factor (about 2.2) is well above its body-effect factor (1.25)
+xnquarter pref_quarter_n iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnquarterc pref_quarter vcm pref_quarter_n vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpquarter_1 pref_quarter_q pref_quarter vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpquarter_2 pref_quarter_q pref_quarter vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpquarter_3 pref_quarter_q pref_quarter vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpquarter_4 pref_quarter_q pref_quarter vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpquarterc pref_quarter vcasp pref_quarter_q vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * bias current outputs
 xpgm1_1 q_gm1 pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -40,15 +52,20 @@ xpdac_2 q_dac pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.
 xpdac_3 q_dac pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpdac_4 q_dac pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcdac ib_dac vcasp q_dac vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* series pairs of units make the 1 nA outputs
-xpgm2_1 q_gm2 pref pgm2__1 vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpgm2_2 pgm2__1 pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* gm2 shares vcasn1 with gm1, so its followers run at gm1's 10 nA and their level shift matches the replica's
+xpgm2_1 q_gm2 pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpgm2_2 q_gm2 pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpgm2_3 q_gm2 pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpgm2_4 q_gm2 pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpgm2_5 q_gm2 pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcgm2 ib_gm2 vcasp q_gm2 vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpgm3_1 q_gm3 pref pgm3__1 vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpgm3_2 pgm3__1 pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* two units on pref_quarter make each 1 nA output
+xpgm3_1 q_gm3 pref_quarter vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpgm3_2 q_gm3 pref_quarter vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcgm3 ib_gm3 vcasp q_gm3 vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpgm4_1 q_gm4 pref pgm4__1 vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpgm4_2 pgm4__1 pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpgm4_1 q_gm4 pref_quarter vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpgm4_2 q_gm4 pref_quarter vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcgm4 ib_gm4 vcasp q_gm4 vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pmos cascode bias
@@ -128,9 +145,12 @@ xnfs1p1 top1 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.5
 xnfs1p2 top1 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnfs1s1 top1 iref nfs1s_1 vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnfs1s2 nfs1s_1 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xr151 top1 vcasn1 rs1 vss sky130_fd_pr__nfet_01v8 w=500 l=0.15 nf=5 ad=72.5 as=87 pd=501.5 ps=601.8
-xr161 rs1 rs1 vss vss sky130_fd_pr__nfet_01v8 w=18.75 l=20 ad=5.44 as=5.44 pd=38.08 ps=38.08
-xr261 vcasn1 rs1 vss vss sky130_fd_pr__nfet_01v8 w=18.75 l=20 ad=5.44 as=5.44 pd=38.08 ps=38.08
+* a quarter of rct_matched's stack, its m16 and m26 as series pairs like the cell's
+xr151 top1 vcasn1 rs1 vss sky130_fd_pr__nfet_01v8 w=3000 l=0.15 nf=30 ad=435 as=449.5 pd=3008.7 ps=3109
+xr161 rs1 rs1 r161_low vss sky130_fd_pr__nfet_01v8 w=75 l=20 ad=21.75 as=21.75 pd=150.58 ps=150.58
+xr161b r161_low rs1 vss vss sky130_fd_pr__nfet_01v8 w=75 l=20 ad=21.75 as=21.75 pd=150.58 ps=150.58
+xr261 vcasn1 rs1 r261_low vss sky130_fd_pr__nfet_01v8 w=75 l=20 ad=21.75 as=21.75 pd=150.58 ps=150.58
+xr261b r261_low rs1 vss vss sky130_fd_pr__nfet_01v8 w=75 l=20 ad=21.75 as=21.75 pd=150.58 ps=150.58
 * forty units in series give about 100 pA against the stack quarter
 xpi01_1 q_i01 pref pi01__1 vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpi01_2 pi01__1 pref pi01__2 vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -173,7 +193,17 @@ xpi01_38 pi01__37 pref pi01__38 vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0
 xpi01_39 pi01__38 pref pi01__39 vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpi01_40 pi01__39 pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xci01 vcasn1 vcasp q_i01 vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* twelve units hold vcasn1 against the pulses that gm1's wide m15 couples in through its gate-drain overlap
 xc1_1 vcasn1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc1_2 vcasn1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc1_3 vcasn1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_4 vcasn1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_5 vcasn1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_6 vcasn1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_7 vcasn1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_8 vcasn1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_9 vcasn1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_10 vcasn1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_11 vcasn1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1_12 vcasn1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends

@@ -1,8 +1,10 @@
 .subckt biquad ve vt vcm x y init vcasn vcasn1 vcasp ib_gm1 ib_gm2 ib_gm3 ib_gm4 vdd vss
 
 * transconductors
-xgm1 ve vt x vcasn1 vcasp ib_gm1 vdd vss rct
-xgm2 vcm y x vcasn vcasp ib_gm2 vdd vss rct
+* gm1 and gm2 set the output offset, so they are the matched cell and share vcasn1,
+* whose replica follows that cell; both feed x, and a pulse on vcasn1 is common to both stacks of each
+xgm1 ve vt x vcasn1 vcasp ib_gm1 vdd vss rct_matched
+xgm2 vcm y x vcasn1 vcasp ib_gm2 vdd vss rct_matched
 xgm3 x vcm y vcasn vcasp ib_gm3 vdd vss rct
 xgm4 vcm y y vcasn vcasp ib_gm4 vdd vss rct
 

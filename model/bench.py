@@ -451,6 +451,7 @@ def main():
     for role, values in parameters.items():
         figures[f"{role}_pav"] = 1e12 * (values["gm_inp"] if role in ("gm1", "gm3") else values["gm_inr"])
         figures[f"{role}_gain"] = figures[f"{role}_pav"] * 1e-12 / values["go"]
+    figures["open_loop_gain_min"] = min(figures[f"{role}_gain"] for role in parameters)
     figures["c1_pf"] = 1e12 * biquad.c1
     figures["c2_pf"] = 1e12 * biquad.c2
     for name, value in figures.items():
