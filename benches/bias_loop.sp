@@ -36,6 +36,10 @@ xbiquad ve vt vcm x y init vcasn vcasn1 vcasp ib_gm1 ib_gm2 ib_gm3 ib_gm4 vdd 0 
 xdacload ib_dac ib_dac 0 0 sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbufload ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* every node gets 1 POhm to ground, a femtoampere against the picoampere stacks, so that newton
+* finds no singular matrix where a follower is off in its first iterates
+.options rshunt=1e15
+
 .control
 set num_threads=1
 save vcasn vcasn_sense vcasn1 vcasn1_sense x y vcm

@@ -11,7 +11,6 @@ xbias iref vcm vcasn vcasn1 vcasp ib_gm1 ib_gm2 ib_gm3 ib_gm4 ib_dac ib_buf vdd 
 * loads standing in for the other consumers of the bias
 xloaddac ib_dac ib_dac 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xloadbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xloadgm2 ib_gm2 ib_gm2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xloadgm3 ib_gm3 ib_gm3 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xloadgm4 ib_gm4 ib_gm4 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -28,8 +27,14 @@ rhold cmhold vcm 1
 
 xgm1 ve vt x vcasn1 vcasp ib_gm1 vdd 0 rct_matched
 
+* gm2 shares vcasn1 and loads it as in the biquad, its inputs and output held at vcm
+vhold2 output2 cmhold 0
+xgm2 vcm vcm output2 vcasn1 vcasp ib_gm2 vdd 0 rct_matched
+
 .control
 set num_threads=1
+* newton lands two wide cells on one replica in false states, so each run starts from a 0.5 s power-up
+optran 0 0 0 1m 0.5 0
 save i(vhold)
 tran 2u 300m 0 20u
 meas tran pulsed avg i(vhold) from=100m to=300m

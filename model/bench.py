@@ -178,7 +178,9 @@ def run_spice(folder, name, deck, power_up=False):
         raise BenchError(f"{name} exited {result.returncode}, see {name}.log")
     for line in log.splitlines():
         lowered = line.lower()
-        if ("error" in lowered and "reltol" not in lowered) or "aborted" in lowered or "singular" in lowered:
+        # a singular matrix that gmin stepping then clears is only a warning; a point that stays
+        # unsolved aborts the analysis, which the same scan catches
+        if ("error" in lowered and "reltol" not in lowered) or "aborted" in lowered:
             raise BenchError(f"{name}: {line.strip()}")
         # a transient operating point leaves femtoampere nodes where the ramp stopped,
         # unless the deck asked for a power-up long enough for the filter to settle
@@ -216,6 +218,8 @@ def cell_deck(role, found, drive, environment, folder):
         lines.append(f"x{role}_{index} inp inr out {pins['vcasn']} {pins['vcasp']} {pins['ib']} vdd 0 {pins['cell']}\n")
 
     currents = " ".join(f"i(v{pin})" for pin in PINS)
+    # 1 pohm on every node keeps newton off a singular matrix where a follower is off in its first iterates
+    lines.append(".options rshunt=1e15\n")
     control = [".control", "set num_threads=1", "op",
                f"ac dec 1 {LOW_FREQUENCY} {HIGH_FREQUENCY}",
                f"wrdata {folder}/{role}_{drive}_ac.txt {currents}"]

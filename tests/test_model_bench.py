@@ -235,6 +235,18 @@ def test_run_spice_passes_a_clean_run(tmp_path, monkeypatch):
     assert "executed" in bench.run_spice(str(tmp_path), "deck", "title\n.end\n")
 
 
+def test_run_spice_passes_a_singular_step_that_gmin_stepping_cleared(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "Warning: singular matrix:  check node x.tr\\nNote: Starting dynamic gmin stepping\\n"
+                 "Note: Dynamic gmin stepping completed\\n")
+    assert "completed" in bench.run_spice(str(tmp_path), "deck", "title\n.end\n")
+
+
+def test_run_spice_fails_on_a_singular_point_that_aborted(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "Warning: singular matrix:  check node x.tr\\ndc simulation(s) aborted\\n")
+    with pytest.raises(bench.BenchError):
+        bench.run_spice(str(tmp_path), "deck", "title\n.end\n")
+
+
 def test_run_spice_fails_without_ngspice(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(bench.BenchError):
