@@ -204,3 +204,82 @@ The first cut was then read again as netlists and benches, with a clean-clone CI
      - low
      - None in the circuit: rst_n must rise after vcm has settled, stated in the README. A cal case with a late vcm is not built.
      - Not covered by a run.
+
+Crossings
+---------
+
+Each block's shortest bench was run once, nominal and on the schematic, at the crossings of the specification's ranges with ``make crossings`` (the printed figures are in doc/crossings.md). ss_cold is ss at 1.62 V and 0 C with high passives. ff at 1.62 V and 60 C takes low passives, and ff and ss devices at 1.8 V and 27 C take high and low passives against them. No block stopped working at a crossing. The one row missed there is the project's transconductor_gain, already missed at ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss_cold
+     - ff, 1.62 V, 60 C
+     - ff, high passives
+     - ss, low passives
+   * - offset after calibration, nominal (mV)
+     - 0.18
+     - 0.21
+     - 0.04
+     - 0.02
+   * - pulse rejection, rect (mV, at most 2)
+     - 1.73
+     - 1.21
+     - 1.51
+     - 1.67
+   * - corner frequency (Hz)
+     - 0.82
+     - 0.76
+     - 0.62
+     - 0.92
+   * - attenuation at 50 Hz (dB)
+     - 72.2
+     - 70.9
+     - 74.2
+     - 70.6
+   * - DC gain, least and greatest segment (dB)
+     - -0.05, -0.00
+     - -0.14, -0.06
+     - -0.06, -0.01
+     - -0.06, -0.01
+   * - model against transistors, f3db (%)
+     - 4.6
+     - 5.9
+     - 4.9
+     - 6.5
+   * - least open-loop gain of the four cells
+     - 642
+     - 179 (missed, at least 300)
+     - 466
+     - 552
+   * - buffer phase margin (deg)
+     - 67.1
+     - 67.0
+     - 67.7
+     - 66.6
+   * - replica loop margin, lesser (deg)
+     - 87.9
+     - 90.3
+     - 88.1
+     - 87.9
+   * - bias output error, worst (%)
+     - 0.8
+     - 2.8
+     - 2.4
+     - 1.7
+   * - comparator threshold (mV)
+     - 0.14
+     - 0.32
+     - 0.01
+     - 0.09
+   * - DAC step (mV), worst DNL (LSB)
+     - 0.614, 0.05
+     - 0.464, 0.08
+     - 0.623, 0.07
+     - 0.457, 0.06
+   * - filter start, y after 4 s (mV)
+     - 0.003
+     - 0.012
+     - 0.108
+     - 0.043

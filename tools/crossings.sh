@@ -37,7 +37,7 @@ cap = "low"
 CORNERS
 
 corners=ss_cold,ff_hot_low_supply,ff_passives_high,ss_passives_low
-benches=${CROSSING_BENCHES:-"rct bias bias_loop dac buffer_ac comparator rect ac dc start cal"}
+benches=${CROSSING_BENCHES:-"model bias bias_loop dac buffer_ac comparator rect ac dc start cal"}
 
 {
   echo "# Crossings"

@@ -20,7 +20,7 @@ Each entry is a failure met while designing, with its cause and its fix.
 
 **Bench reference current.** An 8 nA source with 1 GOhm in parallel from vdd delivered 9.46 nA into the DAC, because 1.46 nA flowed through the parallel resistor, and the step read 0.59 mV. The bench source is set to 8 nA less the resistor's current at the pin voltage.
 
-**Model bins of wide devices.** Drawing each binary branch as one device of the bit's width at the old 3 um unit would have put the bits in three different nfet_01v8 bins, because ngspice picks the bin from the instance's whole width and not from its finger width. A 6 um device carried 15% more current than two 3 um devices. The unit finger is now 7.5 um by 8.5 um and each bit, the input diode and the copy is one instance with as many fingers as it has units (7.5 um to 480 um), all in the bin from 7 um to 1010 um wide. The DAC went from 291 devices to 63. Single units remain only in the constant sink and the series half unit, whose half width would fall in another bin.
+**Model bins of wide devices.** A bit drawn as one wider device does not carry the current of the same number of separate units: a 6 um device carried 15% more than two 3 um devices, and w = 192 um in 64 fingers 11% more than 64 separate 3 um units. The diode, the copy and every bit are therefore drawn with one unit finger (7.5 um by 8.5 um) and as many fingers as units, so that all of them sit in one bin and share the unit's geometry, and the DAC went from 291 devices to 63. Single units remain only in the constant sink and the series half unit, whose half width would fall in another bin.
 
 **False operating point of the load resistor.** With mismatch at ff_hot, five of eight power-up starts of the DC gain bench ended with the load chain at about 420 V a segment and vcm at -0.88 V. The kit's res_xhigh_po body carries a voltage coefficient that turns its resistance negative beyond about 470 V across one 68 um segment, and the three nodes inside the four-segment chain were free to run there. The load is now one 271 um body with no node inside, and all eight ff_hot seeds of the DC gain bench hold the working point.
 
@@ -36,7 +36,28 @@ Each entry is a failure met while designing, with its cause and its fix.
 
 **Open-loop gain at ff_hot.** The first output cascodes (M36 at L = 2 um, M37 and M38 at L = 4 um) gave an open-loop gain of 289 at ff, 60 C. Lengthening them to 4 um and 8 um gave 375.
 
-**Untrimmed offset over seeds.** Four mismatch seeds at tt put y at +13.6, +9.1, +39.0 and +3.6 mV from vcm (about 21 mV rms), and one seed lies beyond the trim range. The stack's current mismatch is multiplied by V_E, which is 1.5 V instead of the planned 1 V, and the short M15 is small in area. This is open (R8). Eight seeds of the whole circuit at tt (cal bench, mismatch on) gave +15.0, +0.3, -30.4, -24.8, -28.9, +13.5, +0.8 and -24.0 mV before trim (about 20 mV rms), and every one of them calibrated to within 0.71 mV, with codes from 9 to 89. That run ended 3 s after done and its figures were taken with 2 s of settling and a 0.9 s average, so they are not the signed-off figures.
+**Untrimmed offset over seeds.** The first cut's cells left about 20 mV rms of untrimmed offset at the output (cal bench, eight seeds a corner, -34.8 to +20.0 mV), and ff_hot seed 3 ended at code 0 with 3.52 mV left. The contribution deck (benches/rct_offset.sp, 1 mV on each matched device's threshold in turn, with the kit's sigma) gave 11.4 mV a cell and 16.1 mV at the output at tt. M15 (four 1000/0.15 instances) carried half the variance, the M27/M28 mirror and M26 about a quarter each. Only area at the same current helps, because M15 must stay at l = 0.15 um for its Early voltage. Gm1 and Gm2 are now a cell of their own, rct_matched, and Gm3 and Gm4 stay rct, since they move x alone.
+
+| device of rct_matched | w/l (um) | threshold sigma (mV) | dVos/dVt | share of the offset (mV) |
+|---|---|---|---|---|
+| M15, each side | 12000/0.15 | 0.108 | 22.4 | 2.43 |
+| M27, M28 | 1200/20 | 0.038 | 53 to 55 | 2.00, 2.06 |
+| M26, upper and lower, each side | 300/20 | 0.042 | 25.7, 22.3 | 1.07, 0.93 |
+| followers | 100/0.9 | 0.85 | 1.0 | 0.85, 0.88 |
+| M16, upper and lower, each side | 300/20 | 0.042 | 10.7, 9.3 | 0.44, 0.39 |
+| sinks, M36, M37, M38 | | | | below 0.33 each |
+
+The table gives 5.15 mV a cell and 7.28 mV at the output at tt (rct_offset bench, nominal). The cal bench over eight seeds a corner gives 4.7 (tt), 4.6 (ss_cold) and 5.9 mV (ff_hot) of untrimmed sigma, with final codes from 54 to 94.
+
+**Headroom of the first resized cell.** A wide M15 at the same 330 pA sits so deep in weak inversion that its gate-source voltage is near zero, so vcasn1 fell to about 0.17 V and M36 (800/4, on the same gate line) left M26's drain at 70 mV. Gm came out 16% low, A near 100 and the systematic offset -3 mV a cell. M16 and M26 are now series pairs of 300/20, which lifts sp to 0.188 V, and M36 is 4000/0.5, which puts np within 11 mV of sp. An M36 equal to M15 gave A = 43, because at l = 0.15 um the drain voltage moves its threshold and splits np from nr by 13 mV.
+
+**Shared replica.** Gm2 on the small cell's vcasn would draw about six times its current with the wide M15, and a small cell with the same wide M15 and a single 150/20 mirror ran 4% less current than the series pair on the same replica (a series pair in weak inversion is not one device of twice the length). Gm1 and Gm2 therefore share vcasn1, whose replica is a quarter of rct_matched with the same series pairs. ib_gm2 was raised from 1 nA to 10 nA, because Gm2's followers at 2 nA would sit about 78 mV away from the replica's level shift, about 0.45 dB of DC gain.
+
+**Pulse rejection of the wide cell.** Gm1's M15 has 2.9 pF of gate-drain overlap into vcasn1, and the first run read 1.95 mV at ss_cold against 2 mV. With Gm2 on vcasn1 in the rect bench as in the biquad and each run started from a power-up, it reads 1.58 (tt), 1.73 (ss_cold) and 1.03 mV (ff_hot). Three times the decoupling on vcasn1 (36 MIM units) moved tt by 0.01 mV and slowed vcasn1's start past 250 ms at ss_cold, so it stays at 12 units. A doubled follower current moved ss_cold from 1.95 to 1.66 mV in one run, at 40 nA of supply a cell, and is not taken.
+
+**Open-loop gain at ff_hot.** rct_matched reads A = 180 at ff_hot (model bench block runs), against 532 at tt and 678 at ss_cold. vcasn1 sits at 77 mV there and its replica leaves saturation. M36 at 2000/0.5 gave 195 and M36 at l = 1 um gave the same, so the cause is not isolated. The DC gain rows hold at ff_hot (-0.16 dB worst over eight seeds). It is open.
+
+**Newton with two wide cells.** With two matched cells in one deck Newton's method failed or landed on false points with the bias collapsed. The block benches that hold them start from a short power-up transient (optran), and the model bench and the replica loop bench give every node 1 POhm to ground (1 fA at 1 V against 330 pA stacks), which clears the singular matrices that stopped them at ff_hot and ss_cold.
 
 ## Bias
 
@@ -54,7 +75,7 @@ Each entry is a failure met while designing, with its cause and its fix.
 
 **Operating point of the whole filter.** With the filter loop closed, Newton's method, gmin stepping and source stepping all failed or ended on the saturated solution (x and y near 0 V), and a node set taken at tt started Newton with every PMOS mirror starved at ss_cold. A node set of x, y and vout alone held at ff_hot and failed at ss_cold, and a .dc continuation on a bench-only conductance from x and y to vcm held down to 3 nS and failed at 1 nS. ngspice starts the operating point of every analysis afresh, so no continuation carries into .ac or .noise. The AC, noise and DC gain benches now start every analysis from a 2 s power-up transient of the whole circuit from 0 V with init low (optran with no Newton, gmin or source stepping), which is how the circuit itself reaches its working point. Each bench refuses a start with y more than 0.25 V from vcm and an analysis whose own gain at its lowest frequency is more than 3 dB from 0 dB. At tt, where Newton still converges, the power-up start moved f3db by 0.1% and the DC gain by 0.002 dB.
 
-**DC gain sweep.** Newton failed at every step of the .dc sweep at ss_cold. The DC gain bench is a transient staircase from 0.7 V to 1.1 V in 50 mV levels held 4 s each, and a segment whose slope still moves by more than 0.02 dB in the last second of its level fails the run.
+**DC gain sweep.** Newton failed at every step of the first .dc sweep at ss_cold. A transient staircase of 4 s levels then left the ends of the range creeping by up to 0.5 mV a second, a slow mode of the integrators, so half the seeds failed its settling check. The DC gain now comes from a .dc sweep continued from the power-up start, with 1 POhm on every node. The first point, 50 mV below the range, only starts the continuation, because the power-up transient ends before the filter is at DC. Over 24 seeds the gain lies between -0.16 and +0.05 dB.
 
 **Saturated solution at start-up.** From x = y = 0 V with init low the filter returns to its working point within 3 mV after 2 s and 0.03 mV after 4 s at all three corners (start bench), so the saturated solution is a start point of Newton's method and not a state of the circuit.
 

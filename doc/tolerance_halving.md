@@ -4,83 +4,123 @@ Each bench runs at tt, nominal, with the [spice] options of signoff/residual_mon
 
 ## cal
 
-Chosen settings: 2.37 CPU minutes.
+Chosen settings: 2.23 CPU minutes.
 
 | change | CPU min | figure | chosen | halved | move | tenth of margin | result |
 |---|---|---|---|---|---|---|---|
-| reltol 0.0001 to 5e-05 | 2.88 | cal_time_s | 25.802 | 25.802 | 0 | 0.4198 | holds |
-| reltol 0.0001 to 5e-05 | 2.88 | code_at_rail | 0 | 0 | 0 |  | no limit |
-| reltol 0.0001 to 5e-05 | 2.88 | final_code | 66 | 66 | 0 |  | no limit |
-| reltol 0.0001 to 5e-05 | 2.88 | offset_after_mv | 0.056856 | 0.057695 | 0.000839 | 0.09431 | holds |
-| reltol 0.0001 to 5e-05 | 2.88 | offset_before_mv | 1.3865 | 1.3888 | 0.0023 |  | no limit |
-| abstol 1e-15 to 5e-16 | 2.78 | cal_time_s | 25.802 | 25.802 | 0 | 0.4198 | holds |
-| abstol 1e-15 to 5e-16 | 2.78 | code_at_rail | 0 | 0 | 0 |  | no limit |
-| abstol 1e-15 to 5e-16 | 2.78 | final_code | 66 | 66 | 0 |  | no limit |
-| abstol 1e-15 to 5e-16 | 2.78 | offset_after_mv | 0.056856 | 0.056883 | 2.7e-05 | 0.09431 | holds |
-| abstol 1e-15 to 5e-16 | 2.78 | offset_before_mv | 1.3865 | 1.391 | 0.0045 |  | no limit |
-| chgtol 1e-16 to 5e-17 | 2.99 | cal_time_s | 25.802 | 25.802 | 0 | 0.4198 | holds |
-| chgtol 1e-16 to 5e-17 | 2.99 | code_at_rail | 0 | 0 | 0 |  | no limit |
-| chgtol 1e-16 to 5e-17 | 2.99 | final_code | 66 | 66 | 0 |  | no limit |
-| chgtol 1e-16 to 5e-17 | 2.99 | offset_after_mv | 0.056856 | 0.058264 | 0.00141 | 0.09431 | holds |
-| chgtol 1e-16 to 5e-17 | 2.99 | offset_before_mv | 1.3865 | 1.3868 | 0.0003 |  | no limit |
-| step limit 0.005 to 0.0025 s | 3.37 | cal_time_s | 25.802 | 25.802 | 0 | 0.4198 | holds |
-| step limit 0.005 to 0.0025 s | 3.37 | code_at_rail | 0 | 0 | 0 |  | no limit |
-| step limit 0.005 to 0.0025 s | 3.37 | final_code | 66 | 65 | 1 |  | no limit |
-| step limit 0.005 to 0.0025 s | 3.37 | offset_after_mv | 0.056856 | 0.19283 | 0.136 | 0.09431 | moves |
-| step limit 0.005 to 0.0025 s | 3.37 | offset_before_mv | 1.3865 | 1.0576 | 0.329 |  | no limit |
+| reltol 0.0001 to 5e-05 | 2.67 | cal_time_s | 25.802 | 25.802 | 0 | 0.4198 | holds |
+| reltol 0.0001 to 5e-05 | 2.67 | code_at_rail | 0 | 0 | 0 |  | no limit |
+| reltol 0.0001 to 5e-05 | 2.67 | final_code | 66 | 66 | 0 |  | no limit |
+| reltol 0.0001 to 5e-05 | 2.67 | offset_after_mv | 0.084223 | 0.091214 | 0.00699 | 0.09158 | holds |
+| reltol 0.0001 to 5e-05 | 2.67 | offset_before_mv | 1.3104 | 1.3191 | 0.0087 |  | no limit |
+| abstol 1e-15 to 5e-16 | 1.87 | cal_time_s | 25.802 | 25.802 | 0 | 0.4198 | holds |
+| abstol 1e-15 to 5e-16 | 1.87 | code_at_rail | 0 | 0 | 0 |  | no limit |
+| abstol 1e-15 to 5e-16 | 1.87 | final_code | 66 | 66 | 0 |  | no limit |
+| abstol 1e-15 to 5e-16 | 1.87 | offset_after_mv | 0.084223 | 0.08363 | 0.000593 | 0.09158 | holds |
+| abstol 1e-15 to 5e-16 | 1.87 | offset_before_mv | 1.3104 | 1.3451 | 0.0347 |  | no limit |
+| chgtol 1e-16 to 5e-17 | 2.35 | cal_time_s | 25.802 | 25.802 | 0 | 0.4198 | holds |
+| chgtol 1e-16 to 5e-17 | 2.35 | code_at_rail | 0 | 0 | 0 |  | no limit |
+| chgtol 1e-16 to 5e-17 | 2.35 | final_code | 66 | 66 | 0 |  | no limit |
+| chgtol 1e-16 to 5e-17 | 2.35 | offset_after_mv | 0.084223 | 0.071188 | 0.013 | 0.09158 | holds |
+| chgtol 1e-16 to 5e-17 | 2.35 | offset_before_mv | 1.3104 | 1.3254 | 0.015 |  | no limit |
+| step limit 0.005 to 0.0025 s | 2.51 | cal_time_s | 25.802 | 25.802 | 0 | 0.4198 | holds |
+| step limit 0.005 to 0.0025 s | 2.51 | code_at_rail | 0 | 0 | 0 |  | no limit |
+| step limit 0.005 to 0.0025 s | 2.51 | final_code | 66 | 67 | 1 |  | no limit |
+| step limit 0.005 to 0.0025 s | 2.51 | offset_after_mv | 0.084223 | 0.060251 | 0.024 | 0.09158 | holds |
+| step limit 0.005 to 0.0025 s | 2.51 | offset_before_mv | 1.3104 | 1.8784 | 0.568 |  | no limit |
 
 ## track
 
-Chosen settings: 4.13 CPU minutes.
+Chosen settings: 2.76 CPU minutes.
 
 | change | CPU min | figure | chosen | halved | move | tenth of margin | result |
 |---|---|---|---|---|---|---|---|
-| reltol 0.0001 to 5e-05 | 4.11 | cal_time_s | 25.802 | 25.802 | 0 |  | no limit |
-| reltol 0.0001 to 5e-05 | 4.11 | error_mv | 0.48303 | 0.4916 | 0.00857 | 0.5517 | holds |
-| reltol 0.0001 to 5e-05 | 4.11 | final_code | 66 | 66 | 0 |  | no limit |
-| reltol 0.0001 to 5e-05 | 4.11 | idd_ua | 0.30612 | 0.30612 | 0 | 0.01939 | holds |
-| reltol 0.0001 to 5e-05 | 4.11 | residual_mv | 9.5848 | 9.5849 | 0.0001 |  | no limit |
-| abstol 1e-15 to 5e-16 | 3.51 | cal_time_s | 25.802 | 25.802 | 0 |  | no limit |
-| abstol 1e-15 to 5e-16 | 3.51 | error_mv | 0.48303 | 0.4863 | 0.00327 | 0.5517 | holds |
-| abstol 1e-15 to 5e-16 | 3.51 | final_code | 66 | 66 | 0 |  | no limit |
-| abstol 1e-15 to 5e-16 | 3.51 | idd_ua | 0.30612 | 0.30612 | 0 | 0.01939 | holds |
-| abstol 1e-15 to 5e-16 | 3.51 | residual_mv | 9.5848 | 9.5848 | 0 |  | no limit |
-| chgtol 1e-16 to 5e-17 | 3.57 | cal_time_s | 25.802 | 25.802 | 0 |  | no limit |
-| chgtol 1e-16 to 5e-17 | 3.57 | error_mv | 0.48303 | 0.48971 | 0.00668 | 0.5517 | holds |
-| chgtol 1e-16 to 5e-17 | 3.57 | final_code | 66 | 66 | 0 |  | no limit |
-| chgtol 1e-16 to 5e-17 | 3.57 | idd_ua | 0.30612 | 0.30612 | 0 | 0.01939 | holds |
-| chgtol 1e-16 to 5e-17 | 3.57 | residual_mv | 9.5848 | 9.5848 | 0 |  | no limit |
-| step limit 0.005 to 0.0025 s | 4.13 | cal_time_s | 25.802 | 25.802 | 0 |  | no limit |
-| step limit 0.005 to 0.0025 s | 4.13 | error_mv | 0.48303 | 0.9309 | 0.448 | 0.5517 | holds |
-| step limit 0.005 to 0.0025 s | 4.13 | final_code | 66 | 65 | 1 |  | no limit |
-| step limit 0.005 to 0.0025 s | 4.13 | idd_ua | 0.30612 | 0.30613 | 1e-05 | 0.01939 | holds |
-| step limit 0.005 to 0.0025 s | 4.13 | residual_mv | 9.5848 | 9.5862 | 0.0014 |  | no limit |
+| reltol 0.0001 to 5e-05 | 2.89 | cal_time_s | 25.802 | 25.802 | 0 |  | no limit |
+| reltol 0.0001 to 5e-05 | 2.89 | error_mv | 1.3089 | 1.1751 | 0.134 | 0.4691 | holds |
+| reltol 0.0001 to 5e-05 | 2.89 | final_code | 66 | 66 | 0 |  | no limit |
+| reltol 0.0001 to 5e-05 | 2.89 | idd_ua | 0.33552 | 0.33552 | 0 | 0.01645 | holds |
+| reltol 0.0001 to 5e-05 | 2.89 | residual_mv | 9.5755 | 9.5741 | 0.0014 |  | no limit |
+| abstol 1e-15 to 5e-16 | 2.74 | cal_time_s | 25.802 | 25.802 | 0 |  | no limit |
+| abstol 1e-15 to 5e-16 | 2.74 | error_mv | 1.3089 | 1.2238 | 0.0851 | 0.4691 | holds |
+| abstol 1e-15 to 5e-16 | 2.74 | final_code | 66 | 66 | 0 |  | no limit |
+| abstol 1e-15 to 5e-16 | 2.74 | idd_ua | 0.33552 | 0.33552 | 0 | 0.01645 | holds |
+| abstol 1e-15 to 5e-16 | 2.74 | residual_mv | 9.5755 | 9.5754 | 0.0001 |  | no limit |
+| chgtol 1e-16 to 5e-17 | 3.00 | cal_time_s | 25.802 | 25.802 | 0 |  | no limit |
+| chgtol 1e-16 to 5e-17 | 3.00 | error_mv | 1.3089 | 1.321 | 0.0121 | 0.4691 | holds |
+| chgtol 1e-16 to 5e-17 | 3.00 | final_code | 66 | 66 | 0 |  | no limit |
+| chgtol 1e-16 to 5e-17 | 3.00 | idd_ua | 0.33552 | 0.33552 | 0 | 0.01645 | holds |
+| chgtol 1e-16 to 5e-17 | 3.00 | residual_mv | 9.5755 | 9.5755 | 0 |  | no limit |
+| step limit 0.005 to 0.0025 s | 3.38 | cal_time_s | 25.802 | 25.802 | 0 |  | no limit |
+| step limit 0.005 to 0.0025 s | 3.38 | error_mv | 1.3089 | 0.82748 | 0.481 | 0.4691 | moves |
+| step limit 0.005 to 0.0025 s | 3.38 | final_code | 66 | 67 | 1 |  | no limit |
+| step limit 0.005 to 0.0025 s | 3.38 | idd_ua | 0.33552 | 0.33551 | 1e-05 | 0.01645 | holds |
+| step limit 0.005 to 0.0025 s | 3.38 | residual_mv | 9.5755 | 9.5769 | 0.0014 |  | no limit |
 
 ## rect
 
-Chosen settings: 2.33 CPU minutes.
+Chosen settings: 4.33 CPU minutes.
 
 | change | CPU min | figure | chosen | halved | move | tenth of margin | result |
 |---|---|---|---|---|---|---|---|
-| reltol 0.0001 to 5e-05 | 2.67 | gm_pav | 195.72 | 195.72 | 0 |  | no limit |
-| reltol 0.0001 to 5e-05 | 2.67 | pulsed | 2.6856e-13 | 2.6841e-13 | 1.5e-16 |  | no limit |
-| reltol 0.0001 to 5e-05 | 2.67 | quiet | 9.1869e-14 | 9.1869e-14 | 0 |  | no limit |
-| reltol 0.0001 to 5e-05 | 2.67 | shift_mv | 0.90277 | 0.90204 | 0.00073 | 0.1097 | holds |
-| reltol 0.0001 to 5e-05 | 2.67 | stepped | 2.0491e-12 | 2.0491e-12 | 0 |  | no limit |
-| abstol 1e-15 to 5e-16 | 2.33 | gm_pav | 195.72 | 195.72 | 0 |  | no limit |
-| abstol 1e-15 to 5e-16 | 2.33 | pulsed | 2.6856e-13 | 2.6848e-13 | 8e-17 |  | no limit |
-| abstol 1e-15 to 5e-16 | 2.33 | quiet | 9.1869e-14 | 9.182e-14 | 4.9e-17 |  | no limit |
-| abstol 1e-15 to 5e-16 | 2.33 | shift_mv | 0.90277 | 0.90262 | 0.00015 | 0.1097 | holds |
-| abstol 1e-15 to 5e-16 | 2.33 | stepped | 2.0491e-12 | 2.049e-12 | 1e-16 |  | no limit |
-| chgtol 1e-16 to 5e-17 | 1.82 | gm_pav | 195.72 | 195.72 | 0 |  | no limit |
-| chgtol 1e-16 to 5e-17 | 1.82 | pulsed | 2.6856e-13 | 2.6856e-13 | 0 |  | no limit |
-| chgtol 1e-16 to 5e-17 | 1.82 | quiet | 9.1869e-14 | 9.1869e-14 | 0 |  | no limit |
-| chgtol 1e-16 to 5e-17 | 1.82 | shift_mv | 0.90277 | 0.90277 | 0 | 0.1097 | holds |
-| chgtol 1e-16 to 5e-17 | 1.82 | stepped | 2.0491e-12 | 2.0491e-12 | 0 |  | no limit |
-| step limit 2e-05 to 1e-05 s | 3.89 | gm_pav | 195.72 | 195.47 | 0.25 |  | no limit |
-| step limit 2e-05 to 1e-05 s | 3.89 | pulsed | 2.6856e-13 | 2.6771e-13 | 8.5e-16 |  | no limit |
-| step limit 2e-05 to 1e-05 s | 3.89 | quiet | 9.1869e-14 | 9.4775e-14 | 2.91e-15 |  | no limit |
-| step limit 2e-05 to 1e-05 s | 3.89 | shift_mv | 0.90277 | 0.88474 | 0.018 | 0.1097 | holds |
-| step limit 2e-05 to 1e-05 s | 3.89 | stepped | 2.0491e-12 | 2.0494e-12 | 3e-16 |  | no limit |
+| reltol 0.0001 to 5e-05 | 4.67 | gm_pav | 188.55 | 189.93 | 1.38 |  | no limit |
+| reltol 0.0001 to 5e-05 | 4.67 | pulsed | 4.178e-13 | 4.3052e-13 | 1.27e-14 |  | no limit |
+| reltol 0.0001 to 5e-05 | 4.67 | quiet | 1.2042e-13 | 1.0778e-13 | 1.26e-14 |  | no limit |
+| reltol 0.0001 to 5e-05 | 4.67 | shift_mv | 1.5772 | 1.6992 | 0.122 | 0.04228 | moves |
+| reltol 0.0001 to 5e-05 | 4.67 | stepped | 2.0059e-12 | 2.0071e-12 | 1.2e-15 |  | no limit |
+| abstol 1e-15 to 5e-16 | 4.85 | gm_pav | 188.55 | 190.15 | 1.6 |  | no limit |
+| abstol 1e-15 to 5e-16 | 4.85 | pulsed | 4.178e-13 | 4.1722e-13 | 5.8e-16 |  | no limit |
+| abstol 1e-15 to 5e-16 | 4.85 | quiet | 1.2042e-13 | 1.0714e-13 | 1.33e-14 |  | no limit |
+| abstol 1e-15 to 5e-16 | 4.85 | shift_mv | 1.5772 | 1.6307 | 0.0535 | 0.04228 | moves |
+| abstol 1e-15 to 5e-16 | 4.85 | stepped | 2.0059e-12 | 2.0086e-12 | 2.7e-15 |  | no limit |
+| chgtol 1e-16 to 5e-17 | 5.04 | gm_pav | 188.55 | 188.52 | 0.03 |  | no limit |
+| chgtol 1e-16 to 5e-17 | 5.04 | pulsed | 4.178e-13 | 4.1783e-13 | 3e-17 |  | no limit |
+| chgtol 1e-16 to 5e-17 | 5.04 | quiet | 1.2042e-13 | 1.2066e-13 | 2.4e-16 |  | no limit |
+| chgtol 1e-16 to 5e-17 | 5.04 | shift_mv | 1.5772 | 1.5763 | 0.0009 | 0.04228 | holds |
+| chgtol 1e-16 to 5e-17 | 5.04 | stepped | 2.0059e-12 | 2.0059e-12 | 0 |  | no limit |
+| step limit 2e-05 to 1e-05 s | 7.01 | gm_pav | 188.55 | 189.89 | 1.34 |  | no limit |
+| step limit 2e-05 to 1e-05 s | 7.01 | pulsed | 4.178e-13 | 4.0094e-13 | 1.69e-14 |  | no limit |
+| step limit 2e-05 to 1e-05 s | 7.01 | quiet | 1.2042e-13 | 9.4268e-14 | 2.62e-14 |  | no limit |
+| step limit 2e-05 to 1e-05 s | 7.01 | shift_mv | 1.5772 | 1.615 | 0.0378 | 0.04228 | holds |
+| step limit 2e-05 to 1e-05 s | 7.01 | stepped | 2.0059e-12 | 1.9931e-12 | 1.28e-14 |  | no limit |
 
-Items that moved, missed a limit or failed to run: 1.
+## ac
+
+Chosen settings: 1.21 CPU minutes.
+
+| change | CPU min | figure | chosen | halved | move | tenth of margin | result |
+|---|---|---|---|---|---|---|---|
+| reltol 0.0001 to 5e-05 | 1.21 | atten50_db | 71.819 | 71.82 | 0.001 | 2.682 | holds |
+| reltol 0.0001 to 5e-05 | 1.21 | f3db | 0.82444 | 0.82443 | 1e-05 |  | no limit |
+| reltol 0.0001 to 5e-05 | 1.21 | f3db_hz | 0.82444 | 0.82443 | 1e-05 | 0.04244 | holds |
+| reltol 0.0001 to 5e-05 | 1.21 | gain_50 | -71.849 | -71.849 | 0 |  | no limit |
+| reltol 0.0001 to 5e-05 | 1.21 | gain_dc | -0.029592 | -0.029563 | 2.9e-05 |  | no limit |
+| reltol 0.0001 to 5e-05 | 1.21 | gain_dc_db | -0.029592 | -0.029563 | 2.9e-05 |  | no limit |
+| abstol 1e-15 to 5e-16 | 1.01 | atten50_db | 71.819 | 71.819 | 0 | 2.682 | holds |
+| abstol 1e-15 to 5e-16 | 1.01 | f3db | 0.82444 | 0.82445 | 1e-05 |  | no limit |
+| abstol 1e-15 to 5e-16 | 1.01 | f3db_hz | 0.82444 | 0.82445 | 1e-05 | 0.04244 | holds |
+| abstol 1e-15 to 5e-16 | 1.01 | gain_50 | -71.849 | -71.849 | 0 |  | no limit |
+| abstol 1e-15 to 5e-16 | 1.01 | gain_dc | -0.029592 | -0.029616 | 2.4e-05 |  | no limit |
+| abstol 1e-15 to 5e-16 | 1.01 | gain_dc_db | -0.029592 | -0.029616 | 2.4e-05 |  | no limit |
+| chgtol 1e-16 to 5e-17 | 1.10 | atten50_db | 71.819 | 71.82 | 0.001 | 2.682 | holds |
+| chgtol 1e-16 to 5e-17 | 1.10 | f3db | 0.82444 | 0.82444 | 0 |  | no limit |
+| chgtol 1e-16 to 5e-17 | 1.10 | f3db_hz | 0.82444 | 0.82444 | 0 | 0.04244 | holds |
+| chgtol 1e-16 to 5e-17 | 1.10 | gain_50 | -71.849 | -71.849 | 0 |  | no limit |
+| chgtol 1e-16 to 5e-17 | 1.10 | gain_dc | -0.029592 | -0.029433 | 0.000159 |  | no limit |
+| chgtol 1e-16 to 5e-17 | 1.10 | gain_dc_db | -0.029592 | -0.029433 | 0.000159 |  | no limit |
+| step limit | | | | | | | the deck has no transient step limit |
+
+## dc
+
+Chosen settings: 0.56 CPU minutes.
+
+| change | CPU min | figure | chosen | halved | move | tenth of margin | result |
+|---|---|---|---|---|---|---|---|
+| reltol 0.0001 to 5e-05 | 0.65 | gain_max_db | -0.013902 | -0.012956 | 0.000946 | 0.1014 | holds |
+| reltol 0.0001 to 5e-05 | 0.65 | gain_min_db | -0.090989 | -0.089215 | 0.00177 | 0.0909 | holds |
+| abstol 1e-15 to 5e-16 | 0.52 | gain_max_db | -0.013902 | -0.018219 | 0.00432 | 0.1014 | holds |
+| abstol 1e-15 to 5e-16 | 0.52 | gain_min_db | -0.090989 | -0.0881 | 0.00289 | 0.0909 | holds |
+| chgtol 1e-16 to 5e-17 | 0.64 | gain_max_db | -0.013902 | -0.01546 | 0.00156 | 0.1014 | holds |
+| chgtol 1e-16 to 5e-17 | 0.64 | gain_min_db | -0.090989 | -0.089308 | 0.00168 | 0.0909 | holds |
+| step limit | | | | | | | the deck has no transient step limit |
+
+Items that moved, missed a limit or failed to run: 3.
