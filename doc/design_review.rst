@@ -283,3 +283,52 @@ Each block's shortest bench was run once, nominal and on the schematic, at the c
      - 0.012
      - 0.108
      - 0.043
+
+CPU time of CI
+--------------
+
+A clean-clone run of .ci/run on commit cc799f6 with an empty HOME took 19 min 22 s of wall time on 8 cores and 149.9 CPU minutes (user and system time of .ci/run and its children, /usr/bin/time), ending SIGNOFF OPEN on both configurations with pytest 119 passed. That is at the 150-minute budget with no margin. Cutting the DC gain bench's power-up start from 2 s to 1 s saved nothing and moved its figures (below), so it was not taken, and the margin stays open (signoff/pending). The run logs give ngspice's own analysis time for the transient benches only, so the other figures come from single runs of ``signoff sim`` with /usr/bin/time on this machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs in CI
+     - CPU minutes
+     - source
+   * - cal
+     - 27
+     - 67.6
+     - ngspice analysis time summed over the CI run's logs
+   * - track
+     - 3
+     - 9.7
+     - the same
+   * - dc
+     - 24
+     - 17.4 (a 1 s start instead of 2 s cost the same 17.6 and moved the DC gain figures by up to 0.5 dB)
+     - signoff sim, three corners and 24 seeds
+   * - rect
+     - 3
+     - about 6
+     - signoff sim, three corners
+   * - model
+     - 3
+     - about 3 to 8
+     - signoff sim, one corner at a time
+   * - ac, noise
+     - 3 each
+     - about 2 each
+     - signoff sim at tt
+   * - comparator, dac
+     - 3 each
+     - about 4 each
+     - signoff sim
+   * - start, buffer_ac, bias_loop, bias
+     - 3 each
+     - about 3, 2, 1.5 and 0.3
+     - signoff sim
+   * - flow, ctrl, pytest, installs
+     - 1
+     - the rest
+     - not measured apart

@@ -35,7 +35,50 @@ The controller holds init and cal high in reset with code 64. The release of rst
 
 The bias reference copies are cascoded from vcm, so every bias current needs vcm above about 0.55 V. rst_n must rise only after the supply and vcm have settled, because a search made on an unsettled vcm holds its code until the next power-on.
 
-@@RESULTS@@
+## Results
+
+All figures are from the schematic (no layout is drawn yet) and come from a clean-clone run of .ci/run on commit cc799f6 (`signoff run signoff/residual_monitor.toml`), unless the row names another run. Eight fixed mismatch seeds run at each corner where a row asks for samples. That run took 19 min 22 s of wall time and 149.9 CPU minutes on 8 cores (measured with /usr/bin/time around .ci/run), which leaves no margin (signoff/pending), and `signoff run signoff/biquad.toml` is open until the core is drawn. One calibration run takes 1.8 to 2.9 CPU minutes with mismatch, one tracking run 2.5 to 2.9.
+
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| offset after calibration (8 seeds, worst) | at most 3 mV | 0.74 | 0.86 | 0.81 | met, and the 1 mV stretch row too |
+| offset before trim (8 seeds, least to greatest; sigma) | reported | -4.97 to +7.56; 4.7 | -4.98 to +7.47; 4.6 | -3.81 to +13.52; 5.9 | final codes 54 to 94, none at a rail |
+| calibration time | at most 30 s | 25.8 | 25.8 | 25.8 | met |
+| tracking error, whole circuit | at most 6 mV | 1.31 | 1.19 | 2.16 | met |
+| supply current while tracking | at most 0.5 uA | 0.336 | | | met |
+| pulse rejection, first transconductor | at most 2 mV | 1.58 | 1.73 | 1.03 | met |
+| corner frequency | 0.4 to 2.5 Hz | 0.824 | 0.821 | 0.762 | met |
+| attenuation at 50 Hz | at least 45 dB | 71.8 | 72.2 | 70.6 | met |
+| DC gain over +/-200 mV (8 seeds, least and greatest) | -1 to +1 dB | -0.10, +0.04 | -0.10, +0.04 | -0.16, +0.01 | met |
+| buffer phase margin, 5 pF and the comparator branch | at least 55 deg | 67.2 | 67.1 | 67.0 | met |
+| replica loop phase margin, lesser loop | at least 45 deg | 88.0 | 87.9 | 90.3 | met |
+| noise 0.05 to 5 Hz (.noise estimate) | at most 2 mVrms (stretch) | 2.31 | 2.12 | 3.06 | stretch, unmet |
+| model against transistors, f3db | at most 10% | 5.9 | 4.6 | 5.8 | met |
+| controller bench failures, unknown outputs | 0 | 0, 0 | | | met |
+| controller flow: route violations, slack slow, slack fast | 0, at least 0 ns | 0, 1.52 ns, 0.18 ns | | | met |
+
+The project adds rows of its own for the blocks, held at every corner in the same run:
+
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| comparator systematic threshold | at most 0.5 mV | 0.02 | 0.14 | 0.06 | met |
+| trim DAC worst DNL | at most 0.5 LSB | 0.01 | 0.05 | 0.06 | met |
+| bias output error, worst of six | at most 10% | 2.0 | 0.8 | 3.2 | met |
+| filter start from x = y = 0 V, y after 4 s | at most 1 mV | 0.005 | 0.003 | 0.002 | met |
+| least open-loop gain of the four transconductors | at least 300 | 531 | 642 | 180 | pending at ff_hot |
+
+Block figures from runs outside CI (schematic, nominal):
+
+| figure | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|
+| Gm1 cell (rct_matched): Gm (pA/V), open-loop gain, V_E (V) | 190, 890, 1.47 | | | benches/rct.sp with the 10 GOhm reference |
+| Gm1 cell untrimmed offset sigma by contribution (mV) | 5.15 a cell, 7.28 at the output | | | benches/rct_offset.sp |
+| DAC step fed by the circuit's own bias (mV) | 0.572 | 0.637 | 0.499 | benches/dac.sp |
+| DAC shift when cal falls (mV) | 0.282 | 0.313 | 0.248 | benches/dac.sp |
+
+The Python model (model/records.py, from block runs at each corner) gives a worst tracking error of 0.65 mV over 60 s records with the imbalance stepped to +/-7%, and over 10,000 seeds with 6 mV of untrimmed sigma and 0.8 mV of comparator sigma a residual sigma of 0.82 mV with 0.03% of seeds beyond 3 mV. Its 6 mV untrimmed sigma is an assumption, which the transistor runs above (4.6 to 5.9 mV over eight seeds a corner) now meet. These model figures come from a run of the first cut and were not repeated.
+
+The crossings of the ranges (ff at 1.62 V and 60 C, and process against passives at 1.8 V and 27 C) are tabled in doc/design_review.rst, and the tolerance-halving record is doc/tolerance_halving.md. Rows still open stand in signoff/pending, which CI prints at the end of every run.
 
 ## Using it
 

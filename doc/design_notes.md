@@ -77,6 +77,8 @@ The table gives 5.15 mV a cell and 7.28 mV at the output at tt (rct_offset bench
 
 **DC gain sweep.** Newton failed at every step of the first .dc sweep at ss_cold. A transient staircase of 4 s levels then left the ends of the range creeping by up to 0.5 mV a second, a slow mode of the integrators, so half the seeds failed its settling check. The DC gain now comes from a .dc sweep continued from the power-up start, with 1 POhm on every node. The first point, 50 mV below the range, only starts the continuation, because the power-up transient ends before the filter is at DC. Over 24 seeds the gain lies between -0.16 and +0.05 dB.
 
+**DC gain against the length of the start.** A 1 s power-up start in place of 2 s, tried to save CPU time, moved the DC gain of the continuation over the 24 seeds from -0.16..+0.05 dB to -0.60..+0.42 dB. A unique DC solution would not depend on where Newton starts, so the continuation lands on slightly different points. The bench keeps the 2 s start, whose figures agree with the AC bench's gain at 1 mHz, and the cause is open.
+
 **Saturated solution at start-up.** From x = y = 0 V with init low the filter returns to its working point within 3 mV after 2 s and 0.03 mV after 4 s at all three corners (start bench), so the saturated solution is a start point of Newton's method and not a state of the circuit.
 
 **Strobe regeneration in the whole-circuit transient.** The calibration run stopped with "time step too small" at the first comparator strobe, the trouble node moving between the set-reset latch, the controller's bridge outputs and the supply source. A comparator alone with a 10 us clock edge reproduced it. A charge tolerance of 1e-21 C was the cause (1e-16 C, 2 uV on 50 pF, passes), together with the 20 ms step limit, which let the solver arrive at a strobe from far away. The whole-circuit benches now use chgtol = 1e-16 and a 1 ms step limit, and the controller's bridge outputs have 10 us edges, because with 1 us edges one run in three still stopped at a strobe. A calibration run at tt then takes 4.0 CPU minutes.
