@@ -65,7 +65,7 @@ cnext vout 0 5p
 set num_threads=1
 save v(vout) v(ve) v(reset) v(done) v(cmp_clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 * start from the discharged circuit, the exact state at t = 0 where every source is zero
-* the operating point there is singular (xdac.load2) and is reached only through gmin stepping,
+* the operating point there was singular at the trim dac load and was reached only through gmin stepping,
 * whose iterates also pass through the kit's res_xhigh_po expressions
 tran 1m 31 0 $&tmax uic
 rusage time totiter accept rejected

@@ -50,6 +50,11 @@ meas tran y_6s find v(xmonitor.y) at=6
 meas tran y_1s find v(xmonitor.y) at=1
 meas tran y_2s find v(xmonitor.y) at=2
 meas tran y_4s find v(xmonitor.y) at=4
+* a run that stayed on the saturated solution would read no distance at all, so it is refused
+if abs(y_final - 0.9) > 0.1
+  echo "error: y ends at $&y_final V, off its working point near vcm"
+  quit 1
+end
 let error_1s = 1e3 * abs(y_1s - y_final)
 let error_2s = 1e3 * abs(y_2s - y_final)
 let error_4s = 1e3 * abs(y_4s - y_final)

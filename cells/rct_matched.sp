@@ -13,7 +13,8 @@ xfp vdd inp tp vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.9 nf=4 ad=7.25 as=14.5 
 xfr vdd inr tr vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.9 nf=4 ad=7.25 as=14.5 pd=51.16 ps=102.32
 
 * input stacks
-* m15 at six times rct's width, same length and current, deep in weak inversion with its vgs near zero
+* m15 at six times rct's width, same length and current, for 0.11 mV of threshold sigma (2.4 mV of the cell's offset)
+* it sits deep in weak inversion with its vgs near zero, and its 1740 um2 of drain at tp is the price
 * m16 and m26 are each two 300/20 in series, 12000 um2, which lifts sp to about 0.19 V so that m26 stays saturated
 xm15p tp vcasn sp vss sky130_fd_pr__nfet_01v8 w=12000 l=0.15 nf=120 ad=1740 as=1769 pd=12034.8 ps=12135.1
 xm16p sp sp m16p_low vss sky130_fd_pr__nfet_01v8 w=300 l=20 nf=4 ad=43.5 as=65.25 pd=301.16 ps=451.74
@@ -24,7 +25,7 @@ xm16rb m16r_low sr vss vss sky130_fd_pr__nfet_01v8 w=300 l=20 nf=4 ad=43.5 as=65
 
 * nmos mirrors
 * m36 is wide and short so that its vgs nearly matches m15's and np sits within 15 mV of sp
-* at l 0.5 it still cascodes m26 for an open-loop gain near 600
+* at l 0.5 it still cascodes m26 for an open-loop gain of 530 at tt, but only 180 at ff_hot, which is open
 xm26p np sp m26p_low vss sky130_fd_pr__nfet_01v8 w=300 l=20 nf=4 ad=43.5 as=65.25 pd=301.16 ps=451.74
 xm26pb m26p_low sp vss vss sky130_fd_pr__nfet_01v8 w=300 l=20 nf=4 ad=43.5 as=65.25 pd=301.16 ps=451.74
 xm36p pgate vcasn np vss sky130_fd_pr__nfet_01v8 w=4000 l=0.5 nf=40 ad=580 as=609 pd=4011.6 ps=4212.2
@@ -33,7 +34,7 @@ xm26rb m26r_low sr vss vss sky130_fd_pr__nfet_01v8 w=300 l=20 nf=4 ad=43.5 as=65
 xm36r out vcasn nr vss sky130_fd_pr__nfet_01v8 w=4000 l=0.5 nf=40 ad=580 as=609 pd=4011.6 ps=4212.2
 
 * pmos mirror
-* m27 and m28 at 24000 um2 each in 30 um fingers
+* m27 and m28 at 24000 um2 each in 30 um fingers, about 2 mV each of the cell's offset
 * low-voltage cascode on vcasp, since two stacked pmos diodes leave no room for out at 1.62 V
 xm27 qp pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1200 l=20 nf=40 ad=174 as=182.7 pd=1211.6 ps=1272.18
 xm37 pgate vcasp qp vdd sky130_fd_pr__pfet_01v8 w=80 l=8 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16

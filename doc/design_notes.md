@@ -55,7 +55,7 @@ The table gives 5.15 mV a cell and 7.28 mV at the output at tt (rct_offset bench
 
 **Pulse rejection of the wide cell.** Gm1's M15 has 2.9 pF of gate-drain overlap into vcasn1, and the first run read 1.95 mV at ss_cold against 2 mV. With Gm2 on vcasn1 in the rect bench as in the biquad and each run started from a power-up, it reads 1.58 (tt), 1.73 (ss_cold) and 1.03 mV (ff_hot). Three times the decoupling on vcasn1 (36 MIM units) moved tt by 0.01 mV and slowed vcasn1's start past 250 ms at ss_cold, so it stays at 12 units. A doubled follower current moved ss_cold from 1.95 to 1.66 mV in one run, at 40 nA of supply a cell, and is not taken.
 
-**Open-loop gain at ff_hot.** rct_matched reads A = 180 at ff_hot (model bench block runs), against 532 at tt and 678 at ss_cold. vcasn1 sits at 77 mV there and its replica leaves saturation. M36 at 2000/0.5 gave 195 and M36 at l = 1 um gave the same, so the cause is not isolated. The DC gain rows hold at ff_hot (-0.16 dB worst over eight seeds). It is open.
+**Open-loop gain at ff_hot.** rct_matched reads A = 180 at ff_hot (model bench block runs), against 532 at tt and 678 at ss_cold. vcasn1 sits at 77 mV there and its replica leaves saturation. M36 at 2000/0.5 gave 195, and a run with M36 at l = 1 um printed the same figures to five digits, which suggests the change did not reach that run. The cause is not isolated. The DC gain rows hold at ff_hot (-0.16 dB worst over eight seeds). It is open.
 
 **Newton with two wide cells.** With two matched cells in one deck Newton's method failed or landed on false points with the bias collapsed. The block benches that hold them start from a short power-up transient (optran), and the model bench and the replica loop bench give every node 1 POhm to ground (1 fA at 1 V against 330 pA stacks), which clears the singular matrices that stopped them at ff_hot and ss_cold.
 
