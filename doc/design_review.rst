@@ -287,7 +287,7 @@ Each block's shortest bench was run once, nominal and on the schematic, at the c
 CPU time of CI
 --------------
 
-A clean-clone run of .ci/run on commit cc799f6 with an empty HOME took 19 min 22 s of wall time on 8 cores and 149.9 CPU minutes (user and system time of .ci/run and its children, /usr/bin/time), ending SIGNOFF OPEN on both configurations with pytest 119 passed. That is at the 150-minute budget with no margin. Cutting the DC gain bench's power-up start from 2 s to 1 s saved nothing and moved its figures (below), so it was not taken, and the margin stays open (signoff/pending). The run logs give ngspice's own analysis time for the transient benches only, so the other figures come from single runs of ``signoff sim`` with /usr/bin/time on this machine.
+A clean-clone run of .ci/run on commit cc799f6 with an empty HOME took 19 min 22 s of wall time on 8 cores and 149.9 CPU minutes (user and system time of .ci/run and its children, /usr/bin/time), ending SIGNOFF OPEN on both configurations with pytest 119 passed. That is at the 150-minute budget with no margin. A second clean-clone run on commit a3e10c8 (the same circuits and benches) took 16 min 45 s and 126.5 CPU minutes, so runs of one circuit differ by more than the margin. Cutting the DC gain bench's power-up start from 2 s to 1 s saved nothing and moved its figures (below), so it was not taken, and the margin stays open (signoff/pending). The run logs give ngspice's own analysis time for the transient benches only, so the other figures come from single runs of ``signoff sim`` with /usr/bin/time on this machine.
 
 .. list-table::
    :header-rows: 1
