@@ -48,6 +48,7 @@ end
 * the ac run makes its own start, so it must pass dc too (the dc bench judges the gain itself)
 ac dec 40 1m 1k
 let gain = vdb(vout) - vdb(ve)
+wrdata ac.txt gain
 meas ac gain_dc find gain at=1m
 if abs(gain_dc) > 3
   echo "error: ac gain at 1 mHz is $&gain_dc dB, the ac run's operating point is off the working branch"

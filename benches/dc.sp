@@ -52,6 +52,7 @@ let input = v(ve)[1,9]
 let output = v(vout)[1,9]
 let middle = v(xmonitor.y)[1,9]
 print v(ve) v(vout) v(xmonitor.y)
+wrdata dc.txt v(vout) v(xmonitor.y)
 
 * a point whose y left ve is on the wrong branch
 let index = 0

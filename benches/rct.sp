@@ -1,4 +1,6 @@
 rct block bench: gm1 cell with the bias it has in the filter
+* the transconductor is a block of the drawn core, which comes flat, so its schematic is included here
+.include $ROOT/cells/rct_matched.sp
 
 vdd vdd 0 {vdd}
 

@@ -1,4 +1,6 @@
 transconductor offset contributions: 1 mV on each matched device's threshold in turn
+* the transconductor is a block of the drawn core, which comes flat, so its schematic is included here
+.include $ROOT/cells/rct_matched.sp
 
 vdd vdd 0 {vdd}
 

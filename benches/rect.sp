@@ -1,5 +1,7 @@
 first transconductor: mean output shift under biphasic input pulses
 * bias as in the whole circuit: the bias cell from the reference, vt through the trim resistor
+* the transconductor is a block of the drawn core, which comes flat, so its schematic is included here
+.include $ROOT/cells/rct_matched.sp
 
 vsupply vdd 0 {vdd}
 vcmsource cmsource 0 0.9
@@ -31,27 +33,5 @@ xgm1 ve vt x vcasn1 vcasp ib_gm1 vdd 0 rct_matched
 vhold2 output2 cmhold 0
 xgm2 vcm vcm output2 vcasn1 vcasp ib_gm2 vdd 0 rct_matched
 
-.control
-set num_threads=1
-* newton lands two wide cells on one replica in false states, so each run starts from a 0.5 s power-up
-optran 0 0 0 1m 0.5 0
-save i(vhold)
-tran 2u 300m 0 20u
-meas tran pulsed avg i(vhold) from=100m to=300m
-set pulsed_value = $&pulsed
-alterparam amplitude=0
-reset
-tran 2u 300m 0 20u
-meas tran quiet avg i(vhold) from=100m to=300m
-set quiet_value = $&quiet
-alterparam step=0.01
-reset
-tran 2u 300m 0 20u
-meas tran stepped avg i(vhold) from=100m to=300m
-let gm = (stepped - $quiet_value) / 0.01
-let shift = 1e3 * abs(($pulsed_value - $quiet_value) / gm)
-let gm_pav = 1e12 * gm
-echo "gm_pav = $&gm_pav"
-echo "shift_mv = $&shift"
-.endc
+.include $ROOT/benches/rect_measure.inc
 .end

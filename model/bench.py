@@ -155,6 +155,61 @@ def read_biquad(path):
     return cells, capacitors
 
 
+def defined_subcircuits(text):
+    return {line.split()[1].lower() for line in logical_lines(text)
+            if line.lower().startswith(".subckt") and len(line.split()) > 1}
+
+
+def read_extracted(text):
+    """MIM units and wiring capacitance on x and y, from an extracted biquad; None for a schematic one."""
+    if "biquad" not in defined_subcircuits(text):
+        return None
+    ports, body = subcircuit_body(text, "biquad")
+    # a drawn core comes flat, with kit devices only
+    for line in body:
+        if line.lower().startswith("x") and not instance_parts(line)[2].startswith("sky130_fd_pr__"):
+            return None
+    capacitors = {"x": [], "y": []}
+    wiring = {"x": 0.0, "y": 0.0}
+    for line in body:
+        words = line.split()
+        if words[0].lower().startswith("c"):
+            if len(words) < 4:
+                raise BenchError(f"unreadable capacitor {line!r}")
+            nodes = [word.lower() for word in words[1:3]]
+            value = spice_number(words[3])
+            if not math.isfinite(value) or value < 0:
+                raise BenchError(f"capacitor with no usable value: {line!r}")
+            # a wire between x and y is counted on both, as the model holds no bridge
+            for node in ("x", "y"):
+                if node in nodes:
+                    wiring[node] += value
+            continue
+        if not words[0].lower().startswith("x"):
+            continue
+        name, nodes, model, parameters = instance_parts(line)
+        if not CAPACITOR.search(model):
+            continue
+        for node in ("x", "y"):
+            if node in nodes:
+                other = nodes[1 - nodes.index(node)]
+                if other not in GROUNDS:
+                    raise BenchError(f"{name} connects {node} to {other}, not to a quiet net")
+                width = spice_number(parameters.get("w", "nan"))
+                length = spice_number(parameters.get("l", "nan"))
+                top = nodes.index(node) == 0
+                for cap in capacitors[node]:
+                    if (cap["model"], cap["w"], cap["l"], cap["top"]) == (model, width, length, top):
+                        cap["m"] += 1
+                        break
+                else:
+                    capacitors[node].append({"model": model, "w": width, "l": length, "m": 1, "top": top})
+    for node, found in capacitors.items():
+        if not found:
+            raise BenchError(f"the extracted biquad has no capacitor on {node}")
+    return capacitors, wiring
+
+
 def spiceinit(folder):
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
@@ -206,6 +261,8 @@ def reference(suffix=""):
 def cell_deck(role, found, drive, environment, folder):
     """bias and one transconductor, its inputs and output held at vcm, one pin driven in ac."""
     lines = [deck_head(f"model bench: {role} with its bias, {drive} driven", environment), reference()]
+    for cell in sorted({pins["cell"] for pins in found} - environment["defined"]):
+        lines.append(f".include {ROOT}/cells/{cell}.sp\n")
     lines.append(f"xbias iref vcm {' '.join(BIAS_NETS)} vdd 0 bias\n")
     used = {pins["ib"] for pins in found}
     for output in BIAS_OUTPUTS:
@@ -316,9 +373,13 @@ def measure_cells(environment):
     for role, found in cells.items():
         for drive in PINS:
             run_spice(folder, f"{role}_{drive}", cell_deck(role, found, drive, environment, folder))
+    wiring = {"x": 0.0, "y": 0.0}
+    if environment["extracted"] is not None:
+        capacitors, wiring = environment["extracted"]
     deck, sources = capacitor_deck(capacitors, environment, folder)
     run_spice(folder, "caps", deck)
-    return cell_parameters(folder, capacitors)
+    cells, capacitance = cell_parameters(folder, capacitors)
+    return cells, {node: capacitance[node] + wiring[node] for node in capacitance}, wiring
 
 
 def model_biquad(cells, capacitance):
@@ -340,8 +401,8 @@ def model_biquad(cells, capacitance):
 def transistor_deck(environment, folder):
     return (deck_head("model bench: ve to vout of the monitor, code at mid-scale", environment)
             + reference()
-            + f".include {ROOT}/cells/biquad.sp\n"
-            f".include {ROOT}/cells/residual_monitor.sp\n\n"
+            + ("" if "biquad" in environment["defined"] else f".include {ROOT}/cells/biquad.sp\n")
+            + f".include {ROOT}/cells/residual_monitor.sp\n\n"
             "vinput source 0 dc 0.9 ac 1\n"
             "rseries source ve 5k\n"
             "vhigh high 0 {vdd}\n"
@@ -422,6 +483,10 @@ def environment_settings():
         if not os.path.isfile(settings[key]):
             raise BenchError(f"{names[key]} names no file: {settings[key]}")
     os.makedirs(settings["folder"], exist_ok=True)
+    with open(settings["netlist"]) as handle:
+        text = handle.read()
+    settings["defined"] = defined_subcircuits(text)
+    settings["extracted"] = read_extracted(text)
     return settings
 
 
@@ -430,7 +495,7 @@ def main():
     folder = environment["folder"]
     spiceinit(folder)
 
-    parameters, capacitance = measure_cells(environment)
+    parameters, capacitance, wiring = measure_cells(environment)
     biquad = model_biquad(parameters, capacitance)
 
     sweep = read_table(os.path.join(folder, "gm1_sweep.txt"), 2)
@@ -458,6 +523,8 @@ def main():
     figures["open_loop_gain_min"] = min(figures[f"{role}_gain"] for role in parameters)
     figures["c1_pf"] = 1e12 * biquad.c1
     figures["c2_pf"] = 1e12 * biquad.c2
+    figures["wiring_x_ff"] = 1e15 * wiring["x"]
+    figures["wiring_y_ff"] = 1e15 * wiring["y"]
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

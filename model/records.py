@@ -16,6 +16,11 @@ DESIGN_GM = 2 * math.pi * math.sqrt(DESIGN_C1 * DESIGN_C2)
 
 IMBALANCE_STEPS = [(0, 0.0), (10, 0.035), (20, -0.035), (30, 0.07), (40, -0.07), (50, 0.0), (60, None)]
 
+# the largest of the three corners over eight seeds a corner (cal bench offset_before_mv and
+# comparator bench thr_mv on the schematic), so each is known to about 25%
+UNTRIMMED_SIGMA = 5.9e-3
+COMPARATOR_SIGMA = 0.58e-3
+
 
 def measured():
     environment = bench.environment_settings()
@@ -48,9 +53,9 @@ def main():
     parser.add_argument("--design", action="store_true", help="equal cells at 1 Hz instead of block runs")
     parser.add_argument("--trials", type=int, default=10000)
     parser.add_argument("--seed", type=int, default=1)
-    parser.add_argument("--offset-sigma", type=float, default=6e-3)
+    parser.add_argument("--offset-sigma", type=float, default=UNTRIMMED_SIGMA)
     parser.add_argument("--systematic", type=float, default=0.0)
-    parser.add_argument("--comparator-sigma", type=float, default=0.8e-3)
+    parser.add_argument("--comparator-sigma", type=float, default=COMPARATOR_SIGMA)
     parser.add_argument("--trim-resistance", type=float, default=monitor.TRIM_RESISTANCE)
     parser.add_argument("--early-voltage", type=float, default=1.5)
     parser.add_argument("--mirror-ratio", type=float, default=1.0)

@@ -30,10 +30,51 @@ module cal_ctrl_tb;
   always @(posedge cmp_clk) latch <= (vout_mv(code, cal) > comparator_offset_mv);
   assign cmp = latch;
 
+  // rising clock edges since the release of rst_n, and the time of the last one
+  int edges = 0;
+  int strobes = 0;
+  realtime last_rise = 0.0;
+
+  always @(posedge clk) begin
+    last_rise = $realtime;
+    if (rst_n === 1'b1) edges++;
+  end
+
+  // the synchroniser takes two edges and the wait three, so the slot of bit b ends on edge
+  // 8 + 3 (6 - b), and its strobe rises on the falling edge half a cycle before that
+  function automatic bit strobe_edge(input int count);
+    return count >= 7 && count <= 25 && (count - 7) % 3 == 0;
+  endfunction
+
+  function automatic bit slot_end(input int count);
+    return count >= 8 && count <= 26 && (count - 8) % 3 == 0;
+  endfunction
+
   // timing rules
   always @(posedge cmp_clk) begin
     if (clk !== 1'b0) begin
       $display("FAIL strobe rose with clk high at %0t", $time);
+      failures++;
+    end
+    if (rst_n === 1'b1) begin
+      strobes++;
+      if (!strobe_edge(edges) || $realtime - last_rise != CLK_HALF_US) begin
+        $display("FAIL strobe rose %0.1f us after rising edge %0d, want the falling edge after edge 7, 10, ... 25",
+                 $realtime - last_rise, edges);
+        failures++;
+      end
+    end
+  end
+  always @(negedge cmp_clk) begin
+    if (rst_n === 1'b1 && (!slot_end(edges) || $realtime != last_rise)) begin
+      $display("FAIL strobe fell %0.1f us after rising edge %0d, want on edge 8, 11, ... 26",
+               $realtime - last_rise, edges);
+      failures++;
+    end
+  end
+  always @(code) begin
+    if (rst_n === 1'b1 && (!slot_end(edges) || $realtime != last_rise)) begin
+      $display("FAIL code moved %0.1f us after rising edge %0d, outside a slot end", $realtime - last_rise, edges);
       failures++;
     end
   end
@@ -77,7 +118,11 @@ module cal_ctrl_tb;
       $display("FAIL reset values init=%b cal=%b code=%0d done=%b", init, cal, code, done);
       failures++;
     end
-    @(negedge clk) rst_n = 1'b1;
+    @(negedge clk) begin
+      edges = 0;
+      strobes = 0;
+      rst_n = 1'b1;
+    end
     cycles = 0;
     while (done !== 1'b1 && cycles < 40) begin
       @(posedge clk);
@@ -97,6 +142,10 @@ module cal_ctrl_tb;
     residual = vout_mv(code, cal) - threshold;
     if (cycles != 26) begin
       $display("FAIL done %0d cycles after reset release, want 2 + 24", cycles);
+      failures++;
+    end
+    if (strobes != 7) begin
+      $display("FAIL %0d strobes in the search, want 7", strobes);
       failures++;
     end
     if (cal !== 1'b0) begin

@@ -160,7 +160,7 @@ def test_cell_parameters_signs(tmp_path):
 
 def test_cell_deck_drives_one_pin():
     cells, capacitors = bench.read_biquad(CASE)
-    environment = {"header": "h", "netlist": "n"}
+    environment = {"header": "h", "netlist": "n", "defined": {"rct", "rct_matched"}}
     for drive in bench.PINS:
         deck = bench.cell_deck("gm2", cells["gm2"], drive, environment, "/run")
         for pin in bench.PINS:
@@ -265,7 +265,7 @@ def test_each_role_keeps_its_own_subcircuit(tmp_path):
     assert [cells[role][0]["cell"] for role in ("gm1", "gm2", "gm3", "gm4")] == \
         ["rct_matched", "rct_matched", "rct", "rct"]
     assert cells["gm2"][0]["vcasn"] == "vcasn1"
-    environment = {"header": "h", "netlist": "n"}
+    environment = {"header": "h", "netlist": "n", "defined": {"rct", "rct_matched"}}
     assert "xgm1_0 inp inr out vcasn1 vcasp ib_gm1 vdd 0 rct_matched" in \
         bench.cell_deck("gm1", cells["gm1"], "inp", environment, "/run")
     assert "xgm3_0 inp inr out vcasn vcasp ib_gm3 vdd 0 rct\n" in \
@@ -306,7 +306,7 @@ def test_run_spice_passes_an_asked_power_up(tmp_path, monkeypatch):
 
 
 def test_transistor_deck_uses_the_benches_start():
-    deck = bench.transistor_deck({"header": "h", "netlist": "n"}, "/run")
+    deck = bench.transistor_deck({"header": "h", "netlist": "n", "defined": set()}, "/run")
     assert "benches/monitor_start.inc" in deck
     assert deck.index("monitor_start.inc") < deck.index(".control")
     assert "quit 1" in deck
@@ -319,3 +319,58 @@ def test_branch_check_refuses_a_filter_that_does_not_pass_dc():
     for level in (-40.0, 3.5, float("nan")):
         with pytest.raises(bench.BenchError):
             bench.check_branch(frequency, first_order(frequency, 1.0, gain_db=level))
+
+
+EXTRACTED = """* biquad, extracted by Magic
+.subckt biquad ve vt vcm x y init vcasn vcasn1 vcasp ib_gm1 ib_gm2 ib_gm3 ib_gm4 vdd vss
+X0 x vss sky130_fd_pr__cap_mim_m3_1 l=30 w=30
+X1 x vss sky130_fd_pr__cap_mim_m3_1 l=30 w=30
+X2 x vss sky130_fd_pr__cap_mim_m3_1 l=30 w=30
+X3 y vss sky130_fd_pr__cap_mim_m3_1 l=30 w=30
+X4 y vss sky130_fd_pr__cap_mim_m3_1 l=30 w=30
+X5 x xgm1_tp vss vss sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=4 l=8
+C0 x vss 10f
+C1 x y 2f
+C2 ve vss 5f
+C3 vss y 1.5f
+.ends
+"""
+
+
+def test_extracted_core_gives_units_and_wiring():
+    capacitors, wiring = bench.read_extracted(EXTRACTED)
+    assert [(cap["m"], cap["top"]) for cap in capacitors["x"]] == [(3, True)]
+    assert [(cap["m"], cap["top"]) for cap in capacitors["y"]] == [(2, True)]
+    assert wiring["x"] == pytest.approx(12e-15)
+    assert wiring["y"] == pytest.approx(3.5e-15)
+
+
+def test_schematic_core_is_not_read_as_extracted():
+    assert bench.read_extracted(open(CASE).read()) is None
+
+
+@pytest.mark.parametrize("old, new", [
+    ("X3 y vss", "X3 y ve"),
+    ("C0 x vss 10f", "C0 x vss"),
+    ("C0 x vss 10f", "C0 x vss -10f"),
+    ("X3 y vss sky130_fd_pr__cap_mim_m3_1 l=30 w=30\nX4 y vss", "X3 y xgm1_tp sky130_fd_pr__nfet_01v8 l=30 w=30\nX4 y ve"),
+])
+def test_extracted_core_refuses_bad_capacitors(old, new):
+    with pytest.raises(bench.BenchError):
+        bench.read_extracted(EXTRACTED.replace(old, new))
+
+
+def test_block_runs_include_only_the_missing_cells():
+    cells, capacitors = bench.read_biquad(CASE)
+    missing = bench.cell_deck("gm3", cells["gm3"], "inp", {"header": "h", "netlist": "n", "defined": set()}, "/run")
+    assert f".include {bench.ROOT}/cells/rct.sp" in missing
+    present = bench.cell_deck("gm3", cells["gm3"], "inp", {"header": "h", "netlist": "n", "defined": {"rct"}}, "/run")
+    assert "/cells/rct.sp" not in present
+
+
+def test_transistor_deck_takes_the_drawn_core_from_the_netlist():
+    drawn = bench.transistor_deck({"header": "h", "netlist": "n", "defined": {"biquad"}}, "/run")
+    assert "cells/biquad.sp" not in drawn
+    assert "cells/residual_monitor.sp" in drawn
+    schematic = bench.transistor_deck({"header": "h", "netlist": "n", "defined": set()}, "/run")
+    assert "cells/biquad.sp" in schematic
