@@ -2,8 +2,9 @@ SHELL := /bin/bash
 CONFIG := signoff/residual_monitor.toml
 CONFIGS := signoff/residual_monitor.toml signoff/biquad.toml
 BUILD := build
+RUN ?= the last signoff run in build/signoff
 
-.PHONY: all rtl generated ctrl-bench test pytest signoff crossings clean
+.PHONY: all rtl generated layout layout-png ctrl-bench test pytest signoff crossings clean
 
 all: rtl
 	signoff sim $(CONFIG) cal --corner tt --samples 0
@@ -12,6 +13,18 @@ all: rtl
 rtl: $(BUILD)/rtl/cal_ctrl.vvp
 
 generated: $(BUILD)/generated/trim_dac.sp
+
+layout: $(BUILD)/layout/biquad.gds
+
+# magic leaves no gds behind when the script stops on an error
+$(BUILD)/layout/biquad.gds: layout/biquad.tcl layout/transconductor.tcl
+	mkdir -p $(BUILD)/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/biquad.tcl < /dev/null > $(BUILD)/layout/biquad.log 2>&1 || (tail -20 $(BUILD)/layout/biquad.log; exit 1)
+	@test -s $@ || (grep -i -B2 -A2 error $(BUILD)/layout/biquad.log; exit 1)
+
+layout-png: $(BUILD)/layout/biquad.gds
+	$(PYTHON_EXE) tools/layout_png.py $< doc/biquad_layout.png
 
 $(BUILD)/generated/trim_dac.sp: tools/trim_dac_netlist.py
 	mkdir -p $(BUILD)/generated
@@ -33,7 +46,7 @@ ctrl-bench: $(BUILD)/rtl/cal_ctrl_tb.vvp
 pytest:
 	python3 -m pytest -q tests
 
-signoff: rtl generated
+signoff: rtl generated layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: pytest signoff
@@ -47,3 +60,7 @@ clean:
 .PHONY: halving
 halving: rtl generated
 	python3 tools/halving.py --out $(BUILD)/halving -j 3 cal track rect ac dc
+
+.PHONY: datasheet
+datasheet: layout-png
+	python3 tools/datasheet.py $(BUILD)/signoff/residual_monitor/spec --run "$(RUN)" --document doc/datasheet.md --out doc

@@ -54,6 +54,9 @@ rclk clock_source clk 10k
 xcomparator inp inn clk out vdd_comparator 0 comparator
 
 .option itl1=2000 itl2=500 itl4=200
+* at the shared reltol of 1e-4 single steps of 5 to 8 ns at a clock edge let a held latch land in its
+* other state with steady inputs; at 1e-5 no period changed over 27 runs and the thresholds agree to five digits
+.option reltol=1e-5
 
 .control
 set num_threads=1

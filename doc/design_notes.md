@@ -55,7 +55,7 @@ The table gives 5.15 mV a cell and 7.28 mV at the output at tt (rct_offset bench
 
 **Pulse rejection of the wide cell.** Gm1's M15 has 2.9 pF of gate-drain overlap into vcasn1, and the first run read 1.95 mV at ss_cold against 2 mV. With Gm2 on vcasn1 in the rect bench as in the biquad and each run started from a power-up, it reads 1.58 (tt), 1.73 (ss_cold) and 1.03 mV (ff_hot). Three times the decoupling on vcasn1 (36 MIM units) moved tt by 0.01 mV and slowed vcasn1's start past 250 ms at ss_cold, so it stays at 12 units. A doubled follower current moved ss_cold from 1.95 to 1.66 mV in one run, at 40 nA of supply a cell, and is not taken.
 
-**Open-loop gain at ff_hot.** rct_matched reads A = 180 at ff_hot (model bench block runs), against 532 at tt and 678 at ss_cold. vcasn1 sits at 77 mV there and its replica leaves saturation. M36 at 2000/0.5 gave 195, and a run with M36 at l = 1 um printed the same figures to five digits, which suggests the change did not reach that run. The cause is not isolated. The DC gain rows hold at ff_hot (-0.16 dB worst over eight seeds). It is open.
+**Open-loop gain at ff_hot.** rct_matched reads A = 180 at ff_hot (model bench block runs), against 532 at tt and 678 at ss_cold. The rct bench with the output swept by +/-0.1 V and each device's current read (schematic, nominal) splits the output conductance. At tt the NMOS side carries 280 fS and the PMOS side 17 fS. At ff_hot the NMOS side carries 722 fS, of which 454 fS is M26 seen through M36 and about 270 fS leaves M36's own drain, and the PMOS side 207 fS. nr moves 6.7 mV per volt of out at both corners, so M36 cascodes as well as at tt, but M26 itself is 68 pS at ff_hot against 44 pS at tt, because vcasn1 sits at 77 mV and holds nr at 0.133 V, where the upper device of the series pair is barely saturated. Three sizes of M36 were run at ff_hot: 2000/0.5 gave 195, 4000/1 gave 242 (nr moves 4.7 mV per volt) and 2000/2 gave 134, because the narrower, longer device needs more gate drive and pulls nr lower still. None reaches 300, since the limit is set by where vcasn1 puts nr, and raising vcasn1 moves the stack current that sets Gm1 and Gm2 and their offset, which is a redesign of the replica and the cell. M36 stays at 4000/0.5 as drawn. The DC gain rows, which this project row protects, hold at ff_hot (-0.16 dB worst over eight seeds). The row stays open with its best figure.
 
 **Newton with two wide cells.** With two matched cells in one deck Newton's method failed or landed on false points with the bias collapsed. The block benches that hold them start from a short power-up transient (optran), and the model bench and the replica loop bench give every node 1 POhm to ground (1 fA at 1 V against 330 pA stacks), which clears the singular matrices that stopped them at ff_hot and ss_cold.
 
