@@ -204,6 +204,56 @@ The first cut was then read again as netlists and benches, with a clean-clone CI
      - low
      - None in the circuit: rst_n must rise after vcm has settled, stated in the README. A cal case with a late vcm is not built.
      - Not covered by a run.
+   * - L1
+     - A missing via leaves each init switch's pfet gate open.
+     - high
+     - LVS catches it.
+     - [[fault]] layout_open_stack in signoff/biquad.toml.
+   * - L2
+     - C1 and C2 extract 5.5% and 6.6% high (79 fF a MIM unit from top to bottom plate), f3db 6 to 12% below the schematic's.
+     - low
+     - None needed: 0.67 to 0.77 Hz against 0.4 to 2.5 Hz.
+     - ac on the extracted core at three corners, signoff/biquad.toml.
+   * - L3
+     - Each extracted finger is its own device (1176 in the core): an ac run costs 5.9 times the schematic's, and the block bench on the extracted rct_matched reads an open-loop gain of -219 at reltol 1e-4.
+     - high
+     - Open: the models configuration still simulates the schematic core.
+     - signoff/pending (layout, ci_cpu).
+   * - L4
+     - Core area 1.23 mm2 against the architecture's 0.3 mm2.
+     - medium
+     - Open: rct's M27 and M28 as single 500 um fingers, one row of cells.
+     - biquad.area_um2; signoff/pending (core_area).
+   * - L5
+     - Metal1 along every source and drain strip of M15 put 2.05 pF on Gm1's tp.
+     - medium
+     - Strips on li only, 0.91 pF on tp; the rect row on the drawn cell is not run.
+     - Extracted rct_matched read.
+   * - F1
+     - A strobe one cycle early passed the controller bench, whose comparator model decides at once.
+     - medium
+     - The bench checks each strobe's edges, code moves only at slot ends, seven strobes a search.
+     - make ctrl-bench; [[fault]] strobe_one_cycle_early.
+   * - F2
+     - The comparator bench took the first output edge as the decision and read output flips during reset as thresholds (ss_cold 0.14 mV).
+     - high
+     - Decisions read 5 us before each strobe ends, ramp centred on vout = inn.
+     - Comparator bench, three corners, nominal and eight seeds.
+   * - F3
+     - At reltol 1e-4 the held comparator output changed during reset in up to 14 of 61 periods (single 5 to 8 ns steps at a clock edge, inputs steady).
+     - medium
+     - Comparator bench at reltol 1e-5 (no flip in 27 runs); the cell is unchanged.
+     - Project row comparator_reset_flips.
+   * - F4
+     - A dropped PMOS reference unit runs every pref output a third high and moves the model's f3db from 0.775 to 1.042 Hz.
+     - medium
+     - Caught by bias_current_error.
+     - [[fault]] pmos_reference_unit_missing.
+   * - F5
+     - The buffer's Miller capacitor at half gives 51.1 to 51.8 deg.
+     - medium
+     - Caught by buffer_phase_margin.
+     - [[fault]] miller_capacitor_half.
 
 Crossings
 ---------

@@ -61,7 +61,7 @@ The project adds rows of its own for the blocks, held at every corner in the sam
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| comparator systematic threshold | at most 0.5 mV | 0.02 | 0.14 | 0.06 | met |
+| comparator systematic threshold | at most 0.5 mV | 0.02 | 0.14 | 0.06 | met; the ss_cold figure averaged two output flips during reset, and the reworked bench reads 0.019 mV there |
 | trim DAC worst DNL | at most 0.5 LSB | 0.01 | 0.05 | 0.06 | met |
 | bias output error, worst of six | at most 10% | 2.0 | 0.8 | 3.2 | met |
 | filter start from x = y = 0 V, y after 4 s | at most 1 mV | 0.005 | 0.003 | 0.002 | met |
@@ -76,13 +76,28 @@ Block figures from runs outside CI (schematic, nominal):
 | DAC step fed by the circuit's own bias (mV) | 0.572 | 0.637 | 0.499 | benches/dac.sp |
 | DAC shift when cal falls (mV) | 0.282 | 0.313 | 0.248 | benches/dac.sp |
 
-The Python model (model/records.py, from block runs at each corner) gives a worst tracking error of 0.65 mV over 60 s records with the imbalance stepped to +/-7%, and over 10,000 seeds with 6 mV of untrimmed sigma and 0.8 mV of comparator sigma a residual sigma of 0.82 mV with 0.03% of seeds beyond 3 mV. Its 6 mV untrimmed sigma is an assumption, which the transistor runs above (4.6 to 5.9 mV over eight seeds a corner) now meet. These model figures come from a run of the first cut and were not repeated.
+The Python model (model/records.py, parameters from block runs at each corner) runs 60 s pulse records with the imbalance stepped to +/-3.5% and +/-7%, and the calibration residual over 10,000 seeds with the comparator's offset and the filter's noise at each decision. Its untrimmed offset sigma is 5.9 mV, the largest of the cal bench's corners over eight seeds (4.7, 4.6 and 5.9 mV, clean-clone CI run on commit cc799f6, schematic), and its comparator sigma is 0.58 mV, the largest of the comparator bench's corners over eight seeds (0.58, 0.58 and 0.57 mV, schematic). Eight seeds give each sigma to about +/-25%. The worst tracking error is 0.24, 0.27 and 0.20 mV at tt, ss_cold and ff_hot, the residual sigma 0.64, 0.63 and 0.65 mV, the worst residual 2.65 mV, no seed lies beyond 3 mV and 11.9 to 12.6% lie beyond 1 mV (model, `python3 model/records.py` at each corner, nominal).
 
 The crossings of the ranges (ff at 1.62 V and 60 C, and process against passives at 1.8 V and 27 C) are tabled in doc/design_review.rst, and the tolerance-halving record is doc/tolerance_halving.md. Rows still open stand in signoff/pending, which CI prints at the end of every run.
 
+## Layout
+
+The biquad core is drawn by layout/biquad.tcl and layout/transconductor.tcl from the PDK's device generators in Magic (`make layout`, which writes build/layout/biquad.gds). Every matched pair of Gm1 and Gm2 is interdigitated with dummies at the row ends, Gm1 and Gm2 sit side by side in one orientation, and C1 and C2 are one common-centroid array of 41 MIM units inside a ring of dummy units tied to vss. ve and vt enter on their own tracks and reach only Gm1's pins. The core measures 1.23 mm2 (biquad.area_um2), against the 0.3 mm2 budget of the architecture, which stays open in signoff/pending.
+
+signoff/biquad.toml holds the core's layout: DRC in the KLayout deck and in Magic, LVS, capacitance extraction and the corner_frequency row on the extracted core, with the other blocks as schematics. In a run of signoff/biquad.toml outside CI on the layout as committed in 58605e3 (nominal, 49.6 CPU minutes), f3db is 0.769, 0.769 and 0.674 Hz and the 50 Hz attenuation 76.4, 76.3 and 75.9 dB at tt, ss_cold and ff_hot (extracted), against 0.824, 0.821 and 0.762 Hz on the schematic. Magic adds about 79 fF from each MIM unit's top plate to its bottom plate, so C1 and C2 extract 5.5% and 6.6% high, which explains the drop at tt and ss_cold and 7 of the 12 points at ff_hot. The models configuration (signoff/residual_monitor.toml) still simulates the schematic core, because each of the core's 1176 extracted fingers is its own device and a whole-circuit run on it costs about six times as much (signoff/pending).
+
+## Planted faults
+
+| fault | slip | caught by |
+|---|---|---|
+| strobe_one_cycle_early | the controller strobes in each bit slot's second cycle | controller_bench (126 failures) |
+| pmos_reference_unit_missing | one of the four PMOS reference diode units left out of bias | bias_current_error (33.6 to 36.8%); the model's f3db moves from 0.775 to 1.042 Hz at tt |
+| miller_capacitor_half | one of the buffer's two Miller units left out | buffer_phase_margin (51.1 to 51.8 deg) |
+| layout_open_stack | the via that takes enb to each init switch's pfet gate left out | lvs of signoff/biquad.toml |
+
 ## Using it
 
-The tools come with the machine image: ngspice 45 with d_cosim and its Icarus bridge, Icarus Verilog, OpenROAD-flow-scripts in $FLOW_HOME, the sky130A PDK in $PDK_ROOT, and `signoff`. The project installs numpy and pytest from PyPI.
+The tools come with the machine image: ngspice 45 with d_cosim and its Icarus bridge, Icarus Verilog, OpenROAD-flow-scripts in $FLOW_HOME, the sky130A PDK in $PDK_ROOT, and `signoff`. The project installs numpy, pytest and matplotlib from PyPI.
 
 | command | what it does |
 |---|---|
@@ -91,6 +106,8 @@ The tools come with the machine image: ngspice 45 with d_cosim and its Icarus br
 | `make ctrl-bench` | the controller's self-checking Icarus bench |
 | `make generated` | regenerates the trim DAC netlist into build/generated |
 | `make halving` | reruns cal, track, rect, ac and dc at tt with each simulator tolerance and step limit halved in turn, and rewrites doc/tolerance_halving.md |
+| `make layout` | draws the biquad core into build/layout/biquad.gds |
+| `make datasheet` | redraws the datasheet's curves and table (doc/datasheet.md) from the last `signoff run` in build/signoff |
 | `make crossings` | runs each block's shortest bench at the crossings of the supply, temperature, process and passive ranges, and rewrites doc/crossings.md |
 
 `signoff` is the project's sign-off tool and a tool the project needs. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints at the end of every run.

@@ -110,3 +110,20 @@ The table gives 5.15 mV a cell and 7.28 mV at the output at tt (rct_offset bench
 **Systematic threshold of -0.93 mV.** The reference branch had 5.00 pF while vout presents 5.43 pF at high frequency (the 5 pF next stage plus the buffer's output), against a common-mode kick of about 30 mV. The reference capacitor is now 5.43 pF.
 
 **Time step too small at the strobe.** Voltage-source branches that carry almost no static current could not converge at the strobe edges. The threshold bench gives every source a small steady current through a bleed resistor and drives the clock through 10 kOhm.
+
+**Held output lost while the latch resets (simulator).** The threshold bench counted up to 14 of 61 periods at ss_cold, and some in tt seeds, in which the held output changed between a decision and the next strobe. Each change is one accepted step of 5 to 8 ns at a clock edge in which the regenerated latch, or the NOR latch with set and reset both low, lands in its other state with its inputs steady. At reltol 1e-5 or 1e-6, or with a 20 ns step limit, no period changed and the thresholds agree to five digits, so the bench runs at reltol 1e-5 and the cell is unchanged.
+
+**Decisions read at the first output edge.** Under mismatch the threshold bench read up to 4 mV between its up and down thresholds, and one seed found no downward flip, because the first output edge after the ramp started was taken as the decision and the buffer's offset moved the ramp. Each decision is now read 5 us before its strobe ends, as the controller reads cmp, and the ramp is centred where vout equals inn.
+
+## Layout
+
+**One MIM unit extracted.** Magic refuses a cell placed exactly on a copy of itself, and every unit was first generated at the same spot. Each device is now generated at its own place.
+
+**Pins read at the cell's centre.** findlabel missed in a freshly loaded child cell, so every pin came back as the cell's middle. The script selects the top cell first and stops when a label is missing.
+
+**Wire capacitance on Gm1's stack top.** Metal1 along every source and drain strip of M15 put 2.05 pF on tp, 1.84 pF of it to sp. The strips use li along their length, which leaves 0.91 pF on tp.
+
+**MIM units extract high.** Magic adds about 79 fF from each unit's top plate to its bottom plate, although the capm electrode lies between them, so C1 and C2 extract 5.5% and 6.6% high with their channels. This explains the extracted core's f3db drop of 6.7% at tt and 6.3% at ss_cold, and 7.2 of the 11.7 points at ff_hot; the rest at ff_hot comes from inside the extracted transconductors and is not isolated.
+
+**A schematic block in the analog configuration.** With bias, trim_dac, buffer, comparator and tgate listed as cells without layouts, signoff held corner_frequency unmet whatever the figure. signoff/biquad.toml lists the core alone and brings the other blocks in through its spice include.
+
