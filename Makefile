@@ -4,7 +4,7 @@ CONFIGS := signoff/residual_monitor.toml signoff/biquad.toml
 BUILD := build
 RUN ?= the last signoff run in build/signoff
 
-.PHONY: all rtl generated layout layout-png ctrl-bench test pytest signoff crossings clean
+.PHONY: all rtl generated layout extracted layout-png ctrl-bench test pytest signoff crossings clean
 
 all: rtl
 	signoff sim $(CONFIG) cal --corner tt --samples 0
@@ -22,6 +22,12 @@ $(BUILD)/layout/biquad.gds: layout/biquad.tcl layout/transconductor.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/biquad.tcl < /dev/null > $(BUILD)/layout/biquad.log 2>&1 || (tail -20 $(BUILD)/layout/biquad.log; exit 1)
 	@test -s $@ || (grep -i -B2 -A2 error $(BUILD)/layout/biquad.log; exit 1)
+
+extracted: $(BUILD)/extracted/biquad_merged.spice
+
+$(BUILD)/extracted/biquad_merged.spice: $(BUILD)/layout/biquad.gds tools/merge_fingers.py
+	signoff extract -D merged= signoff/biquad.toml biquad
+	python3 tools/merge_fingers.py $(BUILD)/extracted/biquad.spice $@
 
 layout-png: $(BUILD)/layout/biquad.gds
 	$(PYTHON_EXE) tools/layout_png.py $< doc/biquad_layout.png
@@ -46,7 +52,7 @@ ctrl-bench: $(BUILD)/rtl/cal_ctrl_tb.vvp
 pytest:
 	python3 -m pytest -q tests
 
-signoff: rtl generated layout
+signoff: rtl generated layout extracted
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: pytest signoff

@@ -91,6 +91,32 @@ def spice_number(text):
     return float(match.group(1)) * scale.get(match.group(2), 1.0)
 
 
+def count_capacitor(capacitors, name, nodes, model, parameters):
+    """Add a capacitor from x or y to a quiet net; equal capacitors are simulated once and counted."""
+    if len(nodes) != 2:
+        raise BenchError(f"{name} has {len(nodes)} nodes, a capacitor has 2")
+    if set(nodes) == {"x", "y"}:
+        raise BenchError(f"{name} bridges x and y, which the model does not hold")
+    for node in ("x", "y"):
+        if node not in nodes:
+            continue
+        other = nodes[1 - nodes.index(node)]
+        if other not in GROUNDS:
+            raise BenchError(f"{name} connects {node} to {other}, not to a quiet net")
+        width = spice_number(parameters.get("w", "nan"))
+        length = spice_number(parameters.get("l", "nan"))
+        count = spice_number(parameters.get("m", "1")) * spice_number(parameters.get("mf", "1"))
+        if not all(math.isfinite(value) and value > 0 for value in (width, length, count)):
+            raise BenchError(f"{name} has no usable w, l or m")
+        top = nodes.index(node) == 0
+        for cap in capacitors[node]:
+            if (cap["model"], cap["w"], cap["l"], cap["top"]) == (model, width, length, top):
+                cap["m"] += int(round(count))
+                break
+        else:
+            capacitors[node].append({"model": model, "w": width, "l": length, "m": int(round(count)), "top": top})
+
+
 def read_biquad(path):
     """Transconductors by role and the capacitors on x and y, from the biquad's netlist."""
     if not os.path.isfile(path):
@@ -120,29 +146,7 @@ def read_biquad(path):
                 raise BenchError(f"{name} is wired {wiring}, which is no transconductor of the biquad")
             cells[roles[0]].append(pins)
         elif CAPACITOR.search(model):
-            if len(nodes) != 2:
-                raise BenchError(f"{name} has {len(nodes)} nodes, a capacitor has 2")
-            if set(nodes) == {"x", "y"}:
-                raise BenchError(f"{name} bridges x and y, which the model does not hold")
-            for node in ("x", "y"):
-                if node in nodes:
-                    other = nodes[1 - nodes.index(node)]
-                    if other not in GROUNDS:
-                        raise BenchError(f"{name} connects {node} to {other}, not to a quiet net")
-                    width = spice_number(parameters.get("w", "nan"))
-                    length = spice_number(parameters.get("l", "nan"))
-                    count = spice_number(parameters.get("m", "1")) * spice_number(parameters.get("mf", "1"))
-                    if not all(math.isfinite(value) and value > 0 for value in (width, length, count)):
-                        raise BenchError(f"{name} has no usable w, l or m")
-                    top = nodes.index(node) == 0
-                    # equal capacitors are simulated once and counted
-                    for cap in capacitors[node]:
-                        if (cap["model"], cap["w"], cap["l"], cap["top"]) == (model, width, length, top):
-                            cap["m"] += int(round(count))
-                            break
-                    else:
-                        capacitors[node].append({"model": model, "w": width, "l": length,
-                                                 "m": int(round(count)), "top": top})
+            count_capacitor(capacitors, name, nodes, model, parameters)
         elif model != "tgate" and {"x", "y"} & set(nodes):
             raise BenchError(f"{name} ({model}) loads x or y, which the model does not hold")
 
@@ -190,20 +194,7 @@ def read_extracted(text):
         name, nodes, model, parameters = instance_parts(line)
         if not CAPACITOR.search(model):
             continue
-        for node in ("x", "y"):
-            if node in nodes:
-                other = nodes[1 - nodes.index(node)]
-                if other not in GROUNDS:
-                    raise BenchError(f"{name} connects {node} to {other}, not to a quiet net")
-                width = spice_number(parameters.get("w", "nan"))
-                length = spice_number(parameters.get("l", "nan"))
-                top = nodes.index(node) == 0
-                for cap in capacitors[node]:
-                    if (cap["model"], cap["w"], cap["l"], cap["top"]) == (model, width, length, top):
-                        cap["m"] += 1
-                        break
-                else:
-                    capacitors[node].append({"model": model, "w": width, "l": length, "m": 1, "top": top})
+        count_capacitor(capacitors, name, nodes, model, parameters)
     for node, found in capacitors.items():
         if not found:
             raise BenchError(f"the extracted biquad has no capacitor on {node}")

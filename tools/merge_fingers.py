@@ -1,0 +1,137 @@
+#!/usr/bin/env python3
+"""Merge the parallel fingers of an extracted netlist into one device each, as the schematic draws them."""
+import argparse
+import re
+import sys
+
+MOS = re.compile(r"^sky130_fd_pr__[np]fet_\w+$")
+SUMMED = ("w", "ad", "as", "pd", "ps")
+
+
+class NetlistError(Exception):
+    pass
+
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+"):
+            if not lines:
+                raise NetlistError(f"continuation with nothing to continue: {raw!r}")
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw.rstrip())
+    return lines
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpfa])?", text.lower())
+    if not match:
+        raise NetlistError(f"not a number: {text!r}")
+    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+             "f": 1e-15, "a": 1e-18, None: 1.0}[match.group(2)]
+    return float(match.group(1)) * scale
+
+
+def parse_device(line):
+    words = line.split()
+    if len(words) < 6 or not words[0].lower().startswith("x") or not MOS.match(words[5]):
+        return None
+    parameters = {}
+    for word in words[6:]:
+        if "=" not in word:
+            raise NetlistError(f"unexpected word {word!r} in {line!r}")
+        key, value = word.split("=", 1)
+        parameters[key.lower()] = spice_number(value)
+    for key in ("w", "l"):
+        if key not in parameters:
+            raise NetlistError(f"no {key} in {line!r}")
+    if parameters.get("m", 1) != 1:
+        raise NetlistError(f"a multiplier is not expected in an extracted netlist: {line!r}")
+    fingers = int(parameters.get("nf", 1))
+    return {"name": words[0], "drain": words[1], "gate": words[2], "source": words[3], "bulk": words[4],
+            "model": words[5], "fingers": fingers, **{key: parameters.get(key, 0.0) for key in SUMMED},
+            "l": parameters["l"]}
+
+
+def merge(devices):
+    groups = {}
+    order = []
+    for device in devices:
+        if device["drain"] == device["source"] == device["gate"]:
+            continue
+        finger_width = round(device["w"] / device["fingers"], 6)
+        channel = frozenset((device["drain"], device["source"]))
+        key = (device["model"], round(device["l"], 6), finger_width, device["gate"], device["bulk"], channel)
+        if key not in groups:
+            groups[key] = dict(device)
+            order.append(key)
+            continue
+        merged = groups[key]
+        swapped = device["drain"] != merged["drain"]
+        merged["w"] += device["w"]
+        merged["fingers"] += device["fingers"]
+        merged["ad"] += device["as"] if swapped else device["ad"]
+        merged["as"] += device["ad"] if swapped else device["as"]
+        merged["pd"] += device["ps"] if swapped else device["pd"]
+        merged["ps"] += device["pd"] if swapped else device["ps"]
+    return [groups[key] for key in order]
+
+
+def device_line(index, device):
+    return (f"xmerged{index} {device['drain']} {device['gate']} {device['source']} {device['bulk']} {device['model']}"
+            f" w={device['w']:.6g} l={device['l']:.6g} nf={device['fingers']} ad={device['ad']:.6g}"
+            f" as={device['as']:.6g} pd={device['pd']:.6g} ps={device['ps']:.6g}")
+
+
+def merge_netlist(text):
+    output = []
+    devices = []
+    inside = False
+    for line in logical_lines(text):
+        lowered = line.lower().split()
+        if lowered and lowered[0] == ".subckt":
+            if inside:
+                raise NetlistError("nested subcircuit")
+            inside = True
+            output.append(line)
+            continue
+        if lowered and lowered[0] == ".ends":
+            if not inside:
+                raise NetlistError(".ends without .subckt")
+            output.extend(device_line(index, device) for index, device in enumerate(merge(devices)))
+            devices = []
+            inside = False
+            output.append(line)
+            continue
+        device = parse_device(line) if inside else None
+        if device:
+            devices.append(device)
+        else:
+            output.append(line)
+    if inside:
+        raise NetlistError("subcircuit without .ends")
+    if not any(line.lower().startswith("xmerged") for line in output):
+        raise NetlistError("no transistor found")
+    return "\n".join(output) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("netlist")
+    parser.add_argument("output")
+    arguments = parser.parse_args()
+    try:
+        with open(arguments.netlist) as handle:
+            text = merge_netlist(handle.read())
+    except (OSError, NetlistError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    with open(arguments.output, "w") as handle:
+        handle.write(f"* generated by tools/merge_fingers.py from {arguments.netlist}\n")
+        handle.write(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
