@@ -6,7 +6,7 @@ RUN ?= the last signoff run in build/signoff
 
 .PHONY: all rtl generated layout extracted layout-png ctrl-bench test pytest signoff crossings clean
 
-all: rtl
+all: rtl generated layout extracted
 	signoff sim $(CONFIG) cal --corner tt --samples 0
 	signoff sim $(CONFIG) track --corner tt --samples 0
 
@@ -57,14 +57,14 @@ signoff: rtl generated layout extracted
 
 test: pytest signoff
 
-crossings: rtl generated
+crossings: rtl generated layout extracted
 	bash tools/crossings.sh
 
 clean:
 	rm -rf $(BUILD)
 
 .PHONY: halving
-halving: rtl generated
+halving: rtl generated layout extracted
 	python3 tools/halving.py --out $(BUILD)/halving -j 3 cal track rect ac dc
 
 .PHONY: datasheet

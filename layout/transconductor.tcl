@@ -9,6 +9,7 @@ namespace eval transconductor {
     variable tracks
     variable cellname ""
     variable members
+    variable contact_pitch 1.7
 }
 
 proc transconductor::fmt {value} {
@@ -34,6 +35,20 @@ proc transconductor::mcon {net x y} {
     rect locali $net [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
     rect metal1 $net [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
     rect mcon $net [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
+# tap and ring contacts as single cuts at a wide pitch, because a continuous strip becomes one cut
+# every 0.34 um and the flat core then takes minutes to read into magic for every check
+proc transconductor::contact_line {contact net x0 y0 x1 y1} {
+    variable contact_pitch
+    set length [expr {max($x1 - $x0, $y1 - $y0)}]
+    set count [expr {int(floor($length / $contact_pitch)) + 1}]
+    set step [expr {$count > 1 ? $length / ($count - 1) : 0}]
+    for {set k 0} {$k < $count} {incr k} {
+        set x [expr {round(($x1 > $x0 ? $x0 + $k * $step : $x0) * 200) / 200.0}]
+        set y [expr {round(($y1 > $y0 ? $y0 + $k * $step : $y0) * 200) / 200.0}]
+        rect $contact $net [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    }
 }
 
 proc transconductor::begin {name} {
@@ -76,7 +91,12 @@ proc transconductor::place {name device w l nf x y nets} {
     set pitch [expr {$l < 0.2 ? $l + 0.33 : $l + 0.29}]
     set diffwidth [expr {$nf * $pitch + 0.29}]
     box [fmt $x]um [fmt $y]um [fmt $x]um [fmt $y]um
-    magic::gencell sky130::$device $name w $w l $l nf $nf guard 0 viagate 0 viasrc 0 viadrn 0 topc 1 botc 1
+    # source and drain contacts over about 5 um in the middle of each strip (the generator draws at
+    # least a fifth of it), with local interconnect along the whole strip: the currents are
+    # nanoamperes, and full contacts made the flat core take minutes to read for every check
+    set coverage [expr {min(100, int(ceil(500.0 / $w)))}]
+    magic::gencell sky130::$device $name w $w l $l nf $nf guard 0 viagate 0 viasrc 0 viadrn 0 topc 1 botc 1 \
+        diffcov $coverage
     select cell $name
     lassign [box values] bx0 by0 bx1 by1
     set x0 [expr {$bx0 * 0.005}]
@@ -105,7 +125,7 @@ proc transconductor::place {name device w l nf x y nets} {
         dleft [expr {$cx - $diffwidth / 2.0}] dright [expr {$cx + $diffwidth / 2.0}] \
         head [head_offset $device]]
     foreach xs $strips net $nets {
-        lappend shapes [list locali $net [fmt [expr {$xs - 0.085}]] [fmt [expr {$dbot - 0.02}]] [fmt [expr {$xs + 0.085}]] [fmt [expr {$dtop + 0.02}]]]
+        rect locali $net [expr {$xs - 0.085}] [expr {$dbot - 0.02}] [expr {$xs + 0.085}] [expr {$dtop + 0.02}]
     }
     return $x1
 }
@@ -157,8 +177,8 @@ proc transconductor::tap_column {name kind x y0 y1} {
     set xs [expr {$x + 0.3}]
     rect $diff $net $x $y0 [expr {$x + 0.6}] $y1
     rect locali $net [expr {$xs - 0.185}] [expr {$y0 + 0.1}] [expr {$xs + 0.185}] [expr {$y1 - 0.1}]
-    rect $contact $net [expr {$xs - 0.085}] [expr {$y0 + 0.2}] [expr {$xs + 0.085}] [expr {$y1 - 0.2}]
-    rect mcon $net [expr {$xs - 0.085}] [expr {$y0 + 0.2}] [expr {$xs + 0.085}] [expr {$y1 - 0.2}]
+    contact_line $contact $net $xs [expr {$y0 + 0.285}] $xs [expr {$y1 - 0.285}]
+    contact_line mcon $net $xs [expr {$y0 + 0.285}] $xs [expr {$y1 - 0.285}]
     rect metal1 $net [expr {$xs - 0.115}] [expr {$y0 + 0.14}] [expr {$xs + 0.115}] [expr {$y1 - 0.14}]
     set units($name) [dict create x0 $x y0 $y0 x1 [expr {$x + 0.6}] y1 $y1 cx $xs \
         cy [expr {($y0 + $y1) / 2.0}] w [expr {$y1 - $y0}] l 0 nf 0 strips [list $xs] gates {} \
@@ -412,7 +432,14 @@ proc transconductor::ring {kind net x0 y0 x1 y1} {
     }
     frame $diff $net $x0 $y0 $x1 $y1 0.6
     frame locali $net [expr {$x0 + 0.115}] [expr {$y0 + 0.115}] [expr {$x1 - 0.115}] [expr {$y1 - 0.115}] 0.37
-    frame $contact $net [expr {$x0 + 0.215}] [expr {$y0 + 0.215}] [expr {$x1 - 0.215}] [expr {$y1 - 0.215}] 0.17
+    set u0 [expr {$x0 + 0.3}]
+    set v0 [expr {$y0 + 0.3}]
+    set u1 [expr {$x1 - 0.3}]
+    set v1 [expr {$y1 - 0.3}]
+    contact_line $contact $net $u0 $v0 $u1 $v0
+    contact_line $contact $net $u0 $v1 $u1 $v1
+    contact_line $contact $net $u0 [expr {$v0 + $transconductor::contact_pitch}] $u0 [expr {$v1 - $transconductor::contact_pitch}]
+    contact_line $contact $net $u1 [expr {$v0 + $transconductor::contact_pitch}] $u1 [expr {$v1 - $transconductor::contact_pitch}]
 }
 
 # ring side under a met1 rail, tied every few microns

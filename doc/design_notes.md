@@ -123,7 +123,11 @@ The table gives 5.15 mV a cell and 7.28 mV at the output at tt (rct_offset bench
 
 **Wire capacitance on Gm1's stack top.** Metal1 along every source and drain strip of M15 put 2.05 pF on tp, 1.84 pF of it to sp. The strips use li along their length, which leaves 0.91 pF on tp.
 
-**MIM units extract high.** Magic adds about 79 fF from each unit's top plate to its bottom plate, although the capm electrode lies between them, so C1 and C2 extract 5.5% and 6.6% high with their channels. This explains the extracted core's f3db drop of 6.7% at tt and 6.3% at ss_cold, and 7.2 of the 11.7 points at ff_hot; the rest at ff_hot comes from inside the extracted transconductors and is not isolated.
+**MIM units extract high.** Magic adds about 79 fF from each unit's top plate to its bottom plate, although the capm electrode lies between them, so C1 and C2 extract 5.5% and 6.6% high with their channels. In a run of signoff/biquad.toml outside CI on the core with its fingers merged, f3db reads 0.770, 0.775 and 0.674 Hz at tt, ss_cold and ff_hot, 6.6%, 5.6% and 11.5% below the schematic. The MIM units explain tt and ss_cold, and at ff_hot the rest is junction leakage (below).
 
 **A schematic block in the analog configuration.** With bias, trim_dac, buffer, comparator and tgate listed as cells without layouts, signoff held corner_frequency unmet whatever the figure. signoff/biquad.toml lists the core alone and brings the other blocks in through its spice include.
 
+
+**Contacts that made every check slow.** Each check reads the flattened core into Magic, and the read took 160 s of the 250 s extraction. Almost all of it went on 513,000 local-interconnect contact cuts: the generator covered each 100 um source and drain strip with contacts, and the tap columns and guard rings were painted as continuous contact strips, one cut every 0.34 um. Removing the 427,000 via3 cuts of the MIM top plates saved 6 s, removing every licon cut left a 3 s read, and keeping one in five gave 30 s. The strips now have contacts over a fifth of their length (the generator's least coverage) with local interconnect along the whole strip, and the tap and ring contacts are single cuts every 1.7 um. With 134,000 cuts the read takes 45 s, and a run of signoff/biquad.toml took 5.9 CPU minutes (DRC 96 s, LVS 74 s, extraction 73 s) instead of about 50. The spread resistance this adds to a strip is a few kilohms at nanoampere currents.
+
+**Junction areas of the extracted fingers.** Magic's netlist gives each finger the whole area and perimeter of both strips beside it, so a strip shared by two fingers counts twice, and the merged devices carry about twice the drawn junction area (348 um2 against 174 um2 on M27's drain). At ff_hot, where the junctions leak most, halving the areas of the multi-finger devices moved f3db from 0.674 to 0.729 Hz and the DC gain from -0.154 to -0.069 dB; removing the wire capacitance inside the four transconductors moved f3db by 0.8% (0.679 Hz), and removing the capacitance on x and y by 7.4% (0.724 Hz). The extracted core therefore falls 11.5% below the schematic's 0.762 Hz at ff_hot from the MIM units' extra capacitance and the doubled junction leakage on the picoampere nodes. The sign-off keeps Magic's areas, the side with more leakage. These are single ac runs at ff_hot outside CI (`signoff sim -D merged=FILE signoff/biquad.toml ac --corner ff_hot`) on netlists edited from build/extracted/biquad_merged.spice.
