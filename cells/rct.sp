@@ -26,9 +26,9 @@ xm16r sr sr vss vss sky130_fd_pr__nfet_01v8 w=75 l=20 ad=21.75 as=21.75 pd=150.5
 * nmos mirrors
 * m26 copies m16 at the same 1500 um2, m36 is a long cascode on vcasn for an open-loop gain above 300
 xm26p np sp vss vss sky130_fd_pr__nfet_01v8 w=75 l=20 ad=21.75 as=21.75 pd=150.58 ps=150.58
-xm36p pgate vcasn np vss sky130_fd_pr__nfet_01v8 w=800 l=4 nf=8 ad=58 as=72.5 pd=401.16 ps=501.45
+xm36p pgate vcasn np vss sky130_fd_pr__nfet_01v8 w=800 l=4 nf=8 ad=116 as=145 pd=802.32 ps=1002.9
 xm26r nr sr vss vss sky130_fd_pr__nfet_01v8 w=75 l=20 ad=21.75 as=21.75 pd=150.58 ps=150.58
-xm36r out vcasn nr vss sky130_fd_pr__nfet_01v8 w=800 l=4 nf=8 ad=58 as=72.5 pd=401.16 ps=501.45
+xm36r out vcasn nr vss sky130_fd_pr__nfet_01v8 w=800 l=4 nf=8 ad=116 as=145 pd=802.32 ps=1002.9
 
 * pmos mirror
 * m27 and m28 at 6000 um2 carry the mirror's matching, m37 and m38 at l 8 set the output resistance

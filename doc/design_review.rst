@@ -217,8 +217,8 @@ The first cut was then read again as netlists and benches, with a clean-clone CI
    * - L3
      - Each extracted finger is its own device (1176 in the core): an ac run costs 5.9 times the schematic's, and the block bench on the extracted rct_matched reads an open-loop gain of -219 at reltol 1e-4.
      - high
-     - Open: the models configuration still simulates the schematic core.
-     - signoff/pending (layout, ci_cpu).
+     - ``make extracted`` merges the parallel fingers back into 88 devices (tools/merge_fingers.py), and both configurations simulate that netlist: a calibration run on it costs the same 40 CPU s as on the schematic at tt. The block runs of the model stay on the schematic cells, which the core hides.
+     - Every row of signoff/residual_monitor.toml and corner_frequency in signoff/biquad.toml. Closed.
    * - L4
      - Core area 1.23 mm2 against the architecture's 0.3 mm2.
      - medium
@@ -229,6 +229,56 @@ The first cut was then read again as netlists and benches, with a clean-clone CI
      - medium
      - Strips on li only, 0.91 pF on tp; the rect row on the drawn cell is not run.
      - Extracted rct_matched read.
+   * - L6
+     - Every check read the flat core into Magic for 160 s, all of it in 513,000 licon cuts (full source and drain contacts on 100 um strips, continuous tap and ring contacts); biquad.toml took about 50 CPU minutes.
+     - medium
+     - Source and drain contacts over a fifth of each strip with li along it, tap and ring contacts every 1.7 um: 134,000 cuts, a 45 s read, 5.9 CPU minutes for biquad.toml.
+     - signoff run signoff/biquad.toml outside CI (DRC 96 s, LVS 74 s, extraction 73 s); design_notes.md. Closed.
+   * - L7
+     - Magic gives each finger both neighbouring strips whole, so the merged devices carry about twice the drawn junction area; at ff_hot the doubled leakage on the picoampere nodes lowers f3db from 0.729 to 0.674 Hz.
+     - low
+     - None: the sign-off keeps the larger areas, the side with more leakage, and corner_frequency holds with margin.
+     - ac at ff_hot on netlists with the areas halved, the x and y capacitance removed and the inner wire capacitance removed, outside CI; design_notes.md.
+   * - L8
+     - The first CI run on the drawn core missed offset_after_cal at ff_hot (19 to 47 mV after the search, code 127) and the tracking error (34 mV): M15's row gave sp one more 100 um strip than sr, and M36's row np one more than nr, each leaking a few picoamperes at 60 C. Found by the CI run and, from the GDS strip count, by the layout review.
+     - high
+     - Equal unit counts on each side of both rows in rct_matched: the operating point at ff_hot reads +0.5 mV instead of +58.8 mV.
+     - Clean-clone CI run (offset_after_cal, function at ff_hot on the extracted core); design_notes.md.
+   * - L9
+     - The same imbalance in rct (Gm3, Gm4) moved x by about 50 mV at ff_hot, which the output does not see.
+     - medium
+     - Equal unit counts in rct's stack and cascode rows: x sits 0.7 mV from vcm at ff_hot.
+     - Operating point at ff_hot on the extracted core, outside CI.
+   * - L10
+     - Drawn junction areas on the picoampere nodes exceed the schematic's ad and as (1.4 to 1.6 times on sp, sr, np, nr and the series midpoints, 2 times on y's n+ and x's p+).
+     - medium
+     - None in the cells: every row of both configurations now simulates the extracted core with its drawn areas, so the schematic's figures are not the signed ones.
+     - Every row of signoff/residual_monitor.toml.
+   * - L11
+     - rct's M36 carried ad and as at half of its own geometry.
+     - low
+     - cells/rct.sp corrected (116 and 145 um2).
+     - Model block runs of Gm3 and Gm4.
+   * - L12
+     - The met3 init track reaches only two small gates, an antenna ratio of 4992 against 400 (Magic's antenna check), which signoff does not run.
+     - medium
+     - An n+ diode to the substrate on each tgate's en, in the layout and in cells/tgate.sp.
+     - LVS of signoff/biquad.toml; Magic's antenna check on the core outside CI reports no violation with the diodes.
+   * - L13
+     - init runs beside y on met3 for 743 um (35 fF), so up to 63 fC lands on y when init falls.
+     - low
+     - None: about 2.5 mV on C2 that dies away seconds before the first decision.
+     - Cal bench on the extracted core.
+   * - L14
+     - ve couples 20.6 fF to vt and 3.4 fF to Gm1's own tp; vcasn1 couples 191 fF to x and Gm1's tp 30 fF to tr.
+     - low
+     - None: no ve metal over or beside x, y or the MIM plates, and the rect row holds.
+     - Rect bench on the extracted core.
+   * - L15
+     - vss is labelled only on met1 at one rail end, and vdd is one 0.8 um met3 track.
+     - low
+     - None yet: a matter for the level that places the core.
+     - Not covered by a run.
    * - F1
      - A strobe one cycle early passed the controller bench, whose comparator model decides at once.
      - medium

@@ -144,8 +144,14 @@ proc biquad::draw_tgate {} {
         rect metal1 [expr {$x + 1.1}] -0.365 [expr {$x + 1.4}] [expr {$prow + 0.39}]
     }
 
-    # en into the inverter
-    rect metal1 -1.55 [expr {$middle - 0.15}] 0 [expr {$middle + 0.15}]
+    # en into the inverter, with a diode to the substrate beside its pad, because the en track
+    # of the level above runs for hundreds of microns on met3 to this one small gate
+    rect metal1 -2.925 [expr {$middle - 0.15}] 0 [expr {$middle + 0.15}]
+    set diode -2.75
+    rect ndiode [expr {$diode - 0.225}] [expr {$middle - 0.225}] [expr {$diode + 0.225}] [expr {$middle + 0.225}]
+    rect ndiodec [expr {$diode - 0.085}] [expr {$middle - 0.085}] [expr {$diode + 0.085}] [expr {$middle + 0.085}]
+    rect locali [expr {$diode - 0.165}] [expr {$middle - 0.165}] [expr {$diode + 0.165}] [expr {$middle + 0.165}]
+    rect mcon [expr {$diode - 0.085}] [expr {$middle - 0.085}] [expr {$diode + 0.085}] [expr {$middle + 0.085}]
 
     # enb to the buffer, and over the top on met2 to the pfet switch
     rect metal1 1.1 [expr {$middle - 0.15}] $buffer [expr {$middle + 0.15}]

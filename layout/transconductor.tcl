@@ -1,5 +1,5 @@
-# rct: 232.10 x 511.00 um
-# rct_matched: 322.82 x 808.58 um
+# rct: 230.30 x 511.00 um
+# rct_matched: 317.42 x 808.58 um
 
 namespace eval transconductor {
     variable shapes {}
@@ -541,23 +541,25 @@ proc draw_rct {} {
         set rowa_top [row_top {da0 m16r m16p m26p m26r da1}]
         set ch1 [channel ch1 [expr {$rowa_top + 0.4}] {sp sr np nr} {vss sp sr np nr}]
 
-        # input stacks and output cascodes, with tap columns after the fourth and seventh stack unit
+        # input stacks and output cascodes, with tap columns after the fourth and eighth stack unit
+        # both sides in the same number of units, for equal strips on sp and sr and on np and nr
         set y [expr {$ch1 + 0.4}]
         set p2 {sp tp sp}
         set p4 {sp tp sp tp sp}
+        set r2 {sr tr sr}
         set r4 {sr tr sr tr sr}
         set specs [list [list db0 $nfet 100 0.15 2 {vss vss vss}]]
         set stack {}
         set index 0
-        foreach {side fingers} {p 2 r 4 p 4 r 4 p 4 r 4 p 4 r 4 p 4 r 4 p 2} {
+        foreach {side fingers} {p 2 r 4 p 4 r 4 p 4 r 2 r 2 p 4 r 4 p 4 r 4 p 2} {
             set name m15[incr count($side)]$side
             lappend stack $name
             lappend specs [list $name $nfet 100 0.15 $fingers [set $side$fingers]]
-            if {[incr index] in {4 7}} {lappend specs {tap p}}
+            if {[incr index] in {4 8}} {lappend specs {tap p}}
         }
         lappend specs [list db1 $nfet 100 0.15 2 {vss vss vss}] {tap p} [list db2 $nfet 100 4 1 {vss vss}]
         set cascode {}
-        foreach {side fingers nets} {p 2 {np pgate np} r 4 {nr out nr out nr} p 4 {np pgate np pgate np} r 4 {nr out nr out nr} p 2 {np pgate np}} {
+        foreach {side fingers nets} {p 4 {np pgate np pgate np} r 4 {nr out nr out nr} r 4 {nr out nr out nr} p 4 {np pgate np pgate np}} {
             set name m36[incr count36($side)]$side
             lappend cascode $name
             lappend specs {tap p} [list $name $nfet 100 4 $fingers $nets]
@@ -815,24 +817,31 @@ proc draw_rct_matched {} {
         set p4 {sp tp sp tp sp}
         set p8 {sp tp sp tp sp tp sp tp sp}
         set r8 {sr tr sr tr sr tr sr tr sr}
+        set r4 {sr tr sr tr sr}
         set specs [list [list db0 $nfet 100 0.15 2 {vss vss vss}] {tap p}]
         set stack {}
+        # both sides in sixteen units, two of them half units, so that sp and sr carry the same
+        # number of strips: at ff_hot each 100 um strip leaks a few picoamperes, which the cell
+        # turns into tens of millivolts of offset
         set pattern {p 4}
-        for {set i 0} {$i < 14} {incr i} {lappend pattern r 8 p 8}
-        lappend pattern r 8 p 4
+        for {set i 0} {$i < 7} {incr i} {lappend pattern r 8 p 8}
+        lappend pattern r 4 r 4
+        for {set i 0} {$i < 7} {incr i} {lappend pattern p 8 r 8}
+        lappend pattern p 4
         set index 0
         foreach {side fingers} $pattern {
             set name m15[incr count($side)]$side
             lappend stack $name
             lappend specs [list $name $nfet 100 0.15 $fingers [set $side$fingers]]
-            if {$index in {3 7 11 14 15 18 22 26 30}} {lappend specs {tap p}}
+            if {$index in {3 7 11 15 19 23 27}} {lappend specs {tap p}}
             incr index
         }
         lappend specs [list db1 $nfet 100 0.15 2 {vss vss vss}] {tap p} [list db2 $nfet 100 0.5 2 {vss vss vss}] {tap p}
         set cascode {}
-        set pattern {p 2}
-        for {set i 0} {$i < 9} {incr i} {lappend pattern r 4 p 4}
-        lappend pattern r 4 p 2
+        # ten units a side for equal strips on np and nr
+        set pattern {}
+        for {set i 0} {$i < 5} {incr i} {lappend pattern p 4 r 4}
+        for {set i 0} {$i < 5} {incr i} {lappend pattern r 4 p 4}
         set index 0
         foreach {side fingers} $pattern {
             if {$side eq "p"} {
@@ -843,7 +852,7 @@ proc draw_rct_matched {} {
             set name m36[incr count36($side)]$side
             lappend cascode $name
             lappend specs [list $name $nfet 100 0.5 $fingers $nets]
-            if {$index in {4 9 10 15}} {lappend specs {tap p}}
+            if {$index in {4 9 14}} {lappend specs {tap p}}
             incr index
         }
         lappend specs {tap p} [list db3 $nfet 100 0.5 2 {vss vss vss}]
