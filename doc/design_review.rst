@@ -5,6 +5,8 @@ The plan was reviewed before design by reading and hand calculation (R1 to R13).
 
 The first cut was then read again as netlists and benches, with a clean-clone CI run (V rows). The repairs that followed changed the architecture (the matched transconductor for Gm1 and Gm2 on a shared vcasn1, the bias reference cascodes on vcm, the trim DAC's one-body load, the power-up start of the filter benches), and a reviewer with no part in them worked the cases in the A rows. Faults met while building the repairs are the N rows.
 
+The drawn core (L rows) was reviewed at commits da8a110 and 40a9ef6 by a reviewer with no part in drawing it, for matching, coupling from ve, leakage paths on the picoampere nodes and antennas, from the layout scripts, the GDS, Magic's extraction and its antenna check, and short runs on the schematic cells with drawn values typed in. L8 to L15 hold its findings together with the first CI run on the drawn core. The balanced unit rows, the antenna diodes and the corrected rct areas that followed were checked by LVS, DRC, the operating point at ff_hot and the clean-clone CI run on commit 2557e58, not by a second review. The planted faults and the benches they exposed are the F rows.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 28 8 30 28
@@ -193,7 +195,7 @@ The first cut was then read again as netlists and benches, with a clean-clone CI
      - CI's CPU total not shown within 150 minutes.
      - medium
      - DC gain from dc solutions instead of a 38 s transient, CPU of every bench recorded.
-     - CPU table below, from the CI run. A full ``signoff run`` before the dc change took 127 CPU minutes.
+     - CPU section below: 49.6 CPU minutes for the clean-clone run on commit 2557e58. A full ``signoff run`` before the dc change took 127 CPU minutes on the earlier machine.
    * - A4
      - The halving record was made on the track deck before it was cut, and dc, ac were not halved.
      - low
@@ -387,7 +389,7 @@ Each block's shortest bench was run once, nominal and on the schematic, at the c
 CPU time of CI
 --------------
 
-A clean-clone run of .ci/run on commit cc799f6 with an empty HOME took 19 min 22 s of wall time on 8 cores and 149.9 CPU minutes (user and system time of .ci/run and its children, /usr/bin/time), ending SIGNOFF OPEN on both configurations with pytest 119 passed. That is at the 150-minute budget with no margin. A second clean-clone run on commit a3e10c8 (the same circuits and benches) took 16 min 45 s and 126.5 CPU minutes, so runs of one circuit differ by more than the margin. Cutting the DC gain bench's power-up start from 2 s to 1 s saved nothing and moved its figures (below), so it was not taken, and the margin stays open (signoff/pending). The run logs give ngspice's own analysis time for the transient benches only, so the other figures come from single runs of ``signoff sim`` with /usr/bin/time on this machine.
+The clean-clone run of .ci/run on commit 2557e58, with an empty HOME and the drawn core in both configurations, took 9 min 16 s of wall time on 8 cores and 49.6 CPU minutes (user and system time of .ci/run and its children, /usr/bin/time), ending SIGNOFF OPEN on residual_monitor and SIGNOFF PASS on biquad with pytest 153 passed. Its calibration runs took 35 to 48 s of ngspice analysis time each (18.9 minutes over 27 runs), and a run of signoff/biquad.toml with its layout fault outside CI took 5.9 CPU minutes. The table below comes from two earlier clean-clone runs on the schematic core, on commit cc799f6 (149.9 CPU minutes) and commit a3e10c8 (126.5 CPU minutes), whose calibration runs took 1.8 to 2.9 CPU minutes each. The circuits and settings of those runs differ from the present ones only by the drawn core, so most of the threefold difference lies between the machines, or the load on them, of those sessions and of this one. Cutting the DC gain bench's power-up start from 2 s to 1 s saved nothing and moved its figures, so it was not taken. The run logs give ngspice's own analysis time for the transient benches only, so the other figures come from single runs of ``signoff sim`` with /usr/bin/time on the earlier machine.
 
 .. list-table::
    :header-rows: 1

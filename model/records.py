@@ -16,9 +16,9 @@ DESIGN_GM = 2 * math.pi * math.sqrt(DESIGN_C1 * DESIGN_C2)
 
 IMBALANCE_STEPS = [(0, 0.0), (10, 0.035), (20, -0.035), (30, 0.07), (40, -0.07), (50, 0.0), (60, None)]
 
-# the largest of the three corners over eight seeds a corner (cal bench offset_before_mv and
-# comparator bench thr_mv on the schematic), so each is known to about 25%
-UNTRIMMED_SIGMA = 5.9e-3
+# the largest of the three corners over eight seeds a corner (cal bench offset_before_mv with the
+# core extracted, comparator bench thr_mv on the schematic), so each is known to about 25%
+UNTRIMMED_SIGMA = 11.0e-3
 COMPARATOR_SIGMA = 0.58e-3
 
 
@@ -26,7 +26,7 @@ def measured():
     environment = bench.environment_settings()
     folder = environment["folder"]
     bench.spiceinit(folder)
-    parameters, capacitance = bench.measure_cells(environment)
+    parameters, capacitance, _ = bench.measure_cells(environment)
     biquad = bench.model_biquad(parameters, capacitance)
     sweep = bench.read_table(os.path.join(folder, "gm1_sweep.txt"), 2)
     voltage, current = sweep[:, 0], sweep[:, 1]

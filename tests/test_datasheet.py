@@ -53,7 +53,7 @@ def test_code_from_bits():
 
 def test_table_refuses_a_missing_row():
     with pytest.raises(datasheet.DatasheetError):
-        datasheet.table_markdown({}, [("f3", "corner")], "a run")
+        datasheet.table_markdown({}, [("f3", "corner", "extracted")], "a run")
 
 
 def test_generated_section_is_replaced(tmp_path):
@@ -73,3 +73,10 @@ def test_waveform_column_count_is_checked(tmp_path):
         datasheet.read_waveform(path, 3)
     with pytest.raises(datasheet.DatasheetError):
         datasheet.read_waveform(str(tmp_path / "none.txt"), 1)
+
+
+def test_table_states_run_and_source():
+    result = {"f3": {"min": 0.5, "typ": 1.0, "max": 2.0, "count": 3, "unit": "Hz", "source": "schematic"}}
+    text = datasheet.table_markdown(result, [("f3", "corner", "core extracted")], "run 7")
+    assert "Figures from run 7." in text
+    assert "| corner | 0.5 | 1 | 2 | Hz | 3 | core extracted |" in text

@@ -76,12 +76,12 @@ def table_markdown(result, rows_wanted, run):
              "the eight mismatch seeds of each; typical is the tt corner without mismatch, or the median of the tt "
              "seeds where the row runs with mismatch only.", "",
              "| characteristic | min | typ | max | unit | runs | source |", "|---|---|---|---|---|---|---|"]
-    for name, label in rows_wanted:
+    for name, label, source in rows_wanted:
         if name not in result:
             raise DatasheetError(f"the run has no figure for {name}")
         entry = result[name]
         lines.append(f"| {label} | {number(entry['min'])} | {number(entry['typ'])} | {number(entry['max'])} "
-                     f"| {entry['unit']} | {entry['count']} | {entry['source']} |")
+                     f"| {entry['unit']} | {entry['count']} | {source} |")
     return "\n".join(lines) + "\n"
 
 
@@ -229,25 +229,28 @@ def save(plt, figure, path):
     plt.close(figure)
 
 
+WHOLE = "whole circuit, core extracted"
 ROWS = [
-    ("offset_after_cal", "input-referred offset after calibration, magnitude"),
-    ("offset_before_trim", "input-referred offset before trim"),
-    ("cal_time", "calibration time, reset release to done"),
-    ("function", "tracking error of the DC residual under pulses"),
-    ("power", "supply current while tracking"),
-    ("pulse_rejection", "pulse rejection of the first transconductor"),
-    ("corner_frequency", "-3 dB frequency"),
-    ("attenuation_50hz", "attenuation at 50 Hz"),
-    ("dc_gain_low", "least DC gain over +/-200 mV"),
-    ("dc_gain_high", "greatest DC gain over +/-200 mV"),
-    ("buffer_phase_margin", "buffer phase margin, 5 pF"),
-    ("bias_loop_phase_margin", "replica loop phase margin"),
-    ("noise", "input-referred noise, 0.05 to 5 Hz (stretch, .noise estimate)"),
-    ("model_agreement", "model against transistors, f3db"),
-    ("comparator_threshold", "comparator systematic threshold, magnitude"),
-    ("dac_dnl", "trim DAC differential non-linearity, magnitude"),
-    ("bias_current_error", "bias output error"),
-    ("transconductor_gain", "least open-loop gain of a transconductor"),
+    ("offset_after_cal", "input-referred offset after calibration, magnitude", WHOLE),
+    ("offset_after_cal_1mv", "the same against the 1 mV stretch row", WHOLE),
+    ("offset_before_trim", "input-referred offset before trim", WHOLE),
+    ("cal_time", "calibration time, reset release to done", WHOLE),
+    ("function", "tracking error of the DC residual under pulses", WHOLE),
+    ("power", "supply current while tracking", WHOLE),
+    ("pulse_rejection", "pulse rejection of the first transconductor", "Gm1 cell and bias, schematic"),
+    ("corner_frequency", "-3 dB frequency", WHOLE),
+    ("attenuation_50hz", "attenuation at 50 Hz", WHOLE),
+    ("dc_gain_low", "least DC gain over +/-200 mV", WHOLE),
+    ("dc_gain_high", "greatest DC gain over +/-200 mV", WHOLE),
+    ("buffer_phase_margin", "buffer phase margin, 5 pF", "buffer and comparator branch, schematic"),
+    ("bias_loop_phase_margin", "replica loop phase margin", "bias loaded by the extracted core"),
+    ("noise", "input-referred noise, 0.05 to 5 Hz (stretch, .noise estimate)", WHOLE),
+    ("model_agreement", "model against transistors, f3db",
+     "model from schematic block runs and the extracted core's capacitance, against the whole circuit"),
+    ("comparator_threshold", "comparator systematic threshold, magnitude", "comparator and input branches, schematic"),
+    ("dac_dnl", "trim DAC differential non-linearity, magnitude", "trim DAC and bias, schematic"),
+    ("bias_current_error", "bias output error", "bias, schematic"),
+    ("transconductor_gain", "least open-loop gain of a transconductor", "block runs of the four cells, schematic"),
 ]
 
 

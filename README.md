@@ -37,35 +37,38 @@ The bias reference copies are cascoded from vcm, so every bias current needs vcm
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet) and come from a clean-clone run of .ci/run on commit cc799f6 (`signoff run signoff/residual_monitor.toml`), unless the row names another run. Eight fixed mismatch seeds run at each corner where a row asks for samples. That run took 19 min 22 s of wall time and 149.9 CPU minutes on 8 cores (measured with /usr/bin/time around .ci/run), which leaves no margin (signoff/pending), and `signoff run signoff/biquad.toml` is open until the core is drawn. One calibration run takes 1.8 to 2.9 CPU minutes with mismatch, one tracking run 2.5 to 2.9.
+Every figure below comes from the clean-clone run of .ci/run on commit 2557e58 (`signoff run` on signoff/residual_monitor.toml and signoff/biquad.toml), unless the row names another run. The biquad core in those runs is the one extracted from its layout, with Magic's fingers merged back into the schematic's devices (`make extracted`), and the other blocks are schematics. signoff's own tables call such a run "on the schematic", because bias, trim_dac, buffer, comparator and tgate are schematics. Eight fixed mismatch seeds run at each corner where a row asks for samples. The run took 9 min 16 s of wall time and 49.6 CPU minutes on 8 cores (user and system time of .ci/run and its children, /usr/bin/time). It ended SIGNOFF OPEN on residual_monitor, whose only open row is transconductor_gain, and SIGNOFF PASS on biquad, with pytest 153 passed. One calibration run took 35 to 48 s of ngspice analysis time and one tracking run 59 to 64 s.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| offset after calibration (8 seeds, worst) | at most 3 mV | 0.74 | 0.86 | 0.81 | met, and the 1 mV stretch row too |
-| offset before trim (8 seeds, least to greatest; sigma) | reported | -4.97 to +7.56; 4.7 | -4.98 to +7.47; 4.6 | -3.81 to +13.52; 5.9 | final codes 54 to 94, none at a rail |
+| offset after calibration (8 seeds, worst) | at most 3 mV | 1.19 | 1.34 | 1.29 | met; the 1 mV stretch row is missed |
+| offset before trim (8 seeds, least to greatest; sigma) | reported | -16.3 to +10.8; 8.9 | -16.2 to +10.8; 8.9 | -14.3 to +18.6; 11.0 | final codes 30 to 107, none at a rail |
 | calibration time | at most 30 s | 25.8 | 25.8 | 25.8 | met |
-| tracking error, whole circuit | at most 6 mV | 1.31 | 1.19 | 2.16 | met |
+| tracking error, whole circuit | at most 6 mV | 1.28 | 1.17 | 2.18 | met |
 | supply current while tracking | at most 0.5 uA | 0.336 | | | met |
-| pulse rejection, first transconductor | at most 2 mV | 1.58 | 1.73 | 1.03 | met |
-| corner frequency | 0.4 to 2.5 Hz | 0.824 | 0.821 | 0.762 | met |
-| attenuation at 50 Hz | at least 45 dB | 71.8 | 72.2 | 70.6 | met |
-| DC gain over +/-200 mV (8 seeds, least and greatest) | -1 to +1 dB | -0.10, +0.04 | -0.10, +0.04 | -0.16, +0.01 | met |
+| pulse rejection, first transconductor (schematic cell) | at most 2 mV | 1.58 | 1.73 | 1.03 | met |
+| corner frequency | 0.4 to 2.5 Hz | 0.769 | 0.777 | 0.680 | met |
+| attenuation at 50 Hz | at least 45 dB | 76.4 | 76.3 | 76.0 | met |
+| DC gain over +/-200 mV (8 seeds, least and greatest) | -1 to +1 dB | -0.09, +0.04 | -0.06, +0.04 | -0.18, -0.01 | met |
 | buffer phase margin, 5 pF and the comparator branch | at least 55 deg | 67.2 | 67.1 | 67.0 | met |
-| replica loop phase margin, lesser loop | at least 45 deg | 88.0 | 87.9 | 90.3 | met |
-| noise 0.05 to 5 Hz (.noise estimate) | at most 2 mVrms (stretch) | 2.31 | 2.12 | 3.06 | stretch, unmet |
-| model against transistors, f3db | at most 10% | 5.9 | 4.6 | 5.8 | met |
+| replica loop phase margin, lesser loop | at least 45 deg | 88.1 | 88.0 | 90.3 | met |
+| noise 0.05 to 5 Hz (.noise estimate) | at most 2 mVrms (stretch) | 2.46 | 2.23 | 3.39 | stretch, unmet |
+| model against transistors, f3db | at most 10% | 5.3 | 4.7 | 1.7 | met |
 | controller bench failures, unknown outputs | 0 | 0, 0 | | | met |
 | controller flow: route violations, slack slow, slack fast | 0, at least 0 ns | 0, 1.52 ns, 0.18 ns | | | met |
+
+The untrimmed offset's spread is larger than in the last run on the schematic core (sigma 4.7, 4.6 and 5.9 mV over the same seeds on commit cc799f6). The block bench gives 7.28 mV at the output (benches/rct_offset.sp), and eight seeds give a sigma only to about +/-25%, so both runs lie within the spread of the estimate. The pulse rejection row runs Gm1 alone on its schematic cell. With the drawn junction areas and Gm1's extracted wire capacitance typed into the cell, a run outside CI read 1.46, 1.62 and 1.24 mV.
 
 The project adds rows of its own for the blocks, held at every corner in the same run:
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| comparator systematic threshold | at most 0.5 mV | 0.02 | 0.14 | 0.06 | met; the ss_cold figure averaged two output flips during reset, and the reworked bench reads 0.019 mV there |
+| comparator systematic threshold | at most 0.5 mV | 0.024 | 0.019 | 0.057 | met |
+| comparator output flips during reset | 0 | 0 | 0 | 0 | met |
 | trim DAC worst DNL | at most 0.5 LSB | 0.01 | 0.05 | 0.06 | met |
 | bias output error, worst of six | at most 10% | 2.0 | 0.8 | 3.2 | met |
-| filter start from x = y = 0 V, y after 4 s | at most 1 mV | 0.005 | 0.003 | 0.002 | met |
-| least open-loop gain of the four transconductors | at least 300 | 531 | 642 | 180 | pending at ff_hot |
+| filter start from x = y = 0 V, y after 4 s | at most 1 mV | 0.010 | 0.003 | 0.033 | met |
+| least open-loop gain of the four transconductors | at least 300 | 531 | 646 | 180 | pending at ff_hot |
 
 Block figures from runs outside CI (schematic, nominal):
 
@@ -76,22 +79,24 @@ Block figures from runs outside CI (schematic, nominal):
 | DAC step fed by the circuit's own bias (mV) | 0.572 | 0.637 | 0.499 | benches/dac.sp |
 | DAC shift when cal falls (mV) | 0.282 | 0.313 | 0.248 | benches/dac.sp |
 
-The Python model (model/records.py, parameters from block runs at each corner) runs 60 s pulse records with the imbalance stepped to +/-3.5% and +/-7%, and the calibration residual over 10,000 seeds with the comparator's offset and the filter's noise at each decision. Its untrimmed offset sigma is 5.9 mV, the largest of the cal bench's corners over eight seeds (4.7, 4.6 and 5.9 mV, clean-clone CI run on commit cc799f6, schematic), and its comparator sigma is 0.58 mV, the largest of the comparator bench's corners over eight seeds (0.58, 0.58 and 0.57 mV, schematic). Eight seeds give each sigma to about +/-25%. The worst tracking error is 0.24, 0.27 and 0.20 mV at tt, ss_cold and ff_hot, the residual sigma 0.64, 0.63 and 0.65 mV, the worst residual 2.65 mV, no seed lies beyond 3 mV and 11.9 to 12.6% lie beyond 1 mV (model, `python3 model/records.py` at each corner, nominal).
+The Python model (model/records.py, parameters from block runs at each corner and the extracted core's capacitance on x and y) runs 60 s pulse records with the imbalance stepped to +/-3.5% and +/-7%, and the calibration residual over 10,000 seeds with the comparator's offset and the filter's noise at each decision. Its untrimmed offset sigma is 11.0 mV, the largest of the cal bench's corners over eight seeds with the core extracted (8.9, 8.9 and 11.0 mV in the CI run above), and its comparator sigma is 0.58 mV, the largest of the comparator bench's corners over eight seeds (0.58, 0.58 and 0.57 mV, schematic). Eight seeds give each sigma to about +/-25%. The model takes the DAC's tt step (0.57 mV, a reach of about +/-36 mV) at every corner. The worst tracking error is 0.24, 0.27 and 0.20 mV at tt, ss_cold and ff_hot and the residual sigma 0.70, 0.70 and 0.71 mV. At that sigma 45 of the 10,000 seeds end at a code rail and 0.22% lie beyond 3 mV (worst 11.75 mV), and 11.1 to 11.9% lie beyond 1 mV. With the block bench's 7.28 mV the tt run ends no seed at a rail and none beyond 3 mV (worst 2.50 mV). These are `signoff sim` runs of model/records.py outside CI, on the netlists of commit 2557e58.
 
 The crossings of the ranges (ff at 1.62 V and 60 C, and process against passives at 1.8 V and 27 C) are tabled in doc/design_review.rst, and the tolerance-halving record is doc/tolerance_halving.md. Rows still open stand in signoff/pending, which CI prints at the end of every run.
 
 ## Layout
 
-The biquad core is drawn by layout/biquad.tcl and layout/transconductor.tcl from the PDK's device generators in Magic (`make layout`, which writes build/layout/biquad.gds). Every matched pair of Gm1 and Gm2 is interdigitated with dummies at the row ends, Gm1 and Gm2 sit side by side in one orientation, and C1 and C2 are one common-centroid array of 41 MIM units inside a ring of dummy units tied to vss. ve and vt enter on their own tracks and reach only Gm1's pins. The core measures 1.23 mm2 (biquad.area_um2), against the 0.3 mm2 budget of the architecture, which stays open in signoff/pending.
+The biquad core is drawn by layout/biquad.tcl and layout/transconductor.tcl from the PDK's device generators in Magic (`make layout`, which writes build/layout/biquad.gds). Every matched pair of Gm1 and Gm2 is interdigitated with dummies at the row ends, Gm1 and Gm2 sit side by side in one orientation, and C1 and C2 are one common-centroid array of 41 MIM units inside a ring of dummy units tied to vss. Each side of a stack or cascode row has the same number of units, so the picoampere nodes sp and sr, np and nr carry equal junction areas, which at 60 C leak a few picoamperes a strip. ve and vt enter on their own tracks and reach only Gm1's pins, and each init switch's enable has an antenna diode. The core measures 1.21 mm2 (biquad.area_um2), against the 0.3 mm2 budget of the architecture, which stays open in signoff/pending.
 
-signoff/biquad.toml holds the core's layout: DRC in the KLayout deck and in Magic, LVS, capacitance extraction and the corner_frequency row on the extracted core, with the other blocks as schematics. In a run of signoff/biquad.toml outside CI on the layout as committed in 58605e3 (nominal, 49.6 CPU minutes), f3db is 0.769, 0.769 and 0.674 Hz and the 50 Hz attenuation 76.4, 76.3 and 75.9 dB at tt, ss_cold and ff_hot (extracted), against 0.824, 0.821 and 0.762 Hz on the schematic. Magic adds about 79 fF from each MIM unit's top plate to its bottom plate, so C1 and C2 extract 5.5% and 6.6% high, which explains the drop at tt and ss_cold and 7 of the 12 points at ff_hot. The models configuration (signoff/residual_monitor.toml) still simulates the schematic core, because each of the core's 1176 extracted fingers is its own device and a whole-circuit run on it costs about six times as much (signoff/pending).
+`make extracted` runs `signoff extract` on the core and merges Magic's parallel fingers back into the schematic's 88 devices (tools/merge_fingers.py), keeping every wire capacitance. Both configurations simulate that netlist. signoff/biquad.toml holds the core's own checks: DRC in the KLayout deck and in Magic, LVS, capacitance extraction, corner_frequency with the core extracted and the other blocks as schematics, and the layout fault. On commit 2557e58 f3db reads 0.769, 0.777 and 0.680 Hz at tt, ss_cold and ff_hot, against 0.824, 0.821 and 0.762 Hz on the schematic core (clean-clone CI run, and the last CI run on the schematic core, commit cc799f6). Magic adds about 79 fF from each MIM unit's top plate to its bottom plate, so C1 and C2 extract 5.5% and 6.6% high, and at ff_hot the extracted junctions leak more, because Magic gives each finger the whole of both strips beside it (doc/design_notes.md). Magic's antenna check, run outside CI, reports no violation.
 
 ## Planted faults
+
+Each fault is a patch in tests/faults that signoff applies to a copy of the project, and each was caught in the clean-clone CI run on commit 2557e58.
 
 | fault | slip | caught by |
 |---|---|---|
 | strobe_one_cycle_early | the controller strobes in each bit slot's second cycle | controller_bench (126 failures) |
-| pmos_reference_unit_missing | one of the four PMOS reference diode units left out of bias | bias_current_error (33.6 to 36.8%); the model's f3db moves from 0.775 to 1.042 Hz at tt |
+| pmos_reference_unit_missing | one of the four PMOS reference diode units left out of bias | bias_current_error (33.6 to 36.8%); in a run outside CI on the schematic core the model's f3db moved from 0.775 to 1.042 Hz at tt |
 | miller_capacitor_half | one of the buffer's two Miller units left out | buffer_phase_margin (51.1 to 51.8 deg) |
 | layout_open_stack | the via that takes enb to each init switch's pfet gate left out | lvs of signoff/biquad.toml |
 
@@ -107,6 +112,7 @@ The tools come with the machine image: ngspice 45 with d_cosim and its Icarus br
 | `make generated` | regenerates the trim DAC netlist into build/generated |
 | `make halving` | reruns cal, track, rect, ac and dc at tt with each simulator tolerance and step limit halved in turn, and rewrites doc/tolerance_halving.md |
 | `make layout` | draws the biquad core into build/layout/biquad.gds |
+| `make extracted` | extracts the drawn core and merges its fingers into build/extracted/biquad_merged.spice, the netlist both configurations simulate |
 | `make datasheet` | redraws the datasheet's curves and table (doc/datasheet.md) from the last `signoff run` in build/signoff |
 | `make crossings` | runs each block's shortest bench at the crossings of the supply, temperature, process and passive ranges, and rewrites doc/crossings.md |
 
