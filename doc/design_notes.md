@@ -132,6 +132,6 @@ The table gives 5.15 mV a cell and 7.28 mV at the output at tt (rct_offset bench
 
 **Junction areas of the extracted fingers.** Magic's netlist gives each finger the whole area and perimeter of both strips beside it, so a strip shared by two fingers counts twice, and the merged devices carry about twice the drawn junction area (348 um2 against 174 um2 on M27's drain). At ff_hot, where the junctions leak most, halving the areas of the multi-finger devices moved f3db from 0.674 to 0.729 Hz and the DC gain from -0.154 to -0.069 dB; removing the wire capacitance inside the four transconductors moved f3db by 0.8% (0.679 Hz), and removing the capacitance on x and y by 7.4% (0.724 Hz). The extracted core therefore falls 11.5% below the schematic's 0.762 Hz at ff_hot from the MIM units' extra capacitance and the doubled junction leakage on the picoampere nodes. The sign-off keeps Magic's areas, the side with more leakage. These are single ac runs at ff_hot outside CI (`signoff sim -D merged=FILE signoff/biquad.toml ac --corner ff_hot`) on netlists edited from build/extracted/biquad_merged.spice.
 
-**Junction leakage offset at ff_hot.** The first clean-clone CI run with the drawn core in the models configuration (commit 40a9ef6) missed offset_after_cal at ff_hot. The offset before trim read +51 to +77 mV over the eight seeds, the search ended at code 127 with 19 to 47 mV left, and the tracking error was 34 mV. At ff_hot without mismatch the whole circuit's operating point gave +58.8 mV on the extracted core, +1.7 mV on the schematic and -1.7 mV with the core's junction areas removed. The junction currents of the extracted devices showed 5 pA more leakage on sp than on sr and 6 pA more on np than on nr in each rct_matched. M15's row held sixteen p units against fifteen r units (p4, fourteen r8 p8 pairs, r8, p4), and each unit has its own end strips, so sp carried one more 100 um strip than sr. M36's row did the same to np. At 60 C a strip leaks a few picoamperes, which Gm1 and Gm2 (156 pA/V) turn into tens of millivolts. Both rows now give each side the same number of units (M15 as p4, seven r8 p8 pairs, r4 r4, seven p8 r8 pairs, p4; M36 as five p4 r4 pairs and five r4 p4 pairs), and rct's rows were balanced the same way. The operating point at ff_hot then reads +0.5 mV, with x 0.7 mV from vcm. The layout review found the same imbalance by counting strips in the GDS. At tt the extracted core sits about 4.7 mV below the schematic (-4.1 against +0.6 mV), with or without its junction areas, and that difference is not explained. The calibration removes it.
+**Junction leakage offset at ff_hot.** The first clean-clone CI run with the drawn core in the models configuration (commit 40a9ef6) missed offset_after_cal at ff_hot. The offset before trim read +51 to +77 mV over the eight seeds, the search ended at code 127 with 19 to 47 mV left, and the tracking error was 34 mV. At ff_hot without mismatch the whole circuit's operating point gave +58.8 mV on the extracted core, +1.7 mV on the schematic and -1.7 mV with the core's junction areas removed. The junction currents of the extracted devices showed 5 pA more leakage on sp than on sr and 6 pA more on np than on nr in each rct_matched. M15's row held sixteen p units against fifteen r units (p4, fourteen r8 p8 pairs, r8, p4), and each unit has its own end strips, so sp carried one more 100 um strip than sr. M36's row did the same to np. At 60 C a strip leaks a few picoamperes, which Gm1 and Gm2 (156 pA/V) turn into tens of millivolts. Both rows now give each side the same number of units (M15 as p4, seven r8 p8 pairs, r4 r4, seven p8 r8 pairs, p4; M36 as five p4 r4 pairs and five r4 p4 pairs), and rct's rows were balanced the same way. The operating point at ff_hot then reads +0.5 mV, with x 0.7 mV from vcm. The layout review found the same imbalance by counting strips in the GDS. At tt the operating point at reltol 1e-4 put the extracted core 4.7 mV below the schematic (-4.1 against +0.6 mV), with or without its junction areas. At reltol 1e-6 both read -2.3 mV, so that difference lies in the operating point's tolerance and not in the layout. These operating points come from a deck outside the project (the ac bench's power-up start followed by op and prints), run with `signoff sim` on copies of the configuration.
 
 **Antenna on init.** The init track runs 743 um on met3 across the core and reaches only the two enable inverters' gates, a met3 ratio of 4992 against the kit's 400 in Magic's antenna check. Each tgate now has an n+ diode (sky130_fd_pr__diode_pw2nd_05v5, 0.45 um square) from en to the substrate beside its pad, and the same check, run outside CI on the core after `make layout`, reports no violation.
