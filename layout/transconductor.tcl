@@ -516,6 +516,42 @@ proc transconductor::finish {order} {
     if {$checking} {drc on}
 }
 
+# follower sinks and followers inside the p ring, then the pmos cascodes inside the n ring,
+# the same in both cells
+proc transconductor::follower_rows {xrow y right} {
+    variable nfet
+    variable pfet
+    variable native
+    set right [expr {max($right, [row rowc $xrow $y 1.2 [list \
+        [list dc0 $nfet 4 8 1 {vss vss}] {tap p} \
+        [list sp1 $nfet 4 8 1 {vss tp}] {tap p} \
+        [list sr1 $nfet 4 8 1 {vss tr}] {tap p} \
+        [list bd $nfet 4 8 1 {vss ib}] {tap p} \
+        [list sr2 $nfet 4 8 1 {tr vss}] {tap p} \
+        [list sp2 $nfet 4 8 1 {tp vss}] {tap p} \
+        [list dc1 $nfet 4 8 1 {vss vss}] 2.0 \
+        [list df0 $native 25 0.9 1 {vss vss}] {tap p 25} \
+        [list fpa $native 25 0.9 2 {vdd tp vdd}] {tap p 25} \
+        [list fr $native 25 0.9 4 {vdd tr vdd tr vdd}] {tap p 25} \
+        [list fpb $native 25 0.9 2 {vdd tp vdd}] {tap p 25} \
+        [list df1 $native 25 0.9 1 {vss vss}]]])}]
+    set rowc_top [row_top {dc0 df0}]
+    set pring_y1 [expr {$rowc_top + 1.1}]
+    set ch3 [channel ch3 [expr {$pring_y1 + 0.4}] {ib inp inr vdd} {vdd vcasp pgate out}]
+
+    # pmos cascodes
+    set nring_y0 [expr {$ch3 + 0.6}]
+    set y [expr {$nring_y0 + 2.1}]
+    set right [expr {max($right, [row rowd $xrow $y 1.2 [list \
+        [list dd0 $pfet 40 8 1 {vdd vdd}] {tap n} \
+        [list m37a $pfet 40 8 1 {qp pgate}] {tap n} \
+        [list m38a $pfet 40 8 1 {hp out}] {tap n} \
+        [list m38b $pfet 40 8 1 {out hp}] {tap n} \
+        [list m37b $pfet 40 8 1 {pgate qp}] {tap n} \
+        [list dd1 $pfet 40 8 1 {vdd vdd}]]])}]
+    return [list $right $pring_y1 $ch3 $nring_y0]
+}
+
 proc draw_rct {} {
     namespace eval transconductor {
         begin rct
@@ -569,35 +605,8 @@ proc draw_rct {} {
         set rowb_top [row_top [concat db0 $stack $cascode]]
         set ch2 [channel ch2 [expr {$rowb_top + 0.4}] {tp tr pgate out vcasn} {tp tr vss}]
 
-        # follower sinks and followers
-        set y [expr {$ch2 + 0.4}]
-        set right [expr {max($right, [row rowc $xrow $y 1.2 [list \
-            [list dc0 $nfet 4 8 1 {vss vss}] {tap p} \
-            [list sp1 $nfet 4 8 1 {vss tp}] {tap p} \
-            [list sr1 $nfet 4 8 1 {vss tr}] {tap p} \
-            [list bd $nfet 4 8 1 {vss ib}] {tap p} \
-            [list sr2 $nfet 4 8 1 {tr vss}] {tap p} \
-            [list sp2 $nfet 4 8 1 {tp vss}] {tap p} \
-            [list dc1 $nfet 4 8 1 {vss vss}] 2.0 \
-            [list df0 $native 25 0.9 1 {vss vss}] {tap p 25} \
-            [list fpa $native 25 0.9 2 {vdd tp vdd}] {tap p 25} \
-            [list fr $native 25 0.9 4 {vdd tr vdd tr vdd}] {tap p 25} \
-            [list fpb $native 25 0.9 2 {vdd tp vdd}] {tap p 25} \
-            [list df1 $native 25 0.9 1 {vss vss}]]])}]
-        set rowc_top [row_top {dc0 df0}]
-        set pring_y1 [expr {$rowc_top + 1.1}]
-        set ch3 [channel ch3 [expr {$pring_y1 + 0.4}] {ib inp inr vdd} {vdd vcasp pgate out}]
-
-        # pmos cascodes
-        set nring_y0 [expr {$ch3 + 0.6}]
-        set y [expr {$nring_y0 + 2.1}]
-        set right [expr {max($right, [row rowd $xrow $y 1.2 [list \
-            [list dd0 $pfet 40 8 1 {vdd vdd}] {tap n} \
-            [list m37a $pfet 40 8 1 {qp pgate}] {tap n} \
-            [list m38a $pfet 40 8 1 {hp out}] {tap n} \
-            [list m38b $pfet 40 8 1 {out hp}] {tap n} \
-            [list m37b $pfet 40 8 1 {pgate qp}] {tap n} \
-            [list dd1 $pfet 40 8 1 {vdd vdd}]]])}]
+        # follower sinks and followers, pmos cascodes
+        lassign [follower_rows $xrow [expr {$ch2 + 0.4}] $right] right pring_y1 ch3 nring_y0
         set rowd_top [row_top {dd0}]
         set ch4 [channel ch4 [expr {$rowd_top + 0.4}] {qp hp vdd} {}]
         set nring_y1 [expr {$ch4 + 0.9}]
@@ -860,35 +869,8 @@ proc draw_rct_matched {} {
         set rowb_top [row_top [concat db0 $stack $cascode]]
         set ch2 [channel ch2 [expr {$rowb_top + 0.4}] {tp tr pgate out vcasn} {tp tr vss}]
 
-        # follower sinks and followers
-        set y [expr {$ch2 + 0.4}]
-        set right [expr {max($right, [row rowc $xrow $y 1.2 [list \
-            [list dc0 $nfet 4 8 1 {vss vss}] {tap p} \
-            [list sp1 $nfet 4 8 1 {vss tp}] {tap p} \
-            [list sr1 $nfet 4 8 1 {vss tr}] {tap p} \
-            [list bd $nfet 4 8 1 {vss ib}] {tap p} \
-            [list sr2 $nfet 4 8 1 {tr vss}] {tap p} \
-            [list sp2 $nfet 4 8 1 {tp vss}] {tap p} \
-            [list dc1 $nfet 4 8 1 {vss vss}] 2.0 \
-            [list df0 $native 25 0.9 1 {vss vss}] {tap p 25} \
-            [list fpa $native 25 0.9 2 {vdd tp vdd}] {tap p 25} \
-            [list fr $native 25 0.9 4 {vdd tr vdd tr vdd}] {tap p 25} \
-            [list fpb $native 25 0.9 2 {vdd tp vdd}] {tap p 25} \
-            [list df1 $native 25 0.9 1 {vss vss}]]])}]
-        set rowc_top [row_top {dc0 df0}]
-        set pring_y1 [expr {$rowc_top + 1.1}]
-        set ch3 [channel ch3 [expr {$pring_y1 + 0.4}] {ib inp inr vdd} {vdd vcasp pgate out}]
-
-        # pmos cascodes
-        set nring_y0 [expr {$ch3 + 0.6}]
-        set y [expr {$nring_y0 + 2.1}]
-        set right [expr {max($right, [row rowd $xrow $y 1.2 [list \
-            [list dd0 $pfet 40 8 1 {vdd vdd}] {tap n} \
-            [list m37a $pfet 40 8 1 {qp pgate}] {tap n} \
-            [list m38a $pfet 40 8 1 {hp out}] {tap n} \
-            [list m38b $pfet 40 8 1 {out hp}] {tap n} \
-            [list m37b $pfet 40 8 1 {pgate qp}] {tap n} \
-            [list dd1 $pfet 40 8 1 {vdd vdd}]]])}]
+        # follower sinks and followers, pmos cascodes
+        lassign [follower_rows $xrow [expr {$ch2 + 0.4}] $right] right pring_y1 ch3 nring_y0
         set rowd_top [row_top [members rowd]]
 
         # pmos mirror, eight rows of ten 30/20 fingers in a checkerboard
