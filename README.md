@@ -37,7 +37,7 @@ The bias reference copies are cascoded from vcm, so every bias current needs vcm
 
 ## Results
 
-Every figure below comes from the clean-clone run of .ci/run on commit 2557e58 (`signoff run` on signoff/residual_monitor.toml and signoff/biquad.toml), unless the row names another run. The biquad core in those runs is the one extracted from its layout, with Magic's fingers merged back into the schematic's devices (`make extracted`), and the other blocks are schematics. signoff's own tables call such a run "on the schematic", because bias, trim_dac, buffer, comparator and tgate are schematics. Eight fixed mismatch seeds run at each corner where a row asks for samples. The run took 9 min 16 s of wall time and 49.6 CPU minutes on 8 cores (user and system time of .ci/run and its children, /usr/bin/time). It ended SIGNOFF OPEN on residual_monitor, whose only open row is transconductor_gain, and SIGNOFF PASS on biquad, with pytest 153 passed. One calibration run took 35 to 48 s of ngspice analysis time and one tracking run 59 to 64 s.
+Every figure below comes from the clean-clone run of .ci/run on commit 2557e58 (`signoff run` on signoff/residual_monitor.toml and signoff/biquad.toml), unless the row names another run. The biquad core in those runs is the one extracted from its layout, with Magic's fingers merged back into the schematic's devices (`make extracted`), and the other blocks are schematics. signoff's own tables call such a run "on the schematic", because bias, trim_dac, buffer, comparator and tgate are schematics. Eight fixed mismatch seeds run at each corner where a row asks for samples. The run took 9 min 16 s of wall time and 49.6 CPU minutes on 8 cores (user and system time of .ci/run and its children, /usr/bin/time). It ended SIGNOFF OPEN on residual_monitor, whose only open row is transconductor_gain, and SIGNOFF PASS on biquad, with pytest 153 passed. One calibration run took 35 to 48 s of ngspice analysis time and one tracking run 59 to 64 s. A second clean-clone run on commit 5589a7a, whose circuits and drawn geometry are those of 2557e58, printed the same figures, with pytest 155 passed, in 12 min 25 s and 65.4 CPU minutes, so the CPU time of one piece of work varies by about a third between runs on this machine.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
