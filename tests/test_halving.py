@@ -126,3 +126,32 @@ def test_config_text_replaces_options_and_deck():
 def test_out_folder_of_signoff_is_refused():
     with pytest.raises(halving.HalvingError):
         halving.main(["--out", "build/signoff/residual_monitor", "cal"])
+
+
+def test_deck_option_known_answer():
+    deck = "title\n.option reltol=1e-5 abstol=2.5e-16\n.control\ntran 1u 1m\n.endc\n"
+    text, value = halving.halve_deck_option(deck, "reltol")
+    assert value == 1e-5
+    assert ".option reltol=5e-06 abstol=2.5e-16\n" in text
+    text, value = halving.halve_deck_option(deck, "abstol")
+    assert value == 2.5e-16 and "abstol=1.25e-16" in text
+
+
+def test_deck_option_absent_or_repeated():
+    assert halving.halve_deck_option("title\n* reltol=1e-5 in a comment\n.end\n", "reltol") is None
+    assert halving.halve_deck_option("title\n.option xreltol=3\n", "reltol") is None
+    with pytest.raises(halving.HalvingError):
+        halving.halve_deck_option("t\n.option reltol=1e-5\n.options reltol=1e-6\n", "reltol")
+
+
+def test_variants_halve_the_deck_option_where_the_deck_sets_it():
+    config = {"spice": {"options": "reltol=1e-4 abstol=1e-15 chgtol=1e-16"}}
+    decks = {"bench": "t\n.option reltol=1e-5\n.control\ntran 1u 1m 0 2u\n.endc\n"}
+    labels = [label for label, _ in halving.variants(config, decks, "bench")]
+    assert labels == ["deck reltol 1e-05 to 5e-06", "abstol 1e-15 to 5e-16", "chgtol 1e-16 to 5e-17",
+                      "step limit 2e-06 to 1e-06 s"]
+
+
+def test_step_limit_is_not_read_from_the_next_line():
+    deck = "title\n.control\ntran 1u $&stop\n\n* static current in the hold phase\n.endc\n"
+    assert halving.halve_step_limit(deck) is None

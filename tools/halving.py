@@ -33,6 +33,18 @@ def halve_option(options, name):
     return pattern.sub(f"{name}={value / 2:.6g}", options), value
 
 
+def halve_deck_option(deck, name):
+    """Return the deck with its own .option value of name halved and the old value, or None."""
+    pattern = re.compile(rf"^(\.options?\b.*?(?<![\w]){name}=)({NUMBER})(?![\w.])", re.IGNORECASE | re.MULTILINE)
+    found = pattern.findall(deck)
+    if not found:
+        return None
+    if len(found) > 1:
+        raise HalvingError(f"the deck sets {name} more than once")
+    value = float(found[0][1])
+    return pattern.sub(lambda match: f"{match.group(1)}{value / 2:.6g}", deck), value
+
+
 def halve_step_limit(deck):
     """Return the deck with its transient step limit halved and the old limit, or None."""
     parameter = re.compile(r"^(\.param\s+tmax\s*=\s*)(\S+)", re.IGNORECASE | re.MULTILINE)
@@ -42,7 +54,7 @@ def halve_step_limit(deck):
     if found:
         value = spice_number(found[0][1])
         return parameter.sub(lambda match: f"{match.group(1)}{value / 2:.6g}", deck), value
-    transient = re.compile(r"^(\s*tran\s+\S+\s+\S+\s+\S+\s+)(\S+)", re.IGNORECASE | re.MULTILINE)
+    transient = re.compile(r"^([ \t]*tran[ \t]+\S+[ \t]+\S+[ \t]+\S+[ \t]+)(\S+)", re.IGNORECASE | re.MULTILINE)
     limits = [spice_number(match.group(2)) for match in transient.finditer(deck)]
     if not limits:
         return None
@@ -133,6 +145,12 @@ def simulate(config, bench, corner, out):
 def variants(config, deck_texts, bench):
     options = config["spice"]["options"]
     for name in TOLERANCES:
+        # a deck's own .option wins over the configuration's, so it is the one halved
+        own = halve_deck_option(deck_texts[bench], name)
+        if own is not None:
+            text, value = own
+            yield f"deck {name} {value:g} to {value / 2:g}", {"deck": text}
+            continue
         halved, value = halve_option(options, name)
         yield f"{name} {value:g} to {value / 2:g}", {"options": halved}
     halved = halve_step_limit(deck_texts[bench])

@@ -77,7 +77,7 @@ The table gives 5.15 mV a cell and 7.28 mV at the output at tt (rct_offset bench
 
 **DC gain sweep.** Newton failed at every step of the first .dc sweep at ss_cold. A transient staircase of 4 s levels then left the ends of the range creeping by up to 0.5 mV a second, a slow mode of the integrators, so half the seeds failed its settling check. The DC gain now comes from a .dc sweep continued from the power-up start, with 1 POhm on every node. The first point, 50 mV below the range, only starts the continuation, because the power-up transient ends before the filter is at DC. Over 24 seeds the gain lies between -0.16 and +0.05 dB.
 
-**DC gain against the length of the start.** A 1 s power-up start in place of 2 s, tried to save CPU time, moved the DC gain of the continuation over the 24 seeds from -0.16..+0.05 dB to -0.60..+0.42 dB. A unique DC solution would not depend on where Newton starts, so the continuation lands on slightly different points. The bench keeps the 2 s start, whose figures agree with the AC bench's gain at 1 mHz, and the cause is open.
+**DC gain against the length of the start.** A 1 s power-up start in place of 2 s, tried to save CPU time, moved the DC gain of the continuation over the 24 seeds from -0.16..+0.05 dB to -0.60..+0.42 dB. A unique DC solution would not depend on where Newton starts, so the continuation lands on slightly different points. The bench keeps the 2 s start, whose figures agree with the AC bench's gain at 1 mHz, and the cause is open. With the core extracted the same comparison over the eight tt seeds gave -0.087 to +0.039 dB for the 2 s start and -0.97 to +0.37 dB for a 1 s start, and setting reltol to 1e-6 for the .dc alone left the 1 s figures within 0.02 dB of where they were, so the sweep's own tolerance is not the cause (runs outside CI with copies of the dc deck).
 
 **Saturated solution at start-up.** From x = y = 0 V with init low the filter returns to its working point within 3 mV after 2 s and 0.03 mV after 4 s at all three corners (start bench), so the saturated solution is a start point of Newton's method and not a state of the circuit.
 
@@ -135,3 +135,5 @@ The table gives 5.15 mV a cell and 7.28 mV at the output at tt (rct_offset bench
 **Junction leakage offset at ff_hot.** The first clean-clone CI run with the drawn core in the models configuration (commit 40a9ef6) missed offset_after_cal at ff_hot. The offset before trim read +51 to +77 mV over the eight seeds, the search ended at code 127 with 19 to 47 mV left, and the tracking error was 34 mV. At ff_hot without mismatch the whole circuit's operating point gave +58.8 mV on the extracted core, +1.7 mV on the schematic and -1.7 mV with the core's junction areas removed. The junction currents of the extracted devices showed 5 pA more leakage on sp than on sr and 6 pA more on np than on nr in each rct_matched. M15's row held sixteen p units against fifteen r units (p4, fourteen r8 p8 pairs, r8, p4), and each unit has its own end strips, so sp carried one more 100 um strip than sr. M36's row did the same to np. At 60 C a strip leaks a few picoamperes, which Gm1 and Gm2 (156 pA/V) turn into tens of millivolts. Both rows now give each side the same number of units (M15 as p4, seven r8 p8 pairs, r4 r4, seven p8 r8 pairs, p4; M36 as five p4 r4 pairs and five r4 p4 pairs), and rct's rows were balanced the same way. The operating point at ff_hot then reads +0.5 mV, with x 0.7 mV from vcm. The layout review found the same imbalance by counting strips in the GDS. At tt the operating point at reltol 1e-4 put the extracted core 4.7 mV below the schematic (-4.1 against +0.6 mV), with or without its junction areas. At reltol 1e-6 both read -2.3 mV, so that difference lies in the operating point's tolerance and not in the layout. These operating points come from a deck outside the project (the ac bench's power-up start followed by op and prints), run with `signoff sim` on copies of the configuration.
 
 **Antenna on init.** The init track runs 743 um on met3 across the core and reaches only the two enable inverters' gates, a met3 ratio of 4992 against the kit's 400 in Magic's antenna check. Each tgate now has an n+ diode (sky130_fd_pr__diode_pw2nd_05v5, 0.45 um square) from en to the substrate beside its pad, and the same check, run outside CI on the core after `make layout`, reports no violation.
+
+**Rectification figure against the tolerance.** The pulse rejection figure is a difference of sub-picoampere mean currents, and it creeps up as the tolerances tighten. At tt it read 1.577 mV at the configuration's reltol of 1e-4, 1.699 at 5e-5, 1.680 at 2.5e-5 (abstol 2.5e-16), 1.725 at 1.25e-5 and 1.743 mV at 1e-5 (abstol 1e-16), and at the last setting 1.892 mV at ss_cold and 1.257 mV at ff_hot, against 1.725 and 1.027 in CI. The row (at most 2 mV) holds at every setting tried, but the CI figure is about 0.17 mV low. The tightest setting took 5.5 CPU minutes at tt and over a quarter of an hour at ff_hot, so the bench stays at the configuration's settings and the record of these runs (outside CI, with copies of the rect deck) stands in signoff/pending.
