@@ -155,3 +155,10 @@ def test_variants_halve_the_deck_option_where_the_deck_sets_it():
 def test_step_limit_is_not_read_from_the_next_line():
     deck = "title\n.control\ntran 1u $&stop\n\n* static current in the hold phase\n.endc\n"
     assert halving.halve_step_limit(deck) is None
+
+
+def test_judge_a_figure_on_its_limit():
+    rows = [{"max": 0}]
+    assert halving.judge(0, 0, rows)[2] == "holds"
+    assert halving.judge(0, 1, rows)[2] == "moves"
+    assert halving.judge(1, 1, rows)[2] == "limit missed"

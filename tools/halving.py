@@ -97,8 +97,11 @@ def judge(base, halved, rows):
     room = margin(base, rows)
     if room is None:
         return move, None, "no limit"
-    if room <= 0:
+    if room < 0:
         return move, room / 10, "limit missed"
+    if room == 0:
+        # a figure sitting on its limit (no flips against at most 0) holds only if it does not move
+        return move, 0.0, "holds" if move == 0 else "moves"
     return move, room / 10, "moves" if move > room / 10 else "holds"
 
 
