@@ -57,7 +57,7 @@ Every figure below comes from the clean-clone run of .ci/run on commit 2557e58 (
 | controller bench failures, unknown outputs | 0 | 0, 0 | | | met |
 | controller flow: route violations, slack slow, slack fast | 0, at least 0 ns | 0, 1.52 ns, 0.18 ns | | | met |
 
-The untrimmed offset's spread is larger than in the last run on the schematic core (sigma 4.7, 4.6 and 5.9 mV over the same seeds on commit cc799f6). The block bench gives 7.28 mV at the output (benches/rct_offset.sp), and eight seeds give a sigma only to about +/-25%, so both runs lie within the spread of the estimate. The pulse rejection row runs Gm1 alone on its schematic cell. With the drawn junction areas and Gm1's extracted wire capacitance typed into the cell, a run outside CI read 1.46, 1.62 and 1.24 mV.
+The untrimmed offset's spread is larger than in the last run on the schematic core (sigma 4.7, 4.6 and 5.9 mV over the same seeds on commit cc799f6). The block bench gives 7.28 mV at the output (benches/rct_offset.sp), and eight seeds give a sigma only to about +/-25%, so both runs lie within the spread of the estimate. The pulse rejection row runs Gm1 alone on its schematic cell. With the drawn junction areas and Gm1's extracted wire capacitance typed into the cell, a run outside CI read 1.46, 1.62 and 1.24 mV. The figure creeps up as the tolerances tighten: at reltol 1e-5 and abstol 1e-16 (runs outside CI) it reads 1.74, 1.89 and 1.26 mV, still within 2 mV (doc/design_notes.md, signoff/pending).
 
 The project adds rows of its own for the blocks, held at every corner in the same run:
 

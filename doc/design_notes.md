@@ -93,6 +93,8 @@ The table gives 5.15 mV a cell and 7.28 mV at the output at tt (rct_offset bench
 
 **Coinciding breakpoints.** With the clock's first edge at 1 ms, exactly where the supply ramp ends, the run stopped at that edge. The clock now starts at 2 ms.
 
+**Faults of the halving tool.** Adding the comparator to the halving record showed two faults of tools/halving.py. It read a deck's step limit across a line break ("tran 1u $&stop" followed by a comment), and it judged a figure sitting exactly on its limit (no reset flips against at most 0) as a missed limit. The step limit is now read from its own line, a figure on its limit holds when it does not move, and a deck's own .option tolerance is the one halved, because it wins over the configuration's. Each has a test.
+
 ## Buffer
 
 **Phase margin with the comparator branch.** The loop-gain bench loaded the buffer with 5 pF alone. With the comparator's input branch on the output as in the analog top (94 kOhm, three 30 um MIM units and the comparator), the phase margin reads 67.0 to 67.2 deg at the three corners instead of 73.8 deg, close to the 68 deg found by hand.

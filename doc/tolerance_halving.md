@@ -4,123 +4,160 @@ Each bench runs at tt, nominal, with the [spice] options of signoff/residual_mon
 
 ## cal
 
-Chosen settings: 2.23 CPU minutes.
+Chosen settings: 1.71 CPU minutes.
 
 | change | CPU min | figure | chosen | halved | move | tenth of margin | result |
 |---|---|---|---|---|---|---|---|
-| reltol 0.0001 to 5e-05 | 2.67 | cal_time_s | 25.802 | 25.802 | 0 | 0.4198 | holds |
-| reltol 0.0001 to 5e-05 | 2.67 | code_at_rail | 0 | 0 | 0 |  | no limit |
-| reltol 0.0001 to 5e-05 | 2.67 | final_code | 66 | 66 | 0 |  | no limit |
-| reltol 0.0001 to 5e-05 | 2.67 | offset_after_mv | 0.084223 | 0.091214 | 0.00699 | 0.09158 | holds |
-| reltol 0.0001 to 5e-05 | 2.67 | offset_before_mv | 1.3104 | 1.3191 | 0.0087 |  | no limit |
-| abstol 1e-15 to 5e-16 | 1.87 | cal_time_s | 25.802 | 25.802 | 0 | 0.4198 | holds |
-| abstol 1e-15 to 5e-16 | 1.87 | code_at_rail | 0 | 0 | 0 |  | no limit |
-| abstol 1e-15 to 5e-16 | 1.87 | final_code | 66 | 66 | 0 |  | no limit |
-| abstol 1e-15 to 5e-16 | 1.87 | offset_after_mv | 0.084223 | 0.08363 | 0.000593 | 0.09158 | holds |
-| abstol 1e-15 to 5e-16 | 1.87 | offset_before_mv | 1.3104 | 1.3451 | 0.0347 |  | no limit |
-| chgtol 1e-16 to 5e-17 | 2.35 | cal_time_s | 25.802 | 25.802 | 0 | 0.4198 | holds |
-| chgtol 1e-16 to 5e-17 | 2.35 | code_at_rail | 0 | 0 | 0 |  | no limit |
-| chgtol 1e-16 to 5e-17 | 2.35 | final_code | 66 | 66 | 0 |  | no limit |
-| chgtol 1e-16 to 5e-17 | 2.35 | offset_after_mv | 0.084223 | 0.071188 | 0.013 | 0.09158 | holds |
-| chgtol 1e-16 to 5e-17 | 2.35 | offset_before_mv | 1.3104 | 1.3254 | 0.015 |  | no limit |
-| step limit 0.005 to 0.0025 s | 2.51 | cal_time_s | 25.802 | 25.802 | 0 | 0.4198 | holds |
-| step limit 0.005 to 0.0025 s | 2.51 | code_at_rail | 0 | 0 | 0 |  | no limit |
-| step limit 0.005 to 0.0025 s | 2.51 | final_code | 66 | 67 | 1 |  | no limit |
-| step limit 0.005 to 0.0025 s | 2.51 | offset_after_mv | 0.084223 | 0.060251 | 0.024 | 0.09158 | holds |
-| step limit 0.005 to 0.0025 s | 2.51 | offset_before_mv | 1.3104 | 1.8784 | 0.568 |  | no limit |
+| reltol 0.0001 to 5e-05 | 1.82 | cal_time_s | 25.802 | 25.802 | 0 | 0.4198 | holds |
+| reltol 0.0001 to 5e-05 | 1.82 | code_at_rail | 0 | 0 | 0 |  | no limit |
+| reltol 0.0001 to 5e-05 | 1.82 | final_code | 66 | 66 | 0 |  | no limit |
+| reltol 0.0001 to 5e-05 | 1.82 | offset_after_mv | 0.17987 | 0.17902 | 0.00085 | 0.08201 | holds |
+| reltol 0.0001 to 5e-05 | 1.82 | offset_before_mv | 1.5133 | 1.4427 | 0.0706 |  | no limit |
+| abstol 1e-15 to 5e-16 | 1.76 | cal_time_s | 25.802 | 25.802 | 0 | 0.4198 | holds |
+| abstol 1e-15 to 5e-16 | 1.76 | code_at_rail | 0 | 0 | 0 |  | no limit |
+| abstol 1e-15 to 5e-16 | 1.76 | final_code | 66 | 66 | 0 |  | no limit |
+| abstol 1e-15 to 5e-16 | 1.76 | offset_after_mv | 0.17987 | 0.19293 | 0.0131 | 0.08201 | holds |
+| abstol 1e-15 to 5e-16 | 1.76 | offset_before_mv | 1.5133 | 1.4472 | 0.0661 |  | no limit |
+| chgtol 1e-16 to 5e-17 | 1.49 | cal_time_s | 25.802 | 25.802 | 0 | 0.4198 | holds |
+| chgtol 1e-16 to 5e-17 | 1.49 | code_at_rail | 0 | 0 | 0 |  | no limit |
+| chgtol 1e-16 to 5e-17 | 1.49 | final_code | 66 | 66 | 0 |  | no limit |
+| chgtol 1e-16 to 5e-17 | 1.49 | offset_after_mv | 0.17987 | 0.18575 | 0.00588 | 0.08201 | holds |
+| chgtol 1e-16 to 5e-17 | 1.49 | offset_before_mv | 1.5133 | 1.5173 | 0.004 |  | no limit |
+| step limit 0.005 to 0.0025 s | 1.78 | cal_time_s | 25.802 | 25.802 | 0 | 0.4198 | holds |
+| step limit 0.005 to 0.0025 s | 1.78 | code_at_rail | 0 | 0 | 0 |  | no limit |
+| step limit 0.005 to 0.0025 s | 1.78 | final_code | 66 | 66 | 0 |  | no limit |
+| step limit 0.005 to 0.0025 s | 1.78 | offset_after_mv | 0.17987 | 0.012964 | 0.167 | 0.08201 | moves |
+| step limit 0.005 to 0.0025 s | 1.78 | offset_before_mv | 1.5133 | 1.2454 | 0.268 |  | no limit |
 
 ## track
 
-Chosen settings: 2.76 CPU minutes.
+Chosen settings: 1.98 CPU minutes.
 
 | change | CPU min | figure | chosen | halved | move | tenth of margin | result |
 |---|---|---|---|---|---|---|---|
-| reltol 0.0001 to 5e-05 | 2.89 | cal_time_s | 25.802 | 25.802 | 0 |  | no limit |
-| reltol 0.0001 to 5e-05 | 2.89 | error_mv | 1.3089 | 1.1751 | 0.134 | 0.4691 | holds |
-| reltol 0.0001 to 5e-05 | 2.89 | final_code | 66 | 66 | 0 |  | no limit |
-| reltol 0.0001 to 5e-05 | 2.89 | idd_ua | 0.33552 | 0.33552 | 0 | 0.01645 | holds |
-| reltol 0.0001 to 5e-05 | 2.89 | residual_mv | 9.5755 | 9.5741 | 0.0014 |  | no limit |
-| abstol 1e-15 to 5e-16 | 2.74 | cal_time_s | 25.802 | 25.802 | 0 |  | no limit |
-| abstol 1e-15 to 5e-16 | 2.74 | error_mv | 1.3089 | 1.2238 | 0.0851 | 0.4691 | holds |
-| abstol 1e-15 to 5e-16 | 2.74 | final_code | 66 | 66 | 0 |  | no limit |
-| abstol 1e-15 to 5e-16 | 2.74 | idd_ua | 0.33552 | 0.33552 | 0 | 0.01645 | holds |
-| abstol 1e-15 to 5e-16 | 2.74 | residual_mv | 9.5755 | 9.5754 | 0.0001 |  | no limit |
-| chgtol 1e-16 to 5e-17 | 3.00 | cal_time_s | 25.802 | 25.802 | 0 |  | no limit |
-| chgtol 1e-16 to 5e-17 | 3.00 | error_mv | 1.3089 | 1.321 | 0.0121 | 0.4691 | holds |
-| chgtol 1e-16 to 5e-17 | 3.00 | final_code | 66 | 66 | 0 |  | no limit |
-| chgtol 1e-16 to 5e-17 | 3.00 | idd_ua | 0.33552 | 0.33552 | 0 | 0.01645 | holds |
-| chgtol 1e-16 to 5e-17 | 3.00 | residual_mv | 9.5755 | 9.5755 | 0 |  | no limit |
-| step limit 0.005 to 0.0025 s | 3.38 | cal_time_s | 25.802 | 25.802 | 0 |  | no limit |
-| step limit 0.005 to 0.0025 s | 3.38 | error_mv | 1.3089 | 0.82748 | 0.481 | 0.4691 | moves |
-| step limit 0.005 to 0.0025 s | 3.38 | final_code | 66 | 67 | 1 |  | no limit |
-| step limit 0.005 to 0.0025 s | 3.38 | idd_ua | 0.33552 | 0.33551 | 1e-05 | 0.01645 | holds |
-| step limit 0.005 to 0.0025 s | 3.38 | residual_mv | 9.5755 | 9.5769 | 0.0014 |  | no limit |
+| reltol 0.0001 to 5e-05 | 2.16 | cal_time_s | 25.802 | 25.802 | 0 |  | no limit |
+| reltol 0.0001 to 5e-05 | 2.16 | error_mv | 1.2826 | 1.255 | 0.0276 | 0.4717 | holds |
+| reltol 0.0001 to 5e-05 | 2.16 | final_code | 66 | 66 | 0 |  | no limit |
+| reltol 0.0001 to 5e-05 | 2.16 | idd_ua | 0.33554 | 0.33554 | 0 | 0.01645 | holds |
+| reltol 0.0001 to 5e-05 | 2.16 | residual_mv | 9.5699 | 9.5915 | 0.0216 |  | no limit |
+| abstol 1e-15 to 5e-16 | 1.96 | cal_time_s | 25.802 | 25.802 | 0 |  | no limit |
+| abstol 1e-15 to 5e-16 | 1.96 | error_mv | 1.2826 | 1.3261 | 0.0435 | 0.4717 | holds |
+| abstol 1e-15 to 5e-16 | 1.96 | final_code | 66 | 66 | 0 |  | no limit |
+| abstol 1e-15 to 5e-16 | 1.96 | idd_ua | 0.33554 | 0.33554 | 0 | 0.01645 | holds |
+| abstol 1e-15 to 5e-16 | 1.96 | residual_mv | 9.5699 | 9.557 | 0.0129 |  | no limit |
+| chgtol 1e-16 to 5e-17 | 2.16 | cal_time_s | 25.802 | 25.802 | 0 |  | no limit |
+| chgtol 1e-16 to 5e-17 | 2.16 | error_mv | 1.2826 | 1.3156 | 0.033 | 0.4717 | holds |
+| chgtol 1e-16 to 5e-17 | 2.16 | final_code | 66 | 66 | 0 |  | no limit |
+| chgtol 1e-16 to 5e-17 | 2.16 | idd_ua | 0.33554 | 0.33554 | 0 | 0.01645 | holds |
+| chgtol 1e-16 to 5e-17 | 2.16 | residual_mv | 9.5699 | 9.5701 | 0.0002 |  | no limit |
+| step limit 0.005 to 0.0025 s | 2.59 | cal_time_s | 25.802 | 25.802 | 0 |  | no limit |
+| step limit 0.005 to 0.0025 s | 2.59 | error_mv | 1.2826 | 1.2392 | 0.0434 | 0.4717 | holds |
+| step limit 0.005 to 0.0025 s | 2.59 | final_code | 66 | 66 | 0 |  | no limit |
+| step limit 0.005 to 0.0025 s | 2.59 | idd_ua | 0.33554 | 0.33554 | 0 | 0.01645 | holds |
+| step limit 0.005 to 0.0025 s | 2.59 | residual_mv | 9.5699 | 9.5715 | 0.0016 |  | no limit |
 
 ## rect
 
-Chosen settings: 4.33 CPU minutes.
+Chosen settings: 1.88 CPU minutes.
 
 | change | CPU min | figure | chosen | halved | move | tenth of margin | result |
 |---|---|---|---|---|---|---|---|
-| reltol 0.0001 to 5e-05 | 4.67 | gm_pav | 188.55 | 189.93 | 1.38 |  | no limit |
-| reltol 0.0001 to 5e-05 | 4.67 | pulsed | 4.178e-13 | 4.3052e-13 | 1.27e-14 |  | no limit |
-| reltol 0.0001 to 5e-05 | 4.67 | quiet | 1.2042e-13 | 1.0778e-13 | 1.26e-14 |  | no limit |
-| reltol 0.0001 to 5e-05 | 4.67 | shift_mv | 1.5772 | 1.6992 | 0.122 | 0.04228 | moves |
-| reltol 0.0001 to 5e-05 | 4.67 | stepped | 2.0059e-12 | 2.0071e-12 | 1.2e-15 |  | no limit |
-| abstol 1e-15 to 5e-16 | 4.85 | gm_pav | 188.55 | 190.15 | 1.6 |  | no limit |
-| abstol 1e-15 to 5e-16 | 4.85 | pulsed | 4.178e-13 | 4.1722e-13 | 5.8e-16 |  | no limit |
-| abstol 1e-15 to 5e-16 | 4.85 | quiet | 1.2042e-13 | 1.0714e-13 | 1.33e-14 |  | no limit |
-| abstol 1e-15 to 5e-16 | 4.85 | shift_mv | 1.5772 | 1.6307 | 0.0535 | 0.04228 | moves |
-| abstol 1e-15 to 5e-16 | 4.85 | stepped | 2.0059e-12 | 2.0086e-12 | 2.7e-15 |  | no limit |
-| chgtol 1e-16 to 5e-17 | 5.04 | gm_pav | 188.55 | 188.52 | 0.03 |  | no limit |
-| chgtol 1e-16 to 5e-17 | 5.04 | pulsed | 4.178e-13 | 4.1783e-13 | 3e-17 |  | no limit |
-| chgtol 1e-16 to 5e-17 | 5.04 | quiet | 1.2042e-13 | 1.2066e-13 | 2.4e-16 |  | no limit |
-| chgtol 1e-16 to 5e-17 | 5.04 | shift_mv | 1.5772 | 1.5763 | 0.0009 | 0.04228 | holds |
-| chgtol 1e-16 to 5e-17 | 5.04 | stepped | 2.0059e-12 | 2.0059e-12 | 0 |  | no limit |
-| step limit 2e-05 to 1e-05 s | 7.01 | gm_pav | 188.55 | 189.89 | 1.34 |  | no limit |
-| step limit 2e-05 to 1e-05 s | 7.01 | pulsed | 4.178e-13 | 4.0094e-13 | 1.69e-14 |  | no limit |
-| step limit 2e-05 to 1e-05 s | 7.01 | quiet | 1.2042e-13 | 9.4268e-14 | 2.62e-14 |  | no limit |
-| step limit 2e-05 to 1e-05 s | 7.01 | shift_mv | 1.5772 | 1.615 | 0.0378 | 0.04228 | holds |
-| step limit 2e-05 to 1e-05 s | 7.01 | stepped | 2.0059e-12 | 1.9931e-12 | 1.28e-14 |  | no limit |
+| reltol 0.0001 to 5e-05 | 1.85 | gm_pav | 188.55 | 189.93 | 1.38 |  | no limit |
+| reltol 0.0001 to 5e-05 | 1.85 | pulsed | 4.178e-13 | 4.3052e-13 | 1.27e-14 |  | no limit |
+| reltol 0.0001 to 5e-05 | 1.85 | quiet | 1.2042e-13 | 1.0778e-13 | 1.26e-14 |  | no limit |
+| reltol 0.0001 to 5e-05 | 1.85 | shift_mv | 1.5772 | 1.6992 | 0.122 | 0.04228 | moves |
+| reltol 0.0001 to 5e-05 | 1.85 | shift_signed_mv | 1.5772 | 1.6992 | 0.122 |  | no limit |
+| reltol 0.0001 to 5e-05 | 1.85 | stepped | 2.0059e-12 | 2.0071e-12 | 1.2e-15 |  | no limit |
+| abstol 1e-15 to 5e-16 | 1.86 | gm_pav | 188.55 | 190.15 | 1.6 |  | no limit |
+| abstol 1e-15 to 5e-16 | 1.86 | pulsed | 4.178e-13 | 4.1722e-13 | 5.8e-16 |  | no limit |
+| abstol 1e-15 to 5e-16 | 1.86 | quiet | 1.2042e-13 | 1.0714e-13 | 1.33e-14 |  | no limit |
+| abstol 1e-15 to 5e-16 | 1.86 | shift_mv | 1.5772 | 1.6307 | 0.0535 | 0.04228 | moves |
+| abstol 1e-15 to 5e-16 | 1.86 | shift_signed_mv | 1.5772 | 1.6307 | 0.0535 |  | no limit |
+| abstol 1e-15 to 5e-16 | 1.86 | stepped | 2.0059e-12 | 2.0086e-12 | 2.7e-15 |  | no limit |
+| chgtol 1e-16 to 5e-17 | 1.87 | gm_pav | 188.55 | 188.52 | 0.03 |  | no limit |
+| chgtol 1e-16 to 5e-17 | 1.87 | pulsed | 4.178e-13 | 4.1783e-13 | 3e-17 |  | no limit |
+| chgtol 1e-16 to 5e-17 | 1.87 | quiet | 1.2042e-13 | 1.2066e-13 | 2.4e-16 |  | no limit |
+| chgtol 1e-16 to 5e-17 | 1.87 | shift_mv | 1.5772 | 1.5763 | 0.0009 | 0.04228 | holds |
+| chgtol 1e-16 to 5e-17 | 1.87 | shift_signed_mv | 1.5772 | 1.5763 | 0.0009 |  | no limit |
+| chgtol 1e-16 to 5e-17 | 1.87 | stepped | 2.0059e-12 | 2.0059e-12 | 0 |  | no limit |
+| step limit | | | | | | | the deck has no transient step limit |
 
 ## ac
 
-Chosen settings: 1.21 CPU minutes.
+Chosen settings: 1.48 CPU minutes.
 
 | change | CPU min | figure | chosen | halved | move | tenth of margin | result |
 |---|---|---|---|---|---|---|---|
-| reltol 0.0001 to 5e-05 | 1.21 | atten50_db | 71.819 | 71.82 | 0.001 | 2.682 | holds |
-| reltol 0.0001 to 5e-05 | 1.21 | f3db | 0.82444 | 0.82443 | 1e-05 |  | no limit |
-| reltol 0.0001 to 5e-05 | 1.21 | f3db_hz | 0.82444 | 0.82443 | 1e-05 | 0.04244 | holds |
-| reltol 0.0001 to 5e-05 | 1.21 | gain_50 | -71.849 | -71.849 | 0 |  | no limit |
-| reltol 0.0001 to 5e-05 | 1.21 | gain_dc | -0.029592 | -0.029563 | 2.9e-05 |  | no limit |
-| reltol 0.0001 to 5e-05 | 1.21 | gain_dc_db | -0.029592 | -0.029563 | 2.9e-05 |  | no limit |
-| abstol 1e-15 to 5e-16 | 1.01 | atten50_db | 71.819 | 71.819 | 0 | 2.682 | holds |
-| abstol 1e-15 to 5e-16 | 1.01 | f3db | 0.82444 | 0.82445 | 1e-05 |  | no limit |
-| abstol 1e-15 to 5e-16 | 1.01 | f3db_hz | 0.82444 | 0.82445 | 1e-05 | 0.04244 | holds |
-| abstol 1e-15 to 5e-16 | 1.01 | gain_50 | -71.849 | -71.849 | 0 |  | no limit |
-| abstol 1e-15 to 5e-16 | 1.01 | gain_dc | -0.029592 | -0.029616 | 2.4e-05 |  | no limit |
-| abstol 1e-15 to 5e-16 | 1.01 | gain_dc_db | -0.029592 | -0.029616 | 2.4e-05 |  | no limit |
-| chgtol 1e-16 to 5e-17 | 1.10 | atten50_db | 71.819 | 71.82 | 0.001 | 2.682 | holds |
-| chgtol 1e-16 to 5e-17 | 1.10 | f3db | 0.82444 | 0.82444 | 0 |  | no limit |
-| chgtol 1e-16 to 5e-17 | 1.10 | f3db_hz | 0.82444 | 0.82444 | 0 | 0.04244 | holds |
-| chgtol 1e-16 to 5e-17 | 1.10 | gain_50 | -71.849 | -71.849 | 0 |  | no limit |
-| chgtol 1e-16 to 5e-17 | 1.10 | gain_dc | -0.029592 | -0.029433 | 0.000159 |  | no limit |
-| chgtol 1e-16 to 5e-17 | 1.10 | gain_dc_db | -0.029592 | -0.029433 | 0.000159 |  | no limit |
+| reltol 0.0001 to 5e-05 | 1.56 | atten50_db | 76.444 | 76.445 | 0.001 | 3.144 | holds |
+| reltol 0.0001 to 5e-05 | 1.56 | f3db | 0.76935 | 0.7693 | 5e-05 |  | no limit |
+| reltol 0.0001 to 5e-05 | 1.56 | f3db_hz | 0.76935 | 0.7693 | 5e-05 | 0.03693 | holds |
+| reltol 0.0001 to 5e-05 | 1.56 | gain_50 | -76.467 | -76.467 | 0 |  | no limit |
+| reltol 0.0001 to 5e-05 | 1.56 | gain_dc | -0.022682 | -0.021443 | 0.00124 |  | no limit |
+| reltol 0.0001 to 5e-05 | 1.56 | gain_dc_db | -0.022682 | -0.021443 | 0.00124 |  | no limit |
+| abstol 1e-15 to 5e-16 | 1.70 | atten50_db | 76.444 | 76.444 | 0 | 3.144 | holds |
+| abstol 1e-15 to 5e-16 | 1.70 | f3db | 0.76935 | 0.76937 | 2e-05 |  | no limit |
+| abstol 1e-15 to 5e-16 | 1.70 | f3db_hz | 0.76935 | 0.76937 | 2e-05 | 0.03693 | holds |
+| abstol 1e-15 to 5e-16 | 1.70 | gain_50 | -76.467 | -76.466 | 0.001 |  | no limit |
+| abstol 1e-15 to 5e-16 | 1.70 | gain_dc | -0.022682 | -0.022671 | 1.1e-05 |  | no limit |
+| abstol 1e-15 to 5e-16 | 1.70 | gain_dc_db | -0.022682 | -0.022671 | 1.1e-05 |  | no limit |
+| chgtol 1e-16 to 5e-17 | 1.74 | atten50_db | 76.444 | 76.444 | 0 | 3.144 | holds |
+| chgtol 1e-16 to 5e-17 | 1.74 | f3db | 0.76935 | 0.76935 | 0 |  | no limit |
+| chgtol 1e-16 to 5e-17 | 1.74 | f3db_hz | 0.76935 | 0.76935 | 0 | 0.03693 | holds |
+| chgtol 1e-16 to 5e-17 | 1.74 | gain_50 | -76.467 | -76.467 | 0 |  | no limit |
+| chgtol 1e-16 to 5e-17 | 1.74 | gain_dc | -0.022682 | -0.022683 | 1e-06 |  | no limit |
+| chgtol 1e-16 to 5e-17 | 1.74 | gain_dc_db | -0.022682 | -0.022683 | 1e-06 |  | no limit |
 | step limit | | | | | | | the deck has no transient step limit |
 
 ## dc
 
-Chosen settings: 0.56 CPU minutes.
+Chosen settings: 1.75 CPU minutes.
 
 | change | CPU min | figure | chosen | halved | move | tenth of margin | result |
 |---|---|---|---|---|---|---|---|
-| reltol 0.0001 to 5e-05 | 0.65 | gain_max_db | -0.013902 | -0.012956 | 0.000946 | 0.1014 | holds |
-| reltol 0.0001 to 5e-05 | 0.65 | gain_min_db | -0.090989 | -0.089215 | 0.00177 | 0.0909 | holds |
-| abstol 1e-15 to 5e-16 | 0.52 | gain_max_db | -0.013902 | -0.018219 | 0.00432 | 0.1014 | holds |
-| abstol 1e-15 to 5e-16 | 0.52 | gain_min_db | -0.090989 | -0.0881 | 0.00289 | 0.0909 | holds |
-| chgtol 1e-16 to 5e-17 | 0.64 | gain_max_db | -0.013902 | -0.01546 | 0.00156 | 0.1014 | holds |
-| chgtol 1e-16 to 5e-17 | 0.64 | gain_min_db | -0.090989 | -0.089308 | 0.00168 | 0.0909 | holds |
+| reltol 0.0001 to 5e-05 | 1.56 | gain_max_db | -0.015369 | -0.015759 | 0.00039 | 0.1015 | holds |
+| reltol 0.0001 to 5e-05 | 1.56 | gain_min_db | -0.075234 | -0.071815 | 0.00342 | 0.09248 | holds |
+| abstol 1e-15 to 5e-16 | 1.43 | gain_max_db | -0.015369 | -0.014574 | 0.000795 | 0.1015 | holds |
+| abstol 1e-15 to 5e-16 | 1.43 | gain_min_db | -0.075234 | -0.075691 | 0.000457 | 0.09248 | holds |
+| chgtol 1e-16 to 5e-17 | 1.45 | gain_max_db | -0.015369 | -0.014183 | 0.00119 | 0.1015 | holds |
+| chgtol 1e-16 to 5e-17 | 1.45 | gain_min_db | -0.075234 | -0.071898 | 0.00334 | 0.09248 | holds |
+| step limit | | | | | | | the deck has no transient step limit |
+
+## comparator
+
+Chosen settings: 0.57 CPU minutes.
+
+| change | CPU min | figure | chosen | halved | move | tenth of margin | result |
+|---|---|---|---|---|---|---|---|
+| deck reltol 1e-05 to 5e-06 | 0.63 | i_hold | 1e-06 | 1e-06 | 0 |  | no limit |
+| deck reltol 1e-05 to 5e-06 | 0.63 | i_reset | 1e-06 | 1e-06 | 0 |  | no limit |
+| deck reltol 1e-05 to 5e-06 | 0.63 | idd_hold_pa | 4 | 4 | 0 |  | no limit |
+| deck reltol 1e-05 to 5e-06 | 0.63 | idd_reset_pa | 10 | 10 | 0 |  | no limit |
+| deck reltol 1e-05 to 5e-06 | 0.63 | reset_flips | 0 | 0 | 0 | 0 | holds |
+| deck reltol 1e-05 to 5e-06 | 0.63 | thr_down_mv | 0.030158 | 0.030157 | 1e-06 |  | no limit |
+| deck reltol 1e-05 to 5e-06 | 0.63 | thr_magnitude_mv | 0.024051 | 0.024051 | 0 | 0.04759 | holds |
+| deck reltol 1e-05 to 5e-06 | 0.63 | thr_mv | -0.024051 | -0.024051 | 0 |  | no limit |
+| deck reltol 1e-05 to 5e-06 | 0.63 | thr_up_mv | -0.078259 | -0.078259 | 0 |  | no limit |
+| deck reltol 1e-05 to 5e-06 | 0.63 | v_hold | 1.8 | 1.8 | 0 |  | no limit |
+| abstol 1e-15 to 5e-16 | 0.54 | i_hold | 1e-06 | 1e-06 | 0 |  | no limit |
+| abstol 1e-15 to 5e-16 | 0.54 | i_reset | 1e-06 | 1e-06 | 0 |  | no limit |
+| abstol 1e-15 to 5e-16 | 0.54 | idd_hold_pa | 4 | 4 | 0 |  | no limit |
+| abstol 1e-15 to 5e-16 | 0.54 | idd_reset_pa | 10 | 10 | 0 |  | no limit |
+| abstol 1e-15 to 5e-16 | 0.54 | reset_flips | 0 | 0 | 0 | 0 | holds |
+| abstol 1e-15 to 5e-16 | 0.54 | thr_down_mv | 0.030158 | 0.030158 | 0 |  | no limit |
+| abstol 1e-15 to 5e-16 | 0.54 | thr_magnitude_mv | 0.024051 | 0.024051 | 0 | 0.04759 | holds |
+| abstol 1e-15 to 5e-16 | 0.54 | thr_mv | -0.024051 | -0.024051 | 0 |  | no limit |
+| abstol 1e-15 to 5e-16 | 0.54 | thr_up_mv | -0.078259 | -0.078259 | 0 |  | no limit |
+| abstol 1e-15 to 5e-16 | 0.54 | v_hold | 1.8 | 1.8 | 0 |  | no limit |
+| chgtol 1e-16 to 5e-17 | 0.57 | i_hold | 1e-06 | 1e-06 | 0 |  | no limit |
+| chgtol 1e-16 to 5e-17 | 0.57 | i_reset | 1e-06 | 1e-06 | 0 |  | no limit |
+| chgtol 1e-16 to 5e-17 | 0.57 | idd_hold_pa | 4 | 4 | 0 |  | no limit |
+| chgtol 1e-16 to 5e-17 | 0.57 | idd_reset_pa | 10 | 10 | 0 |  | no limit |
+| chgtol 1e-16 to 5e-17 | 0.57 | reset_flips | 0 | 0 | 0 | 0 | holds |
+| chgtol 1e-16 to 5e-17 | 0.57 | thr_down_mv | 0.030158 | 0.030158 | 0 |  | no limit |
+| chgtol 1e-16 to 5e-17 | 0.57 | thr_magnitude_mv | 0.024051 | 0.024051 | 0 | 0.04759 | holds |
+| chgtol 1e-16 to 5e-17 | 0.57 | thr_mv | -0.024051 | -0.024051 | 0 |  | no limit |
+| chgtol 1e-16 to 5e-17 | 0.57 | thr_up_mv | -0.078259 | -0.078259 | 0 |  | no limit |
+| chgtol 1e-16 to 5e-17 | 0.57 | v_hold | 1.8 | 1.8 | 0 |  | no limit |
 | step limit | | | | | | | the deck has no transient step limit |
 
 Items that moved, missed a limit or failed to run: 3.
