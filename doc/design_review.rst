@@ -254,8 +254,8 @@ The drawn core (L rows) was reviewed at commits da8a110 and 40a9ef6 by a reviewe
    * - L10
      - Drawn junction areas on the picoampere nodes exceed the schematic's ad and as (1.4 to 1.6 times on sp, sr, np, nr and the series midpoints, 2 times on y's n+ and x's p+).
      - medium
-     - None in the cells: every row of both configurations now simulates the extracted core with its drawn areas, so the schematic's figures are not the signed ones.
-     - Every row of signoff/residual_monitor.toml.
+     - None in the cells: every whole-circuit row of both configurations simulates the extracted core with its drawn areas. The block runs, the rect bench and the model's parameters still use the schematic cells' areas.
+     - The whole-circuit rows of signoff/residual_monitor.toml and corner_frequency in signoff/biquad.toml.
    * - L11
      - rct's M36 carried ad and as at half of its own geometry.
      - low
@@ -275,7 +275,7 @@ The drawn core (L rows) was reviewed at commits da8a110 and 40a9ef6 by a reviewe
      - ve couples 20.6 fF to vt and 3.4 fF to Gm1's own tp; vcasn1 couples 191 fF to x and Gm1's tp 30 fF to tr.
      - low
      - None: no ve metal over or beside x, y or the MIM plates, and the rect row holds.
-     - Rect bench on the extracted core.
+     - Rect bench on the schematic Gm1 cell in CI; the layout review's rect run on commit da8a110 with Gm1's extracted wire capacitance and drawn areas typed in (1.46, 1.62 and 1.24 mV).
    * - L15
      - vss is labelled only on met1 at one rail end, and vdd is one 0.8 um met3 track.
      - low

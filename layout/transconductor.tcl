@@ -91,9 +91,9 @@ proc transconductor::place {name device w l nf x y nets} {
     set pitch [expr {$l < 0.2 ? $l + 0.33 : $l + 0.29}]
     set diffwidth [expr {$nf * $pitch + 0.29}]
     box [fmt $x]um [fmt $y]um [fmt $x]um [fmt $y]um
-    # source and drain contacts over about 5 um in the middle of each strip (the generator draws at
-    # least a fifth of it), with local interconnect along the whole strip: the currents are
-    # nanoamperes, and full contacts made the flat core take minutes to read for every check
+    # source and drain contacts over 5 um in the middle of each strip, or over a fifth of it where
+    # that is longer (the generator's least), with local interconnect along the whole strip: the
+    # currents are nanoamperes, and full contacts made the flat core take minutes to read for every check
     set coverage [expr {min(100, int(ceil(500.0 / $w)))}]
     magic::gencell sky130::$device $name w $w l $l nf $nf guard 0 viagate 0 viasrc 0 viadrn 0 topc 1 botc 1 \
         diffcov $coverage

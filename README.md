@@ -57,7 +57,7 @@ Every figure below comes from the clean-clone run of .ci/run on commit 2557e58 (
 | controller bench failures, unknown outputs | 0 | 0, 0 | | | met |
 | controller flow: route violations, slack slow, slack fast | 0, at least 0 ns | 0, 1.52 ns, 0.18 ns | | | met |
 
-The untrimmed offset's spread is larger than in the last run on the schematic core (sigma 4.7, 4.6 and 5.9 mV over the same seeds on commit cc799f6). The block bench gives 7.28 mV at the output (benches/rct_offset.sp), and eight seeds give a sigma only to about +/-25%, so both runs lie within the spread of the estimate. The pulse rejection row runs Gm1 alone on its schematic cell. With the drawn junction areas and Gm1's extracted wire capacitance typed into the cell, a run outside CI read 1.46, 1.62 and 1.24 mV. The figure creeps up as the tolerances tighten: at reltol 1e-5 and abstol 1e-16 (runs outside CI) it reads 1.74, 1.89 and 1.26 mV, still within 2 mV (doc/design_notes.md, signoff/pending).
+The untrimmed offset's spread is larger than in the last run on the schematic core (sigma 4.7, 4.6 and 5.9 mV over the same seeds on commit cc799f6). The block bench gives 7.28 mV at the output (benches/rct_offset.sp), and eight seeds give a sigma only to about +/-25%, so both runs lie within the spread of the estimate. The pulse rejection row runs Gm1 alone on its schematic cell. With the drawn junction areas and Gm1's extracted wire capacitance typed into the cell, the layout review's run outside CI on commit da8a110 read 1.46, 1.62 and 1.24 mV. The figure creeps up as the tolerances tighten: at reltol 1e-5 and abstol 1e-16 (runs outside CI on commit 9f3875e) it reads 1.74, 1.89 and 1.26 mV, still within 2 mV (doc/design_notes.md, signoff/pending).
 
 The project adds rows of its own for the blocks, held at every corner in the same run:
 
@@ -87,7 +87,7 @@ The crossings of the ranges (ff at 1.62 V and 60 C, and process against passives
 
 The biquad core is drawn by layout/biquad.tcl and layout/transconductor.tcl from the PDK's device generators in Magic (`make layout`, which writes build/layout/biquad.gds). Every matched pair of Gm1 and Gm2 is interdigitated with dummies at the row ends, Gm1 and Gm2 sit side by side in one orientation, and C1 and C2 are one common-centroid array of 41 MIM units inside a ring of dummy units tied to vss. Each side of a stack or cascode row has the same number of units, so the picoampere nodes sp and sr, np and nr carry equal junction areas, which at 60 C leak a few picoamperes a strip. ve and vt enter on their own tracks and reach only Gm1's pins, and each init switch's enable has an antenna diode. The core measures 1.21 mm2 (biquad.area_um2), against the 0.3 mm2 budget of the architecture, which stays open in signoff/pending.
 
-`make extracted` runs `signoff extract` on the core and merges Magic's parallel fingers back into the schematic's 88 devices (tools/merge_fingers.py), keeping every wire capacitance. Both configurations simulate that netlist. signoff/biquad.toml holds the core's own checks: DRC in the KLayout deck and in Magic, LVS, capacitance extraction, corner_frequency with the core extracted and the other blocks as schematics, and the layout fault. On commit 2557e58 f3db reads 0.769, 0.777 and 0.680 Hz at tt, ss_cold and ff_hot, against 0.824, 0.821 and 0.762 Hz on the schematic core (clean-clone CI run, and the last CI run on the schematic core, commit cc799f6). Magic adds about 79 fF from each MIM unit's top plate to its bottom plate, so C1 and C2 extract 5.5% and 6.6% high, and at ff_hot the extracted junctions leak more, because Magic gives each finger the whole of both strips beside it (doc/design_notes.md). Magic's antenna check, run outside CI, reports no violation.
+`make extracted` runs `signoff extract` on the core and merges Magic's parallel fingers back into the schematic's 88 devices (tools/merge_fingers.py), keeping every wire capacitance. Both configurations simulate that netlist. signoff/biquad.toml holds the core's own checks: DRC in the KLayout deck and in Magic, LVS, capacitance extraction, corner_frequency with the core extracted and the other blocks as schematics, and the layout fault. On commit 2557e58 f3db reads 0.769, 0.777 and 0.680 Hz at tt, ss_cold and ff_hot, against 0.824, 0.821 and 0.762 Hz on the schematic core (clean-clone CI run, and the last CI run on the schematic core, commit cc799f6). Magic adds about 79 fF from each MIM unit's top plate to its bottom plate, so C1 and C2 extract 5.5% and 6.6% high, and at ff_hot the extracted junctions leak more, because Magic gives each finger the whole of both strips beside it (doc/design_notes.md). Magic's antenna check, run outside CI on the layout of commit 2557e58, reports no violation.
 
 ## Planted faults
 

@@ -125,17 +125,17 @@ The table gives 5.15 mV a cell and 7.28 mV at the output at tt (rct_offset bench
 
 **Wire capacitance on Gm1's stack top.** Metal1 along every source and drain strip of M15 put 2.05 pF on tp, 1.84 pF of it to sp. The strips use li along their length, which leaves 0.91 pF on tp.
 
-**MIM units extract high.** Magic adds about 79 fF from each unit's top plate to its bottom plate, although the capm electrode lies between them, so C1 and C2 extract 5.5% and 6.6% high with their channels. In a run of signoff/biquad.toml outside CI on the core with its fingers merged, f3db reads 0.770, 0.775 and 0.674 Hz at tt, ss_cold and ff_hot, 6.6%, 5.6% and 11.5% below the schematic. The MIM units explain tt and ss_cold, and at ff_hot the rest is junction leakage (below). The 50 Hz attenuation reads 76.5, 76.3 and 75.9 dB there, 4.6, 4.1 and 5.3 dB above the schematic. At tt, removing the 129 fF between x and y alone brings it to 74.2 dB, and removing every capacitance on x and y to 73.0 dB with f3db at 0.821 Hz, within 0.4% of the schematic's 0.824 Hz. The remaining 1.2 dB comes from capacitance elsewhere in the core, and the 86 fF from x to Gm1's and Gm2's nr and pgate move neither figure (single ac runs at tt outside CI, made as described under junction areas).
+**MIM units extract high.** Magic adds about 79 fF from each unit's top plate to its bottom plate, although the capm electrode lies between them, so C1 and C2 extract 5.5% and 6.6% high with their channels. In a run of signoff/biquad.toml outside CI on the layout of commit 40a9ef6 with its fingers merged, f3db reads 0.770, 0.775 and 0.674 Hz at tt, ss_cold and ff_hot, 6.6%, 5.6% and 11.5% below the schematic. The MIM units explain tt and ss_cold, and at ff_hot the rest is junction leakage (below). The 50 Hz attenuation reads 76.5, 76.3 and 75.9 dB there, 4.6, 4.1 and 5.3 dB above the schematic. At tt, removing the 129 fF between x and y alone brings it to 74.2 dB, and removing every capacitance on x and y to 73.0 dB with f3db at 0.821 Hz, within 0.4% of the schematic's 0.824 Hz. The remaining 1.2 dB comes from capacitance elsewhere in the core, and the 86 fF from x to Gm1's and Gm2's nr and pgate move neither figure (single ac runs at tt outside CI, made as described under junction areas).
 
 **A schematic block in the analog configuration.** With bias, trim_dac, buffer, comparator and tgate listed as cells without layouts, signoff held corner_frequency unmet whatever the figure. signoff/biquad.toml lists the core alone and brings the other blocks in through its spice include.
 
 
-**Contacts that made every check slow.** Each check reads the flattened core into Magic, and the read took 160 s of the 250 s extraction. Almost all of it went on 513,000 local-interconnect contact cuts: the generator covered each 100 um source and drain strip with contacts, and the tap columns and guard rings were painted as continuous contact strips, one cut every 0.34 um. Removing the 427,000 via3 cuts of the MIM top plates saved 6 s, removing every licon cut left a 3 s read, and keeping one in five gave 30 s. The strips now have contacts over a fifth of their length (the generator's least coverage) with local interconnect along the whole strip, and the tap and ring contacts are single cuts every 1.7 um. With 134,000 cuts the read takes 45 s, and a run of signoff/biquad.toml took 5.9 CPU minutes (DRC 96 s, LVS 74 s, extraction 73 s) instead of about 50. The spread resistance this adds to a strip is a few kilohms at nanoampere currents.
+**Contacts that made every check slow.** Each check reads the flattened core into Magic, and the read took 160 s of the 250 s extraction. Almost all of it went on 513,000 local-interconnect contact cuts: the generator covered each 100 um source and drain strip with contacts, and the tap columns and guard rings were painted as continuous contact strips, one cut every 0.34 um. Removing the 427,000 via3 cuts of the MIM top plates saved 6 s, removing every licon cut left a 3 s read, and keeping one in five gave 30 s. The strips now have contacts over a fifth of their length (the generator's least coverage) with local interconnect along the whole strip, and the tap and ring contacts are single cuts every 1.7 um. With 134,000 cuts the read takes 45 s, and a run of signoff/biquad.toml outside CI on the layout of commit 40a9ef6 took 5.9 CPU minutes (DRC 96 s, LVS 74 s, extraction 73 s) instead of about 50. By hand, the spread resistance this adds to a strip is a few kilohms, against nanoampere currents.
 
-**Junction areas of the extracted fingers.** Magic's netlist gives each finger the whole area and perimeter of both strips beside it, so a strip shared by two fingers counts twice, and the merged devices carry about twice the drawn junction area (348 um2 against 174 um2 on M27's drain). At ff_hot, where the junctions leak most, halving the areas of the multi-finger devices moved f3db from 0.674 to 0.729 Hz and the DC gain from -0.154 to -0.069 dB; removing the wire capacitance inside the four transconductors moved f3db by 0.8% (0.679 Hz), and removing the capacitance on x and y by 7.4% (0.724 Hz). The extracted core therefore falls 11.5% below the schematic's 0.762 Hz at ff_hot from the MIM units' extra capacitance and the doubled junction leakage on the picoampere nodes. The sign-off keeps Magic's areas, the side with more leakage. These are single ac runs at ff_hot outside CI (`signoff sim -D merged=FILE signoff/biquad.toml ac --corner ff_hot`) on netlists edited from build/extracted/biquad_merged.spice.
+**Junction areas of the extracted fingers.** Magic's netlist gives each finger the whole area and perimeter of both strips beside it, so a strip shared by two fingers counts twice, and the merged devices carry about twice the drawn junction area (348 um2 against 174 um2 on M27's drain). At ff_hot, where the junctions leak most, halving the areas of the multi-finger devices moved f3db from 0.674 to 0.729 Hz and the DC gain from -0.154 to -0.069 dB; removing the wire capacitance inside the four transconductors moved f3db by 0.8% (0.679 Hz), and removing the capacitance on x and y by 7.4% (0.724 Hz). The extracted core therefore falls 11.5% below the schematic's 0.762 Hz at ff_hot from the MIM units' extra capacitance and the doubled junction leakage on the picoampere nodes. The sign-off keeps Magic's areas, the side with more leakage. These are single ac runs at ff_hot outside CI (`signoff sim -D merged=FILE signoff/biquad.toml ac --corner ff_hot`) on netlists edited from build/extracted/biquad_merged.spice of the layout of commit 40a9ef6.
 
-**Junction leakage offset at ff_hot.** The first clean-clone CI run with the drawn core in the models configuration (commit 40a9ef6) missed offset_after_cal at ff_hot. The offset before trim read +51 to +77 mV over the eight seeds, the search ended at code 127 with 19 to 47 mV left, and the tracking error was 34 mV. At ff_hot without mismatch the whole circuit's operating point gave +58.8 mV on the extracted core, +1.7 mV on the schematic and -1.7 mV with the core's junction areas removed. The junction currents of the extracted devices showed 5 pA more leakage on sp than on sr and 6 pA more on np than on nr in each rct_matched. M15's row held sixteen p units against fifteen r units (p4, fourteen r8 p8 pairs, r8, p4), and each unit has its own end strips, so sp carried one more 100 um strip than sr. M36's row did the same to np. At 60 C a strip leaks a few picoamperes, which Gm1 and Gm2 (156 pA/V) turn into tens of millivolts. Both rows now give each side the same number of units (M15 as p4, seven r8 p8 pairs, r4 r4, seven p8 r8 pairs, p4; M36 as five p4 r4 pairs and five r4 p4 pairs), and rct's rows were balanced the same way. The operating point at ff_hot then reads +0.5 mV, with x 0.7 mV from vcm. The layout review found the same imbalance by counting strips in the GDS. At tt the operating point at reltol 1e-4 put the extracted core 4.7 mV below the schematic (-4.1 against +0.6 mV), with or without its junction areas. At reltol 1e-6 both read -2.3 mV, so that difference lies in the operating point's tolerance and not in the layout. These operating points come from a deck outside the project (the ac bench's power-up start followed by op and prints), run with `signoff sim` on copies of the configuration.
+**Junction leakage offset at ff_hot.** The first clean-clone CI run with the drawn core in the models configuration (commit 40a9ef6) missed offset_after_cal at ff_hot. The offset before trim read +51 to +77 mV over the eight seeds, the search ended at code 127 with 19 to 47 mV left, and the tracking error was 34 mV. At ff_hot without mismatch the whole circuit's operating point gave +58.8 mV on the extracted core, +1.7 mV on the schematic and -1.7 mV with the core's junction areas removed. The junction currents of the extracted devices showed 5 pA more leakage on sp than on sr and 6 pA more on np than on nr in each rct_matched. M15's row held sixteen p units against fifteen r units (p4, fourteen r8 p8 pairs, r8, p4), and each unit has its own end strips, so sp carried one more 100 um strip than sr. M36's row did the same to np. At 60 C a strip leaks a few picoamperes, which Gm1 and Gm2 (156 pA/V) turn into tens of millivolts. Both rows now give each side the same number of units (M15 as p4, seven r8 p8 pairs, r4 r4, seven p8 r8 pairs, p4; M36 as five p4 r4 pairs and five r4 p4 pairs), and rct's rows were balanced the same way. The operating point at ff_hot then reads +0.5 mV, with x 0.7 mV from vcm (outside CI, on the layout of commit 2557e58 before its antenna diodes). The layout review found the same imbalance by counting strips in the GDS. At tt the operating point at reltol 1e-4 put the extracted core 4.7 mV below the schematic (-4.1 against +0.6 mV), with or without its junction areas. At reltol 1e-6 both read -2.3 mV, so that difference lies in the operating point's tolerance and not in the layout. These operating points come from a deck outside the project (the ac bench's power-up start followed by op and prints), run with `signoff sim` on copies of the configuration.
 
-**Antenna on init.** The init track runs 743 um on met3 across the core and reaches only the two enable inverters' gates, a met3 ratio of 4992 against the kit's 400 in Magic's antenna check. Each tgate now has an n+ diode (sky130_fd_pr__diode_pw2nd_05v5, 0.45 um square) from en to the substrate beside its pad, and the same check, run outside CI on the core after `make layout`, reports no violation.
+**Antenna on init.** The init track runs 743 um on met3 across the core and reaches only the two enable inverters' gates, a met3 ratio of 4992 against the kit's 400 in Magic's antenna check. Each tgate now has an n+ diode (sky130_fd_pr__diode_pw2nd_05v5, 0.45 um square) from en to the substrate beside its pad, and the same check, run outside CI on the layout of commit 2557e58, reports no violation.
 
-**Rectification figure against the tolerance.** The pulse rejection figure is a difference of sub-picoampere mean currents, and it creeps up as the tolerances tighten. At tt it read 1.577 mV at the configuration's reltol of 1e-4, 1.699 at 5e-5, 1.680 at 2.5e-5 (abstol 2.5e-16), 1.725 at 1.25e-5 and 1.743 mV at 1e-5 (abstol 1e-16), and at the last setting 1.892 mV at ss_cold and 1.257 mV at ff_hot, against 1.725 and 1.027 in CI. The row (at most 2 mV) holds at every setting tried, but the CI figure is about 0.17 mV low. The tightest setting took 5.5 CPU minutes at tt and over a quarter of an hour at ff_hot, so the bench stays at the configuration's settings and the record of these runs (outside CI, with copies of the rect deck) stands in signoff/pending.
+**Rectification figure against the tolerance.** The pulse rejection figure is a difference of sub-picoampere mean currents, and it creeps up as the tolerances tighten. At tt it read 1.577 mV at the configuration's reltol of 1e-4, 1.699 at 5e-5, 1.680 at 2.5e-5 (abstol 2.5e-16), 1.725 at 1.25e-5 and 1.743 mV at 1e-5 (abstol 1e-16), and at the last setting 1.892 mV at ss_cold and 1.257 mV at ff_hot, against 1.725 and 1.027 in CI. The row (at most 2 mV) holds at every setting tried, but the CI figure is about 0.17 mV low. The tightest setting took 5.5 CPU minutes at tt and over a quarter of an hour at ff_hot, so the bench stays at the configuration's settings and the record of these runs (outside CI on commit 9f3875e, with copies of the rect deck) stands in signoff/pending.
