@@ -22,14 +22,15 @@ xlb ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps
 * cell under test, inputs about vcm, output held at vcm
 vin inp vcm 0
 vref inr vcm 0
-vout out vcm 0
+vout held vcm 0
+rheld held out 1
 x1 inp inr out vcasn1 vcasp ib_gm1 vdd 0 rct_matched
 
 .control
 set num_threads=1
 * newton alone can land on a false point with the bias collapsed, so the first point ends a short power-up
 optran 0 0 0 1m 0.5 0
-save vcasn vcasn1 vcasp v(x1.tp) v(x1.tr) i(vout) i(vdd) @m.x1.xm16p.msky130_fd_pr__nfet_01v8[id] @m.x1.xm16r.msky130_fd_pr__nfet_01v8[id] @m.x1.xfp.msky130_fd_pr__nfet_03v3_nvt[id]
+save vcasn vcasn1 vcasp v(out) v(vcm) v(x1.tp) v(x1.tr) i(vout) i(vdd) @m.x1.xm16p.msky130_fd_pr__nfet_01v8[id] @m.x1.xm16r.msky130_fd_pr__nfet_01v8[id] @m.x1.xfp.msky130_fd_pr__nfet_03v3_nvt[id]
 
 * operating point
 op
@@ -44,6 +45,7 @@ echo "stack_pa = $&stack_inp"
 echo "stack_inr_pa = $&stack_inr"
 echo "follower_na = $&follower"
 echo "iout_vcm_pa = $&iout0"
+set held_pa = $&iout0
 echo "vcasn_v = $&v_casn"
 echo "vcasn1_v = $&v_casn1"
 echo "vcasp_v = $&v_casp"
@@ -65,20 +67,18 @@ let lin_hi = (iout[90]-iout[n0])/(gmv[n0]*0.2)
 let lo = lin_lo
 let hi = lin_hi
 echo "gm_pav = $&gm"
+
+* gm1 and gm2 are the same cell on the same bias, so their systematic offsets add at the output
+let systematic = 2e3*abs($held_pa)/gm
+echo "systematic_offset_mv = $&systematic"
 echo "early_v = $&ve"
 echo "follower_gain = $&afol"
 echo "gm_ratio_m200mv = $&lo"
 echo "gm_ratio_p200mv = $&hi"
 
-* output conductance with the output held
-* a wide step keeps the current change far above the solver's current resolution
-dc vout -0.1 0.1 0.1
-let iz = i(vout)
-let zout = -0.2/(iz[2]-iz[0])
-let zout_t = zout/1e12
-echo "zout_tohm = $&zout_t"
-let a_held = zout*dc1.gm*1e-12
-echo "gain_open = $&a_held"
+set gm_pav = $&gm
 
 .endc
+
+.include $ROOT/benches/output_resistance.inc
 .end

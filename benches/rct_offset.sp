@@ -1,4 +1,4 @@
-transconductor offset contributions: 1 mV on each matched device's threshold in turn
+transconductor offset contributions: +/-5 mV on each matched device's threshold in turn
 * the transconductor is a block of the drawn core, which comes flat, so its schematic is included here
 .include $ROOT/cells/rct_matched.sp
 
@@ -36,13 +36,18 @@ set nfets = ( xsp1 xsp2 xsr1 xsr2 xm15p xm15r xm16p xm16pb xm16r xm16rb xm26p xm
 set pfets = ( xm27 xm28 xm37 xm38 )
 set natives = ( xfp xfr )
 
-* gm from a 1 mV step on inp
+* gm from steps of +/-5 mV on inp
+* the shared tolerances resolve the held output's current to about 7 fA, 4% of a 1 mV step, and
+* the central difference cancels the curvature that a wider one-sided step would keep
 * every op starts a new plot, so results are carried in variables
 op
 set i0x1 = $&i(vholdx1)
-alter vinx1 dc=1m
+alter vinx1 dc=5m
 op
-let gm = (i(vholdx1) - $i0x1)/1m
+set iupx1 = $&i(vholdx1)
+alter vinx1 dc=-5m
+op
+let gm = (i(vholdx1) - $iupx1)/(-10m)
 set gmx1 = $&gm
 alter vinx1 dc=0
 let gm1_pav = $gmx1*1e12
@@ -59,7 +64,6 @@ echo "vos1_nominal_mv = $&vos1_mv"
 * sigma of the threshold from the kit's mismatch expressions, w and l in um
 set sum = 0
 set cell = 1
-set i0 = $i0x1
 set gmc = $gmx1
 foreach kind 1 2 3
   if $kind = 1
@@ -91,12 +95,17 @@ foreach kind 1 2 3
     set wu = $&wu
     set lu = $&lu
     set sig = $&sig
-    let dn = $d0 + 1m
+    let dn = $d0 + 5m
     alter @m.xgm{$cell}.{$dev}.msky130_fd_pr__{$model}[delvto] = $&dn
     op
-    let di = i(vholdx{$cell}) - $i0
+    let iu = i(vholdx{$cell})
+    set iup = $&iu
+    let dn = $d0 - 5m
+    alter @m.xgm{$cell}.{$dev}.msky130_fd_pr__{$model}[delvto] = $&dn
+    op
+    let di = $iup - i(vholdx{$cell})
     alter @m.xgm{$cell}.{$dev}.msky130_fd_pr__{$model}[delvto] = $d0
-    let sens = -di/($gmc*1m)
+    let sens = -di/($gmc*10m)
     let part = abs(sens)*$sig
     let total = $sum + part*part
     set sum = $&total

@@ -40,14 +40,14 @@ Each entry is a failure met while designing, with its cause and its fix.
 
 | device of rct_matched | w/l (um) | threshold sigma (mV) | dVos/dVt | share of the offset (mV) |
 |---|---|---|---|---|
-| M15, each side | 12000/0.15 | 0.108 | 22.4 | 2.43 |
-| M27, M28 | 1200/20 | 0.038 | 53 to 55 | 2.00, 2.06 |
-| M26, upper and lower, each side | 300/20 | 0.042 | 25.7, 22.3 | 1.07, 0.93 |
-| followers | 100/0.9 | 0.85 | 1.0 | 0.85, 0.88 |
-| M16, upper and lower, each side | 300/20 | 0.042 | 10.7, 9.3 | 0.44, 0.39 |
-| sinks, M36, M37, M38 | | | | below 0.33 each |
+| M15, each side | 12000/0.15 | 0.108 | 21.8 | 2.36, 2.35 |
+| M27, M28 | 1200/20 | 0.038 | 51.8 | 1.96 each |
+| M26, upper and lower, each side | 300/20 | 0.042 | 24.6, 21.3 | 1.02, 0.89 |
+| followers | 100/0.9 | 0.85 | 1.0 | 0.85, 0.84 |
+| M16, upper and lower, each side | 300/20 | 0.042 | 10.1, 8.8 | 0.42, 0.37 |
+| sinks, M36, M37, M38 | | | | below 0.21 each |
 
-The table gives 5.15 mV a cell and 7.28 mV at the output at tt (rct_offset bench, nominal). The cal bench over eight seeds a corner gives 4.7 (tt), 4.6 (ss_cold) and 5.9 mV (ff_hot) of untrimmed sigma, with final codes from 54 to 94.
+The table gives 4.96 mV a cell and 7.02 mV at the output at tt (rct_offset bench, nominal, schematic cell, commit after 0ac73ea with the +/-5 mV steps). At ss_cold the output reads 6.98 mV and at ff_hot 8.94 mV, where M15's share grows to 2.99 mV and M27's and M28's to 2.81 mV, so ff_hot misses the 8 mV budget (signoff/pending). The cal bench over eight seeds a corner gave 4.7 (tt), 4.6 (ss_cold) and 5.9 mV (ff_hot) of untrimmed sigma on the schematic core, with final codes from 54 to 94.
 
 **Headroom of the first resized cell.** A wide M15 at the same 330 pA sits so deep in weak inversion that its gate-source voltage is near zero, so vcasn1 fell to about 0.17 V and M36 (800/4, on the same gate line) left M26's drain at 70 mV. Gm came out 16% low, A near 100 and the systematic offset -3 mV a cell. M16 and M26 are now series pairs of 300/20, which lifts sp to 0.188 V, and M36 is 4000/0.5, which puts np within 11 mV of sp. An M36 equal to M15 gave A = 43, because at l = 0.15 um the drain voltage moves its threshold and splits np from nr by 13 mV.
 
@@ -56,6 +56,8 @@ The table gives 5.15 mV a cell and 7.28 mV at the output at tt (rct_offset bench
 **Pulse rejection of the wide cell.** Gm1's M15 has 2.9 pF of gate-drain overlap into vcasn1, and the first run read 1.95 mV at ss_cold against 2 mV. With Gm2 on vcasn1 in the rect bench as in the biquad and each run started from a power-up, it reads 1.58 (tt), 1.73 (ss_cold) and 1.03 mV (ff_hot). Three times the decoupling on vcasn1 (36 MIM units) moved tt by 0.01 mV and slowed vcasn1's start past 250 ms at ss_cold, so it stays at 12 units. A doubled follower current moved ss_cold from 1.95 to 1.66 mV in one run, at 40 nA of supply a cell, and is not taken.
 
 **Open-loop gain at ff_hot.** rct_matched reads A = 180 at ff_hot (model bench block runs), against 532 at tt and 678 at ss_cold. The rct bench with the output swept by +/-0.1 V and each device's current read (schematic, nominal) splits the output conductance. At tt the NMOS side carries 280 fS and the PMOS side 17 fS. At ff_hot the NMOS side carries 722 fS, of which 454 fS is M26 seen through M36 and about 270 fS leaves M36's own drain, and the PMOS side 207 fS. nr moves 6.7 mV per volt of out at both corners, so M36 cascodes as well as at tt, but M26 itself is 68 pS at ff_hot against 44 pS at tt, because vcasn1 sits at 77 mV and holds nr at 0.133 V, where the upper device of the series pair is barely saturated. Three sizes of M36 were run at ff_hot: 2000/0.5 gave 195, 4000/1 gave 242 (nr moves 4.7 mV per volt) and 2000/2 gave 134, because the narrower, longer device needs more gate drive and pulls nr lower still. None reaches 300, since the limit is set by where vcasn1 puts nr, and raising vcasn1 moves the stack current that sets Gm1 and Gm2 and their offset, which is a redesign of the replica and the cell. M36 stays at 4000/0.5 as drawn. The DC gain rows, which this project row protects, hold at ff_hot (-0.16 dB worst over eight seeds). The row stays open with its best figure.
+
+**Block figures below the solver's resolution.** At the shared tolerances an operating point resolves the held output's current to about 7 fA. The offset contribution deck stepped each threshold and the input by 1 mV, about 185 fA at Gm1's 185 pA/V, so every sensitivity came out in steps of 4% and Gm read 184.74 pA/V at all three corners (against 190 and 158 pA/V from the sweep at tt and ff_hot). The steps are now +/-5 mV with a central difference, which cancels the curvature, and Gm agrees with the sweep within 2%. The rct bench's output resistance came from a +/-0.1 V dc sweep of the held output, in which the current moved by less than the sweep resolves at ss_cold (division by zero), and the held source's own ac current is resolved only to about 1.4e-14 S as well. It is now read at 0.1 mHz as the division between a 10 GOhm hold resistor and the output, and gives 2.88, 3.08 and 1.15 TOhm, an open-loop gain of 544, 657 and 179 at tt, ss_cold and ff_hot, close to the model bench's 531, 646 and 180 (runs outside CI on the commit after 0ac73ea). The model bench reads its output conductance from the held source's ac current and keeps that 4% step at tt.
 
 **Newton with two wide cells.** With two matched cells in one deck Newton's method failed or landed on false points with the bias collapsed. The block benches that hold them start from a short power-up transient (optran), and the model bench and the replica loop bench give every node 1 POhm to ground (1 fA at 1 V against 330 pA stacks), which clears the singular matrices that stopped them at ff_hot and ss_cold.
 
