@@ -1,4 +1,4 @@
-# rct: 230.30 x 511.00 um
+# rct: 179.90 x 411.34 um
 # rct_matched: 317.42 x 808.58 um
 
 namespace eval transconductor {
@@ -573,7 +573,7 @@ proc draw_rct {} {
             [list m16p $nfet 75 20 1 {vss sp}] {tap p} \
             [list m26p $nfet 75 20 1 {np vss}] {tap p} \
             [list m26r $nfet 75 20 1 {nr vss}] {tap p} \
-            [list da1 $nfet 75 20 1 {vss vss}]]]
+            [list da1 $nfet 75 20 1 {vss vss}] {tap p}]]
         set rowa_top [row_top {da0 m16r m16p m26p m26r da1}]
         set ch1 [channel ch1 [expr {$rowa_top + 0.4}] {sp sr np nr} {vss sp sr np nr}]
 
@@ -608,26 +608,32 @@ proc draw_rct {} {
         # follower sinks and followers, pmos cascodes
         lassign [follower_rows $xrow [expr {$ch2 + 0.4}] $right] right pring_y1 ch3 nring_y0
         set rowd_top [row_top {dd0}]
-        set ch4 [channel ch4 [expr {$rowd_top + 0.4}] {qp hp vdd} {}]
-        set nring_y1 [expr {$ch4 + 0.9}]
 
-        # links beside the left block, then the pmos mirror column
+        # pmos mirror above the cascodes, m27 and m28 as eight 62.5/12 units each in two
+        # checkerboard rows on a shared gate band, strips of the lower row down and the upper row up
+        set ypmos [channel ch4 [expr {$rowd_top + 0.4}] {qp hp vdd} {vdd qp hp}]
+        for {set r 1} {$r <= 2} {incr r} {
+            set specs [list [list p${r}_d0 $pfet 62.5 12 1 {vdd vdd}]]
+            for {set c 0} {$c < 8} {incr c} {
+                if {($r + $c) % 2 == 1} {
+                    lappend specs {tap n} [list m27_${r}_$c $pfet 62.5 12 1 {vdd qp}]
+                } else {
+                    lappend specs {tap n} [list m28_${r}_$c $pfet 62.5 12 1 {hp vdd}]
+                }
+            }
+            lappend specs {tap n} [list p${r}_d1 $pfet 62.5 12 1 {vdd vdd}]
+            set right [expr {max($right, [row rowp$r $xrow [expr {$ypmos + 0.4}] 1.2 $specs])}]
+            set top [row_top [members rowp$r]]
+            set ypmos [expr {$r == 1 ? $top + 1.6 : [channel cp2 [expr {$top + 0.4}] {vdd qp hp pgate} {}]}]
+        }
+        set nring_y1 [expr {$ypmos + 0.9}]
+
+        # links beside the left block, pgate and out on the right
         set ringx1 [expr {$right + 2.5}]
         set xpgate [expr {$ringx1 + 1.5}]
         set xout [expr {$xpgate + 1.5}]
-        set mirror_x0 [expr {$xout + 1.5}]
-        set mirror_y0 3.5
-        set xm [expr {$mirror_x0 + 2.1}]
-        set ym [expr {$mirror_y0 + 2.1}]
-        set mirror_right [row mirror $xm $ym 1.2 [list \
-            [list dp0 $pfet 500 12 1 {vdd vdd}] {tap n} \
-            [list m27 $pfet 500 12 1 {vdd qp}] {tap n} \
-            [list m28 $pfet 500 12 1 {hp vdd}] {tap n} \
-            [list dp1 $pfet 500 12 1 {vdd vdd}]]]
-        set mirror_x1 [expr {$mirror_right + 2.1}]
-        set mirror_y1 [expr {[row_top {dp0}] + 2.1}]
-        set height [expr {$mirror_y1 + 2.3}]
-        set width [expr {$mirror_x1 + 1.0}]
+        set height [expr {$nring_y1 + 2.3}]
+        set width [expr {$xout + 2.0}]
         set yrail_vdd [expr {$height - 3.0}]
         set ypin [expr {$yrail_vdd - 0.6}]
 
@@ -664,10 +670,23 @@ proc draw_rct {} {
             strap g$dummy vdd bottom $dummy
             tie g$dummy bottom $dummy 0
         }
-        strap g27 pgate bottom {m27 m28}
-        riser g27 bottom [lindex [unit m27 gates] 0] ch2 lower
-        riser g27 bottom [lindex [unit m28 gates] 0] ch2 lower
-        foreach dummy {dp0 dp1} {
+
+        # gate band of the pmos mirror between its rows, with risers up through the upper row
+        set lower_units [lrange [members rowp1] 2 end-2]
+        set upper_units [lrange [members rowp2] 2 end-2]
+        set yb [expr {[unit [lindex $lower_units 0] dtop] + 0.235}]
+        set yt [expr {[unit [lindex $upper_units 0] dbot] - 0.235}]
+        rect locali pgate [expr {[unit [lindex $lower_units 0] dleft] + 0.1}] $yb \
+            [expr {[unit [lindex $lower_units end] dright] - 0.1}] $yt
+        set groups(band) [dict create net pgate ys [dict create top [expr {($yb + $yt) / 2.0}]] names {}]
+        foreach name [list [lindex $upper_units 0] [lindex $upper_units end]] {
+            riser band top [lindex [unit $name gates] 0] cp2 lower
+        }
+        foreach dummy {p1_d0 p1_d1} {
+            strap g$dummy vdd bottom $dummy
+            tie g$dummy bottom $dummy 0
+        }
+        foreach dummy {p2_d0 p2_d1} {
             strap g$dummy vdd top $dummy
             tie g$dummy top $dummy 0
         }
@@ -693,15 +712,8 @@ proc draw_rct {} {
             strips $name ch3
             strips $name ch4
         }
-        foreach name [members mirror] {
-            set k 0
-            foreach net [unit $name nets] {
-                if {$net eq "vdd"} {strip_rail $name $k [expr {$yrail_vdd + 1.5}]}
-                incr k
-            }
-        }
-        strip_tap m27 1 ch4 lower
-        strip_tap m28 0 ch4 lower
+        foreach name [members rowp1] {strips $name ch4}
+        foreach name [members rowp2] {strips $name cp2}
 
         # links between channel halves
         set x [expr {$ringx0 + 1.3}]
@@ -714,7 +726,12 @@ proc draw_rct {} {
             link $net $x [list [list ch2 lower] [list ch2 upper]]
             set x [expr {$x + 0.6}]
         }
-        link pgate $xpgate [list [list ch2 lower] [list ch3 upper]]
+        set x [expr {$ringx0 + 1.3}]
+        foreach net {qp hp} {
+            link $net $x {{ch4 lower} {ch4 upper} {cp2 lower}}
+            set x [expr {$x + 0.6}]
+        }
+        link pgate $xpgate {{ch2 lower} {ch3 upper} {cp2 lower}}
         lassign [link out $xout [list [list ch2 lower] [list ch3 upper]]] low high
         rect metal1 out [expr {$xout - 0.2}] $high [expr {$xout + 0.2}] $ypin
 
@@ -727,9 +744,13 @@ proc draw_rct {} {
             via1 vss $xtie $yt
             track_x $channel $half $net $xtie
         }
-        set yt [track_y ch4 lower vdd]
-        mcon vdd $xtie $yt
-        via1 vdd $xtie $yt
+        foreach point {{ch4 lower} {ch4 upper} {cp2 lower}} {
+            lassign $point channel half
+            set yt [track_y $channel $half vdd]
+            mcon vdd $xtie $yt
+            via1 vdd $xtie $yt
+            track_x $channel $half vdd $xtie
+        }
 
         # trunks to the pins
         link vdd $xvdd {{ch3 lower} {ch3 upper} {ch4 lower}}
@@ -745,8 +766,7 @@ proc draw_rct {} {
         ring p vss $ringx0 1.2 $ringx1 $pring_y1
         ring_tie vss [expr {$ringx0 + 0.3}] [expr {$ringx1 - 0.3}] 1.5
         ring n vdd $ringx0 $nring_y0 $ringx1 $nring_y1
-        ring n vdd $mirror_x0 $mirror_y0 $mirror_x1 $mirror_y1
-        ring_tie vdd [expr {$mirror_x0 + 0.3}] [expr {$mirror_x1 - 0.3}] [expr {$mirror_y1 - 0.3}]
+        ring_tie vdd [expr {$ringx0 + 0.3}] [expr {$ringx1 - 0.3}] [expr {$nring_y1 - 0.3}]
         rail_pin vss 0 0 $width 3.0
         rail_pin vdd 0 $yrail_vdd $width $height
 
