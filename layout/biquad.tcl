@@ -56,6 +56,14 @@ proc biquad::drop {net x y1 y2} {
     via via2 metal2 metal3 $x $y2 0.8
 }
 
+# met4 riser from a met2 pin to a track, stacked via2 and via3 at both ends
+proc biquad::riser {net x y1 y2} {
+    via via2 metal2 metal3 $x $y1 0.8
+    via via3 metal3 metal4 $x $y1 0.8
+    rect metal4 [expr {$x - 0.4}] [expr {min($y1, $y2)}] [expr {$x + 0.4}] [expr {max($y1, $y2)}]
+    via via3 metal3 metal4 $x $y2 0.8
+}
+
 # square via with its own landing on both metals
 proc biquad::via {cut lower upper x y {size 0.6}} {
     set half [expr {$size / 2.0}]
@@ -314,8 +322,6 @@ proc biquad::draw_biquad {} {
     draw_rct
     set switch [draw_tgate]
     set array [draw_capacitors]
-    set matched_height [lindex [size rct_matched] 1]
-    set small_height [lindex [size rct] 1]
     foreach cell {rct_matched rct} {
         foreach port {ib vcasn vcasp inp inr out} {
             set pins($cell,$port) [pin $cell $port]
@@ -324,18 +330,26 @@ proc biquad::draw_biquad {} {
     cellname create biquad
     load biquad
 
-    # transconductors in one row, pins up
+    # gm1 and gm2 side by side, gm3 over gm4 in a column beside them, pins up
     set gap 6.0
-    set x 0.0
-    foreach name {gm1 gm2 gm3 gm4} cell {rct_matched rct_matched rct rct} {
-        place biquad $cell $name $x 0
-        set origin($name) $x
-        set kind($name) $cell
+    foreach name {gm1 gm2 gm4 gm3} cell {rct_matched rct_matched rct rct} {
         lassign [size $cell] width($name) height($name)
-        load biquad
-        set x [expr {$x + $width($name) + $gap}]
+        set kind($name) $cell
     }
-    set cells_right [expr {$x - $gap}]
+    set origin(gm1) 0.0
+    set origin(gm2) [expr {$width(gm1) + $gap}]
+    set origin(gm4) [expr {$origin(gm2) + $width(gm2) + $gap}]
+    set origin(gm3) $origin(gm4)
+    set bottom(gm1) 0.0
+    set bottom(gm2) 0.0
+    set bottom(gm4) 0.0
+    set bottom(gm3) [expr {$height(gm4) + $gap}]
+    foreach name {gm1 gm2 gm4 gm3} {
+        place biquad $kind($name) $name $origin($name) $bottom($name)
+        load biquad
+    }
+    set cells_right [expr {$origin(gm4) + $width(gm4)}]
+    set cells_top [expr {max($height(gm1), $bottom(gm3) + $height(gm3))}]
     set connections {
         gm1 {ib ib_gm1 vcasn vcasn1 vcasp vcasp inp ve inr vt out x}
         gm2 {ib ib_gm2 vcasn vcasn1 vcasp vcasp inp vcm inr y out x}
@@ -343,9 +357,9 @@ proc biquad::draw_biquad {} {
         gm4 {ib ib_gm4 vcasn vcasn vcasp vcasp inp vcm inr y out y}
     }
 
-    # routing channel above the row, one met3 track a net
+    # routing channel above the cells, one met3 track a net
     set order {ve vt vdd ib_gm4 ib_gm3 ib_gm2 ib_gm1 vcasp vcasn1 vcasn init y x vcm}
-    set base [expr {max($matched_height, $small_height) + 3.0}]
+    set base [expr {$cells_top + 3.0}]
     set index 0
     foreach net $order {
         set track($net) [expr {$base + 2.0 * $index}]
@@ -354,21 +368,29 @@ proc biquad::draw_biquad {} {
     }
     set channel_top [expr {$base + 2.0 * ($index - 1)}]
 
-    # pin drops
+    # pin drops on met2, and for gm4 risers on met4 over gm3, which has no met3 or met4 of its own
     foreach {name map} $connections {
-        foreach {port net} $map {
-            lassign $pins($kind($name),$port) px py
-            set px [expr {$px + $origin($name)}]
-            drop $net $px $py $track($net)
-            lappend reach($net) $px
-        }
 
-        # vdd drop 4 um in from the right end, clear of an out pin at the end
+        # vdd 4 um in from the right end, clear of an out pin at the end
         set px [expr {$origin($name) + $width($name) - 4.0}]
-        set py [expr {$height($name) - 1.5}]
+        set py [expr {$bottom($name) + $height($name) - 1.5}]
         via via1 metal1 metal2 $px $py 0.8
-        drop vdd $px $py $track(vdd)
-        lappend reach(vdd) $px
+        foreach {port net} [concat $map vdd vdd] {
+            if {$port eq "vdd"} {
+                set point [list [expr {$px - $origin($name)}] [expr {$py - $bottom($name)}]]
+            } else {
+                set point $pins($kind($name),$port)
+            }
+            lassign $point x y
+            set x [expr {$x + $origin($name)}]
+            set y [expr {$y + $bottom($name)}]
+            if {$name eq "gm4"} {
+                riser $net $x $y $track($net)
+            } else {
+                drop $net $x $y $track($net)
+            }
+            lappend reach($net) $x
+        }
     }
 
     # capacitor array above the channel, init switches under its x and y joins
@@ -411,11 +433,13 @@ proc biquad::draw_biquad {} {
     set strap [expr {max($cells_right, $array_x + $array_width + 3.6) + 3.0}]
     set right [expr {$strap + 2.0}]
     set left -2.0
-    foreach name {gm1 gm2 gm3} {
+    foreach name {gm1 gm2} {
         rect metal1 [expr {$origin($name) + $width($name)}] 0 [expr {$origin($name) + $width($name) + $gap}] 3.0
     }
     rect metal1 $cells_right 0 $right 3.0
+    rect metal1 $cells_right $bottom(gm3) [expr {$strap + 0.4}] [expr {$bottom(gm3) + 3.0}]
     via via1 metal1 metal2 $strap 1.5 0.8
+    via via1 metal1 metal2 $strap [expr {$bottom(gm3) + 1.5}] 0.8
     drop vss $strap 1.5 $feed
     rect metal3 [expr {$array_x + $array_width}] [expr {$array_y - 3.0}] [expr {$strap + 0.4}] $array_y
 
