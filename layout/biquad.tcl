@@ -357,8 +357,8 @@ proc biquad::draw_biquad {} {
         gm4 {ib ib_gm4 vcasn vcasn vcasp vcasp inp vcm inr y out y}
     }
 
-    # routing channel above the cells, one met3 track a net
-    set order {ve vt vdd ib_gm4 ib_gm3 ib_gm2 ib_gm1 vcasp vcasn1 vcasn init y x vcm}
+    # routing channel above the cells, one met3 track a net, vss lowest for the array's bottom plates
+    set order {vss ve vt vdd ib_gm4 ib_gm3 ib_gm2 ib_gm1 vcasp vcasn1 vcasn init y x vcm}
     set base [expr {$cells_top + 3.0}]
     set index 0
     foreach net $order {
@@ -393,13 +393,31 @@ proc biquad::draw_biquad {} {
         }
     }
 
-    # capacitor array above the channel, init switches under its x and y joins
+    # capacitor array over gm1 and gm2 below the channel, clear of gm1's ve trunk at its left edge
+    # the array's bottom plates form one vss sheet on met3, which lies between x and y on met4 and
+    # the cells' met1 and met2, and nothing else in the core uses met3 or met4 there
     set array_width [dict get $array width]
-    set switch_y [expr {$channel_top + 0.4 + 1.5 - [dict get $switch bottom]}]
-    set array_y [expr {$switch_y + [dict get $switch top] + 1.0 + 3.0}]
-    set array_x [expr {max(3.0, ($cells_right - $array_width) / 2.0)}]
+    set array_height [dict get $array height]
+    set array_x [expr {$origin(gm2) - $gap / 2.0 - $array_width / 2.0}]
+    set array_y [expr {$height(gm1) - 1.0 - $array_height}]
     place biquad capacitors capacitors $array_x $array_y
-    set feed [expr {$array_y - 1.5}]
+
+    # x and y joins up to their tracks
+    foreach {net join} [list x [dict get $array x_join] y [dict get $array y_join]] {
+        set jx [expr {$array_x + $join}]
+        rect metal4 [expr {$jx - 1.0}] $array_y [expr {$jx + 1.0}] [expr {$track($net) + 0.4}]
+        via via3 metal3 metal4 $jx $track($net) 0.8
+        lappend reach($net) $jx
+    }
+
+    # bottom plates to the vss track, beside the y join
+    set sheet [expr {$array_x + $array_width + 6.0}]
+    rect metal3 [expr {$array_x + $array_width}] [expr {$array_y - 3.0}] [expr {$sheet + 0.4}] $array_y
+    rect metal3 [expr {$sheet - 0.4}] [expr {$array_y - 3.0}] [expr {$sheet + 0.4}] [expr {$track(vss) + 0.4}]
+    lappend reach(vss) $sheet
+
+    # init switches above the channel, over the array's x and y joins
+    set switch_y [expr {$channel_top + 0.4 + 1.5 - [dict get $switch bottom]}]
     foreach {name node x step} [list initx x [expr {$array_x + 1.0 - [dict get $switch left]}] 1.0 \
             inity y [expr {$array_x + $array_width - 1.0 - [dict get $switch right]}] -1.0] {
 
@@ -408,7 +426,7 @@ proc biquad::draw_biquad {} {
             set x [expr {$x + $step}]
         }
         if {$x + [dict get $switch left] < $array_x || $x + [dict get $switch right] > $array_x + $array_width} {
-            error "no room for switch $name under the capacitor array"
+            error "no room for switch $name over the capacitor array"
         }
         place biquad tgate $name $x $switch_y
         foreach {pad net} [list a $node b vcm en init vdd vdd] {
@@ -418,19 +436,12 @@ proc biquad::draw_biquad {} {
             lappend reach($net) $px
         }
         set px [expr {$x + [dict get $switch vss]}]
-        drop vss $px [expr {$switch_y - 0.84}] $feed
+        drop vss $px [expr {$switch_y - 0.84}] $track(vss)
+        lappend reach(vss) $px
     }
 
-    # x and y joins down to their tracks
-    foreach {net join} [list x [dict get $array x_join] y [dict get $array y_join]] {
-        set jx [expr {$array_x + $join}]
-        rect metal4 [expr {$jx - 1.0}] [expr {$track($net) - 0.4}] [expr {$jx + 1.0}] $array_y
-        via via3 metal3 metal4 $jx $track($net) 0.8
-        lappend reach($net) $jx
-    }
-
-    # vss: rails joined, strapped to the bottom plates at the right
-    set strap [expr {max($cells_right, $array_x + $array_width + 3.6) + 3.0}]
+    # vss: rails joined and taken up the right side to the vss track
+    set strap [expr {$cells_right + 3.0}]
     set right [expr {$strap + 2.0}]
     set left -2.0
     foreach name {gm1 gm2} {
@@ -440,8 +451,8 @@ proc biquad::draw_biquad {} {
     rect metal1 $cells_right $bottom(gm3) [expr {$strap + 0.4}] [expr {$bottom(gm3) + 3.0}]
     via via1 metal1 metal2 $strap 1.5 0.8
     via via1 metal1 metal2 $strap [expr {$bottom(gm3) + 1.5}] 0.8
-    drop vss $strap 1.5 $feed
-    rect metal3 [expr {$array_x + $array_width}] [expr {$array_y - 3.0}] [expr {$strap + 0.4}] $array_y
+    drop vss $strap 1.5 $track(vss)
+    lappend reach(vss) $strap
 
     # tracks, ve and vt from the left edge, the rest to the right edge
     foreach net $order {
