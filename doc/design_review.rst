@@ -222,10 +222,10 @@ The drawn core (L rows) was reviewed at commits da8a110 and 40a9ef6 by a reviewe
      - ``make extracted`` merges the parallel fingers back into 88 devices (tools/merge_fingers.py), and both configurations simulate that netlist: a calibration run on it costs the same 40 CPU s as on the schematic at tt. The block runs of the model stay on the schematic cells, which the core hides.
      - Every row of signoff/residual_monitor.toml and corner_frequency in signoff/biquad.toml. Closed.
    * - L4
-     - Core area 1.23 mm2 against the architecture's 0.3 mm2.
+     - Core area 1.21 mm2 against the architecture's 0.3 mm2.
      - medium
-     - Open: rct's M27 and M28 as single 500 um fingers, one row of cells.
-     - biquad.area_um2; signoff/pending (core_area).
+     - rct's M27 and M28 folded into two rows, Gm3 over Gm4 in a column, the MIM array over Gm1 and Gm2: 0.726 mm2. Still open, because the gates alone take 0.264 mm2.
+     - biquad.area_um2 of signoff/biquad.toml, outside CI on commit ac19334; design_notes.md; signoff/pending (core_area).
    * - L5
      - Metal1 along every source and drain strip of M15 put 2.05 pF on Gm1's tp.
      - medium

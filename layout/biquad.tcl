@@ -56,7 +56,7 @@ proc biquad::drop {net x y1 y2} {
     via via2 metal2 metal3 $x $y2 0.8
 }
 
-# met4 riser from a met2 pin to a track, stacked via2 and via3 at both ends
+# met4 riser from a met2 pin to a met3 track, via2 and via3 stacked on the pin
 proc biquad::riser {net x y1 y2} {
     via via2 metal2 metal3 $x $y1 0.8
     via via3 metal3 metal4 $x $y1 0.8

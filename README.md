@@ -85,9 +85,9 @@ The crossings of the ranges (ff at 1.62 V and 60 C, and process against passives
 
 ## Layout
 
-The biquad core is drawn by layout/biquad.tcl and layout/transconductor.tcl from the PDK's device generators in Magic (`make layout`, which writes build/layout/biquad.gds). Every matched pair of Gm1 and Gm2 is interdigitated with dummies at the row ends, Gm1 and Gm2 sit side by side in one orientation, and C1 and C2 are one common-centroid array of 41 MIM units inside a ring of dummy units tied to vss. Each side of a stack or cascode row has the same number of units, so the picoampere nodes sp and sr, np and nr carry equal junction areas, which at 60 C leak a few picoamperes a strip. ve and vt enter on their own tracks and reach only Gm1's pins, and each init switch's enable has an antenna diode. The core measures 1.21 mm2 (biquad.area_um2), against the 0.3 mm2 budget of the architecture, which stays open in signoff/pending.
+The biquad core is drawn by layout/biquad.tcl and layout/transconductor.tcl from the PDK's device generators in Magic (`make layout`, which writes build/layout/biquad.gds). Every matched pair of Gm1 and Gm2 is interdigitated with dummies at the row ends, Gm1 and Gm2 sit side by side in one orientation, and C1 and C2 are one common-centroid array of 41 MIM units inside a ring of dummy units tied to vss. Gm3 stands over Gm4 in a column beside Gm2, and the MIM array lies over Gm1 and Gm2 below the routing channel, where its vss bottom plates form one met3 sheet between x and y and the cells' own wiring. Each side of a stack or cascode row has the same number of units, so the picoampere nodes sp and sr, np and nr carry equal junction areas, which at 60 C leak a few picoamperes a strip. ve and vt enter on their own tracks and reach only Gm1's pins, and each init switch's enable has an antenna diode. The core measures 0.726 mm2 (biquad.area_um2 7.263e5, a run of signoff/biquad.toml outside CI on commit ac19334), down from 1.21 mm2 before the compaction recorded in doc/design_notes.md. That is still over the 0.3 mm2 budget of the architecture, because the gates alone take 0.264 mm2, and the row stays open in signoff/pending.
 
-`make extracted` runs `signoff extract` on the core and merges Magic's parallel fingers back into the schematic's 88 devices (tools/merge_fingers.py), keeping every wire capacitance. Both configurations simulate that netlist. signoff/biquad.toml holds the core's own checks: DRC in the KLayout deck and in Magic, LVS, capacitance extraction, corner_frequency with the core extracted and the other blocks as schematics, and the layout fault. On commit 2557e58 f3db reads 0.769, 0.777 and 0.680 Hz at tt, ss_cold and ff_hot, against 0.824, 0.821 and 0.762 Hz on the schematic core (clean-clone CI run, and the last CI run on the schematic core, commit cc799f6). Magic adds about 79 fF from each MIM unit's top plate to its bottom plate, so C1 and C2 extract 5.5% and 6.6% high, and at ff_hot the extracted junctions leak more, because Magic gives each finger the whole of both strips beside it (doc/design_notes.md). Magic's antenna check, run outside CI on the layout of commit 2557e58, reports no violation.
+`make extracted` runs `signoff extract` on the core and merges Magic's parallel fingers back into the schematic's 88 devices (tools/merge_fingers.py), keeping every wire capacitance. Both configurations simulate that netlist. signoff/biquad.toml holds the core's own checks: DRC in the KLayout deck and in Magic, LVS, capacitance extraction, corner_frequency with the core extracted and the other blocks as schematics, and the layout fault. On commit 2557e58 f3db reads 0.769, 0.777 and 0.680 Hz at tt, ss_cold and ff_hot, against 0.824, 0.821 and 0.762 Hz on the schematic core (clean-clone CI run, and the last CI run on the schematic core, commit cc799f6). On the compacted layout of commit ac19334 the same check reads 0.770, 0.771 and 0.680 Hz, the ac bench 75.9, 75.8 and 75.3 dB at 50 Hz, and the calibration bench at ff_hot at most 1.22 mV after the search over the eight seeds (runs outside CI). The Results above come from the layout before the compaction. Magic adds about 79 fF from each MIM unit's top plate to its bottom plate, so C1 and C2 extract 5.5% and 6.6% high, and at ff_hot the extracted junctions leak more, because Magic gives each finger the whole of both strips beside it (doc/design_notes.md). Magic's antenna check, run outside CI on the layout of commit 2557e58, reports no violation.
 
 ## Planted faults
 

@@ -139,3 +139,20 @@ The table gives 5.15 mV a cell and 7.28 mV at the output at tt (rct_offset bench
 **Antenna on init.** The init track runs 743 um on met3 across the core and reaches only the two enable inverters' gates, a met3 ratio of 4992 against the kit's 400 in Magic's antenna check. Each tgate now has an n+ diode (sky130_fd_pr__diode_pw2nd_05v5, 0.45 um square) from en to the substrate beside its pad, and the same check, run outside CI on the layout of commit 2557e58, reports no violation.
 
 **Rectification figure against the tolerance.** The pulse rejection figure is a difference of sub-picoampere mean currents, and it creeps up as the tolerances tighten. At tt it read 1.577 mV at the configuration's reltol of 1e-4, 1.699 at 5e-5, 1.680 at 2.5e-5 (abstol 2.5e-16), 1.725 at 1.25e-5 and 1.743 mV at 1e-5 (abstol 1e-16), and at the last setting 1.892 mV at ss_cold and 1.257 mV at ff_hot, against 1.725 and 1.027 in CI. The row (at most 2 mV) holds at every setting tried, but the CI figure is about 0.17 mV low. The tightest setting took 5.5 CPU minutes at tt and over a quarter of an hour at ff_hot, so the bench stays at the configuration's settings and the record of these runs (outside CI on commit 9f3875e, with copies of the rect deck) stands in signoff/pending.
+
+**Core area.** The first drawn core measured 1120 x 1081 um (1.21 mm2). Each rct_matched took 317 x 809 um with 41% of it under working gates, each rct 230 x 511 um with 23%, because M27 and M28 stood as single 500 um fingers in a column of their own beside a block 270 um tall. The MIM array (363 x 231 um) lay above the routing channel over no device, and 0.378 mm2 of the top cell's box (31%) lay outside every instance, most of it above the two rct cells and beside the array. These are instance boxes read from the GDS with KLayout. Three compactions followed, each checked by `make layout extracted` and a run of signoff/biquad.toml outside CI, and every one passed DRC in Magic and in the KLayout deck, LVS (143 devices and 15 ports) and corner_frequency.
+
+| attempt | commit | area (mm2) | f3db tt, ss_cold, ff_hot (Hz) |
+|---|---|---|---|
+| drawn core before compaction | 0ac73ea | 1.212 | 0.680 least (ff_hot), 0.777 greatest |
+| rct's M27 and M28 folded | 25dbf9c | 1.103 | 0.769, 0.775, 0.679 |
+| Gm3 over Gm4 in a column | ba1df4b | 0.918 | 0.772, 0.775, 0.681 |
+| MIM array over Gm1 and Gm2 | ac19334 | 0.726 | 0.770, 0.771, 0.680 |
+
+rct's M27 and M28 are now eight 62.5/12 units each in two checkerboard rows above the pmos cascodes, inside the cell's n ring and on one gate band, so rct measures 180 x 411 um. The wider rows moved the p ring's right side, and Magic's LU.2 rule (n diffusion within 15 um of a p tap) then flagged the last mirror diode row, which now ends in a tap column. The schematic keeps M27 and M28 as one 500/12 device each, which LVS matches after merging the units, and the extracted netlist still merges into 88 devices.
+
+Gm3 stands over Gm4 in a column beside Gm2. Gm4's pins reach the channel on met4 risers over Gm3, which has no met3 or met4 of its own, and Gm3's vss rail joins the vss strap at the right edge.
+
+The MIM array then moved below the channel, over the pmos mirrors of Gm1 and Gm2 and about 130 um from Gm1's ve trunk. Its bottom plates form one vss sheet on met3 between x and y on met4 and the cells' met1 and met2, and no other met3 or met4 lies under it. Its x and y joins rise on met4 to their tracks, a met3 strap takes the sheet to a new vss track at the bottom of the channel, and the init switches sit above the channel. On this layout the ac bench (`signoff sim signoff/residual_monitor.toml ac`, outside CI) reads 75.9, 75.8 and 75.3 dB at 50 Hz against 76.4, 76.3 and 76.0 dB before. The calibration bench at ff_hot over the eight seeds (`signoff sim signoff/residual_monitor.toml cal --corner ff_hot`, outside CI on commit ac19334) leaves at most 1.22 mV after the search against 1.29 mV in the last CI run, with -6.6 to +22.1 mV before trim (sigma 8.0 mV), final codes 47 to 114 and none at a rail, so the moved array and cells add no junction imbalance on the picoampere nodes.
+
+The core holds 0.264 mm2 of working gates and 0.060 mm2 of dummy gates, 36% and 8% of its 0.726 mm2. To fit 0.3 mm2 with the MIM array over the devices, 88% of the core would have to lie under working gates. M15's 0.15 um fingers fill only 31% of their own row at a 0.48 um pitch, and every diffusion needs a tap within 15 um, so a gate density of about 60% (about 0.44 mm2) is as far as a tighter drawing of these sizes can go. The rct_matched cell itself was not redrawn.
