@@ -32,9 +32,10 @@ xm36r out vcasn nr vss sky130_fd_pr__nfet_01v8 w=800 l=4 nf=8 ad=116 as=145 pd=8
 
 * pmos mirror
 * m27 and m28 at 6000 um2 carry the mirror's matching, m37 and m38 at l 8 set the output resistance
+* m27 and m28 are drawn as eight 62.5/12 units in two checkerboard rows, each unit with strips of its own
 * low-voltage cascode on vcasp, since two stacked pmos diodes leave no room for out at 1.62 V
-xm27 qp pgate vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=12 ad=145 as=145 pd=1000.58 ps=1000.58
+xm27 qp pgate vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=12 nf=8 ad=145 as=145 pd=1004.64 ps=1004.64
 xm37 pgate vcasp qp vdd sky130_fd_pr__pfet_01v8 w=80 l=8 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16
-xm28 hp pgate vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=12 ad=145 as=145 pd=1000.58 ps=1000.58
+xm28 hp pgate vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=12 nf=8 ad=145 as=145 pd=1004.64 ps=1004.64
 xm38 out vcasp hp vdd sky130_fd_pr__pfet_01v8 w=80 l=8 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16
 .ends
