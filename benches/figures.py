@@ -95,13 +95,50 @@ def tracking(time, waves, start, period, periods, done):
     }
 
 
+def last_outside(time, signal, band, skip=None):
+    outside = np.abs(signal - signal[-1]) > band
+    if skip is not None:
+        outside &= (time < skip[0]) | (time > skip[1])
+    return time[outside].max() if outside.any() else time[0]
+
+
+def window_peak(time, signal, start, stop):
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise FigureError(f"window {start}..{stop} s lies outside the record {time[0]}..{time[-1]} s")
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    return np.max(np.abs(np.interp(grid, time, signal)))
+
+
+def power_sequence(time, waves, vdd, band=1e-3, arrival=0.55, kick=0.1):
+    half = vdd / 2
+    release = crossing(time, waves["rst_n"], half, rising=True)
+    init_fall = crossing(time, waves["init"], half, rising=False, after=release)
+    first_strobe = crossing(time, waves["cmp_clk"], half, rising=True, after=release)
+    vcm_arrival = crossing(time, waves["vcm"], arrival, rising=True)
+    vcm_settled = last_outside(time, waves["vcm"], band)
+    # init's falling edge kicks vcasn by about 1 mV for 25 ms, which is no start-up
+    bias_settled = max(last_outside(time, waves[node], band, skip=(init_fall, init_fall + kick)) for node in BIAS_NODES)
+    strobe_error = max(window_peak(time, waves[node] - waves[node][-1], first_strobe - 20e-3, first_strobe - 1e-3)
+                       for node in BIAS_NODES)
+    return {
+        "vcm_settled_s": vcm_settled,
+        "reset_after_vcm_s": release - vcm_settled,
+        "bias_settled_s": bias_settled,
+        "bias_after_vcm_s": bias_settled - vcm_arrival,
+        "bias_before_strobe_s": first_strobe - bias_settled,
+        "bias_error_strobe_mv": 1e3 * strobe_error,
+    }
+
+
 CAL_COLUMNS = ["vout", "ve", "rst_n", "done", "cmp_clk"] + [f"code{bit}" for bit in range(7)]
 TRACK_COLUMNS = CAL_COLUMNS + ["vcm", "idd", "icm"]
+BIAS_NODES = ["vcasn", "vcasn1", "vcasp", "ib_gm1", "ib_gm2", "ib_gm3", "ib_gm4", "ib_dac", "ib_buf"]
+LATE_COLUMNS = CAL_COLUMNS + ["vcm", "init"] + BIAS_NODES
 
 
 def main(arguments):
-    if len(arguments) < 1 or arguments[0] not in ("cal", "track"):
-        raise FigureError("usage: figures.py cal | figures.py track START PERIOD COUNT")
+    if len(arguments) < 1 or arguments[0] not in ("cal", "cal_vcm_late", "track"):
+        raise FigureError("usage: figures.py cal | figures.py cal_vcm_late | figures.py track START PERIOD COUNT")
     if "SIGNOFF_DIR" not in os.environ or "SIGNOFF_VDD" not in os.environ:
         raise FigureError("SIGNOFF_DIR and SIGNOFF_VDD must name the run folder and its supply")
     folder = os.environ["SIGNOFF_DIR"]
@@ -109,6 +146,10 @@ def main(arguments):
     if arguments[0] == "cal":
         time, waves = read_columns(os.path.join(folder, "cal.txt"), CAL_COLUMNS)
         figures = calibration(time, waves, vdd)
+    elif arguments[0] == "cal_vcm_late":
+        time, waves = read_columns(os.path.join(folder, "cal.txt"), LATE_COLUMNS)
+        figures = calibration(time, waves, vdd)
+        figures.update(power_sequence(time, waves, vdd))
     else:
         time, waves = read_columns(os.path.join(folder, "track.txt"), TRACK_COLUMNS)
         if len(arguments) != 4:

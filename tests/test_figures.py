@@ -88,6 +88,98 @@ def test_calibration_needs_done():
         figures.calibration(time, waves, 1.8)
 
 
+def late_record(settles=None, kick_at=4.0, bump=None):
+    time = np.unique(np.concatenate([np.linspace(0, 31, 31001), np.linspace(0.3, 1.5, 24001),
+                                     np.linspace(3.9, 4.5, 6001), [1.2, 1.2 + 1e-6, 8.5, 8.5 + 1e-6, 26.5, 26.5 + 1e-6]]))
+    time, waves = cal_record_on(time)
+    waves["vcm"] = np.where(time < 0.3, 0.0, 0.9 * (1 - np.exp(-(time - 0.3) / 0.1)))
+    waves["init"] = edge(time, 4.0, rising=False)
+    settles = settles or {}
+    for node in figures.BIAS_NODES:
+        at = settles.get(node, 0.9)
+        waves[node] = 0.4 - np.clip(at - time, 0, 0.4)
+    waves["vcasn"] = waves["vcasn"] + np.where((time > kick_at) & (time < kick_at + 0.025), 2e-3, 0.0)
+    if bump is not None:
+        node, start, stop = bump
+        waves[node] = waves[node] + np.where((time > start) & (time < stop), 3e-3, 0.0)
+    return time, waves
+
+
+def cal_record_on(time, vdd=1.8):
+    ve = 0.9 + 1e-4 * np.sin(2 * np.pi * 3 * time)
+    strobe = np.zeros_like(time)
+    for start in np.arange(8.5, 26.0, 3.0):
+        strobe = np.maximum(strobe, edge(time, start, vdd) - edge(time, start + 0.5, vdd))
+    waves = {
+        "vout": ve + np.where(time < 26.5, 2e-3, -0.7e-3),
+        "ve": ve,
+        "rst_n": edge(time, 1.2, vdd),
+        "done": edge(time, 26.5, vdd),
+        "cmp_clk": np.clip(strobe, 0, vdd),
+    }
+    for bit in range(7):
+        waves[f"code{bit}"] = np.full_like(time, vdd if 74 >> bit & 1 else 0.0)
+    return time, waves
+
+
+def test_power_sequence_known_answer():
+    time, waves = late_record(settles={"vcasn1": 1.1})
+    result = figures.power_sequence(time, waves, 1.8)
+    settled = 0.3 + 0.1 * np.log(900)
+    assert result["vcm_settled_s"] == pytest.approx(settled, abs=2e-4)
+    assert result["reset_after_vcm_s"] == pytest.approx(1.2 - settled, abs=2e-4)
+    assert result["bias_settled_s"] == pytest.approx(1.099, abs=2e-4)
+    assert result["bias_after_vcm_s"] == pytest.approx(1.099 - 0.3 - 0.1 * np.log(0.9 / 0.35), abs=2e-4)
+    assert result["bias_before_strobe_s"] == pytest.approx(8.5 - 1.099, abs=2e-4)
+    assert result["bias_error_strobe_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, last", [(0.95, 1.3), (1.3, 0.95)])
+def test_power_sequence_takes_the_latest_node_in_either_order(first, last):
+    time, waves = late_record(settles={"vcasn": first, "ib_buf": last})
+    assert figures.power_sequence(time, waves, 1.8)["bias_settled_s"] == pytest.approx(1.299, abs=2e-4)
+
+
+def test_power_sequence_skips_the_init_kick_only():
+    time, waves = late_record()
+    assert figures.power_sequence(time, waves, 1.8)["bias_settled_s"] == pytest.approx(0.899, abs=2e-4)
+    time, waves = late_record(kick_at=4.2)
+    assert figures.power_sequence(time, waves, 1.8)["bias_settled_s"] == pytest.approx(4.225, abs=2e-3)
+
+
+def test_power_sequence_bias_moving_at_the_first_strobe():
+    time, waves = late_record(bump=("ib_dac", 8.3, 8.6))
+    result = figures.power_sequence(time, waves, 1.8)
+    assert result["bias_error_strobe_mv"] == pytest.approx(3.0, abs=1e-3)
+    assert result["bias_settled_s"] == pytest.approx(8.6, abs=2e-3)
+    assert result["bias_before_strobe_s"] == pytest.approx(-0.1, abs=2e-3)
+
+
+def test_power_sequence_refuses_a_missing_vcm_or_init():
+    time, waves = late_record()
+    waves["vcm"] = np.zeros_like(time)
+    with pytest.raises(figures.FigureError):
+        figures.power_sequence(time, waves, 1.8)
+    time, waves = late_record()
+    waves["init"] = np.full_like(time, 1.8)
+    with pytest.raises(figures.FigureError):
+        figures.power_sequence(time, waves, 1.8)
+
+
+def test_late_command_line(tmp_path, monkeypatch, capsys):
+    time, waves = late_record()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    write_record(tmp_path / "cal.txt", time, waves, figures.CAL_COLUMNS)
+    with pytest.raises(figures.FigureError):
+        figures.main(["cal_vcm_late"])
+    write_record(tmp_path / "cal.txt", time, waves, figures.LATE_COLUMNS)
+    assert figures.main(["cal_vcm_late"]) == 0
+    printed = capsys.readouterr().out
+    assert "offset_after_mv = 0.7" in printed
+    assert "bias_settled_s = 0.899" in printed
+
+
 def test_tracking_error_over_whole_periods():
     time = np.linspace(0, 4, 400001)
     phase = np.mod(time, 0.02)
