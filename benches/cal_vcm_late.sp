@@ -11,7 +11,6 @@ rreference refsupply iref 10g
 
 * vcm from a reference that comes up late, through an rc of 100 ms
 .param vcm_start=0.3
-.param reset_at=1.2
 vcmsource cmsource 0 pwl(0 0 {vcm_start} 0 {vcm_start + 1m} 0.9)
 rcmsource cmsource vcm 10k
 ccmfilter vcm 0 10u
@@ -23,6 +22,8 @@ rfaradaic electrode vcm 1meg
 rstimulator ve vcm 100meg
 
 * clock and reset with real edges
+* rst_n rises 0.22 s after vcm is within 1 mV of its final value, 0.8 s before a clock edge
+.param reset_at=1.2
 vclock clocksource 0 pulse(0 {vdd} 2m 1u 1u 0.5 1)
 rclock clocksource clock 1k
 cclock clock 0 10f

@@ -204,8 +204,8 @@ The drawn core (L rows) was reviewed at commits da8a110 and 40a9ef6 by a reviewe
    * - A5
      - Every bias output needs vcm above about 0.55 V (reference cascodes), so a vcm that settles after reset is released leaves a wrong code.
      - low
-     - None in the circuit: rst_n must rise after vcm has settled, stated in the README. A cal case with a late vcm is not built.
-     - Not covered by a run.
+     - None in the circuit: rst_n must rise after vcm is within 1 mV of its final value (datasheet, power-up order). The first decision comes 6.5 to 7.5 s after rst_n, so the rule has about 4 s of margin. Beyond it the filter is still returning to its working point at the first decisions (three codes, 1.96 mV, at tt with 5.98 s of late vcm), and once the first bit is taken with the bias off it is kept, so a seed whose code lies below 64 ends at 64 (seed 3, 16.7 mV at tt and 14.5 mV at ff_hot).
+     - cal_vcm_late bench, rows offset_after_cal_vcm_late and cal_time_vcm_late at three corners, in CI (vcm within 1 mV 0.98 s after the supply, 0.03 to 0.19 mV left). The late-vcm runs of the datasheet, outside CI. Closed.
    * - L1
      - A missing via leaves each init switch's pfet gate open.
      - high
@@ -406,6 +406,10 @@ The clean-clone run of .ci/run on commit 2557e58, with an empty HOME and the dra
      - 3
      - 9.7
      - the same
+   * - cal_vcm_late
+     - 3
+     - 2.2
+     - ngspice analysis time of a ``signoff sim`` run on commit 24948d9 (41 to 49 s a run)
    * - dc
      - 24
      - 17.4 (a 1 s start instead of 2 s cost the same 17.6 and moved the DC gain figures by up to 0.5 dB)

@@ -235,6 +235,8 @@ ROWS = [
     ("offset_after_cal_1mv", "the same against the 1 mV stretch row", WHOLE),
     ("offset_before_trim", "input-referred offset before trim", WHOLE),
     ("cal_time", "calibration time, reset release to done", WHOLE),
+    ("offset_after_cal_vcm_late", "offset after calibration, vcm settling after the supply", WHOLE),
+    ("cal_time_vcm_late", "calibration time, vcm settling after the supply", WHOLE),
     ("function", "tracking error of the DC residual under pulses", WHOLE),
     ("power", "supply current while tracking", WHOLE),
     ("pulse_rejection", "pulse rejection of the first transconductor", "Gm1 cell and bias, schematic"),

@@ -33,7 +33,7 @@ Gm1 and Gm2 set the output offset, so they are the large matched cell (rct_match
 
 The controller holds init and cal high in reset with code 64. The release of rst_n passes a two-stage synchroniser, after which init falls and the controller waits three clock cycles. It then tries each bit from code[6] down, three cycles a bit, strobes the comparator on the falling clock edge of each bit's third cycle and reads cmp on the next rising edge. A bit is kept when cmp is 1 (vout above vcm), since a higher code lowers vout. After the last bit done rises, cal falls (which also removes the DAC's half-unit sink and centres the residual) and the code is held.
 
-The bias reference copies are cascoded from vcm, so every bias current needs vcm above about 0.55 V. rst_n must rise only after the supply and vcm have settled, because a search made on an unsettled vcm holds its code until the next power-on.
+The bias reference copies are cascoded from vcm, so every bias current needs vcm above about 0.55 V. vcm may settle after the supply, but rst_n must rise only after vcm is within 1 mV of its final value, because a search made on an unsettled bias or filter holds its code until the next power-on. The first decision comes 6.5 to 7.5 s after rst_n rises, which leaves this rule a margin of about 4 s (doc/datasheet.md, power-up order).
 
 ## Results
 
@@ -59,7 +59,7 @@ Every figure below comes from the clean-clone run of .ci/run on commit 2557e58 (
 
 The untrimmed offset's spread is larger than in the last run on the schematic core (sigma 4.7, 4.6 and 5.9 mV over the same seeds on commit cc799f6). The block bench gives 7.28 mV at the output (benches/rct_offset.sp), and eight seeds give a sigma only to about +/-25%, so both runs lie within the spread of the estimate. The pulse rejection row runs Gm1 alone on its schematic cell. With the drawn junction areas and Gm1's extracted wire capacitance typed into the cell, the layout review's run outside CI on commit da8a110 read 1.46, 1.62 and 1.24 mV. The figure creeps up as the tolerances tighten: at reltol 1e-5 and abstol 1e-16 (runs outside CI on commit 9f3875e) it reads 1.74, 1.89 and 1.26 mV, still within 2 mV (doc/design_notes.md, signoff/pending).
 
-The project adds rows of its own for the blocks, held at every corner in the same run:
+The project adds rows of its own for the blocks and the power-up order, held at every corner:
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -69,6 +69,10 @@ The project adds rows of its own for the blocks, held at every corner in the sam
 | bias output error, worst of six | at most 10% | 2.0 | 0.8 | 3.2 | met |
 | filter start from x = y = 0 V, y after 4 s | at most 1 mV | 0.010 | 0.003 | 0.033 | met |
 | least open-loop gain of the four transconductors | at least 300 | 531 | 646 | 180 | pending at ff_hot |
+| offset after calibration, vcm within 1 mV 0.98 s after the supply | at most 3 mV | 0.12 | 0.03 | 0.19 | met |
+| calibration time in the same run | at most 30 s | 25.8 | 25.8 | 25.8 | met |
+
+The last two rows come from the cal_vcm_late bench, in which vcm rises through 10 kOhm and 10 uF from 0.3 s after the supply and rst_n rises at 1.2 s, 0.22 s after vcm is within 1 mV of its final value. They are nominal runs with the core extracted, made with `signoff sim signoff/residual_monitor.toml cal_vcm_late` on commit 24948d9 outside CI, and the mismatch samples stay with the cal bench. Every bias output there is within 1 mV of its working point 0.43 to 0.51 s after vcm passes 0.55 V.
 
 Block figures from runs outside CI (schematic, nominal):
 

@@ -45,8 +45,31 @@ The analog macro is residual_monitor (cells/residual_monitor.sp); the controller
 | clock of cal_ctrl | | 1 | | Hz |
 | load on vout | | | 5 | pF |
 | input range around vcm | -200 | | 200 | mV |
+| delay from vcm within 1 mV of its final value to the rise of rst_n | 0 | | | s |
 
-Every bias current needs vcm above about 0.55 V, so rst_n must be released only after the supply and vcm have settled. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high passives) and ff_hot (ff, 1.98 V, 60 C, low passives).
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high passives) and ff_hot (ff, 1.98 V, 60 C, low passives).
+
+### Power-up order
+
+The bias reference copies are cascoded from vcm, so every bias current needs vcm above about 0.55 V. vcm may come up after the supply (from a reference buffer or an RC), but rst_n must rise only after the supply is up and vcm is within 1 mV of its final value. The reset synchroniser and the controller's three-cycle wait put the first comparator decision 6.5 to 7.5 s after the rise of rst_n, depending on the phase of the clock, and init falls 2 to 3 s after it. The order therefore carries a margin of about 4 s, shown by the runs below.
+
+The runs use benches/cal_vcm_late.sp, the whole circuit with the biquad core extracted. The supply and iref rise in 1 ms, vcm rises through 10 kOhm and 10 uF (100 ms) from the time vcm_start, the electrode's return is vcm, and rst_n rises at 1.2 s. That is 0.8 s before a clock edge, so the first decision falls 7.3 s after rst_n. With vcm_start at 0.3 s, vcm is within 1 mV at 0.98 s and every bias output (vcasn, vcasn1, vcasp and the six currents, read as voltages on their loads) is within 1 mV of its working point 0.43 to 0.51 s after vcm passes 0.55 V. At tt those end values agree to 1 uV with a rerun of the same deck whose vcm starts at 0 s. The calibration then ends 25.8 s after rst_n with 0.12, 0.03 and 0.19 mV left at tt, ss_cold and ff_hot (`signoff sim signoff/residual_monitor.toml cal_vcm_late` on commit 24948d9, project rows offset_after_cal_vcm_late and cal_time_vcm_late).
+
+A later vcm_start releases rst_n before vcm has settled. The table gives the offset after calibration in mV and the final code, for the nominal circuit and for mismatch seed 3, whose code without the delay lies below 64. ff_hot is the worst corner for this case, since its filter is the slowest (0.68 Hz) and its untrimmed offset the largest. The nominal runs are `signoff sim ... cal_vcm_late --corner X --at vcm_start=T` and the seed 3 runs are signoff's seed 3 deck with vcm_start changed, all on the circuits of commit 24948d9, outside CI.
+
+| vcm_start (s) | rst_n after vcm settled (s) | tt | ff_hot | tt, seed 3 | ff_hot, seed 3 |
+|---|---|---|---|---|---|
+| 0.3 | +0.22 | 0.12, 66 | 0.19, 77 | 1.13, 31 | 1.11, 30 |
+| 2.5 | -1.98 | 0.10, 66 | | | |
+| 4.5 | -3.98 | 0.10, 66 | 0.19, 77 | | |
+| 5.5 | -4.98 | 0.10, 66 | 0.19, 77 | | |
+| 6.5 | -5.98 | 1.96, 63 | 0.19, 77 | 1.13, 31 | 1.24, 30 |
+| 7.0 | -6.48 | 0.10, 66 | | 16.67, 64 | 14.50, 64 |
+| 7.5 | -6.98 | 0.10, 66 | | 1.13, 31 | |
+| 8.5 | -7.98 | 0.10, 66 | | 16.66, 64 | 14.50, 64 |
+| 9.5 | -8.98 | 0.21, 66 | | | |
+
+With vcm settling up to 4.98 s after rst_n the bias has settled at least 1.9 s before the first decision, and every run ends on the code of the run without delay. At 5.98 s the bias settles only 0.9 s before the first decision. init has already released x and y while the bias was off, so the filter is still returning to its working point when the search starts, and the tt run ends three codes low (1.96 mV). At 6.48 s seed 3 takes its first bit with vout 32 mV (tt) and 29 mV (ff_hot) above ve, keeps it and ends at code 64 with 16.7 and 14.5 mV. When vcm arrives after the first decision (7.98 s) the first bit is decided with the bias off, where vout reads above vcm, so the bit is kept and seed 3 ends at code 64 (16.7 mV at tt, 14.5 mV at ff_hot). A run whose code without the delay is 64 or more keeps the right first bit by chance at these delays, which is why the nominal runs pass there. The least delay that was seen to calibrate within 3 mV in every run is therefore -5.98 s, and -4.98 s leaves every code unchanged. With the clock at its worst phase the first decision comes 0.8 s sooner, which leaves about 4 s of margin behind the 0 s required.
 
 ## Electrical characteristics
 
