@@ -5,7 +5,7 @@ The plan was reviewed before design by reading and hand calculation (R1 to R13).
 
 The first cut was then read again as netlists and benches, with a clean-clone CI run (V rows). The repairs that followed changed the architecture (the matched transconductor for Gm1 and Gm2 on a shared vcasn1, the bias reference cascodes on vcm, the trim DAC's one-body load, the power-up start of the filter benches), and a reviewer with no part in them worked the cases in the A rows. Faults met while building the repairs are the N rows.
 
-The drawn core (L rows) was reviewed at commits da8a110 and 40a9ef6 by a reviewer with no part in drawing it, for matching, coupling from ve, leakage paths on the picoampere nodes and antennas, from the layout scripts, the GDS, Magic's extraction and its antenna check, and short runs on the schematic cells with drawn values typed in. L8 to L15 hold its findings together with the first CI run on the drawn core. The balanced unit rows, the antenna diodes and the corrected rct areas that followed were checked by LVS, DRC, the operating point at ff_hot and the clean-clone CI run on commit 2557e58, not by a second review. The planted faults and the benches they exposed are the F rows.
+The drawn core (L rows) was reviewed at commits da8a110 and 40a9ef6 by a reviewer with no part in drawing it, for matching, coupling from ve, leakage paths on the picoampere nodes and antennas, from the layout scripts, the GDS, Magic's extraction and its antenna check, and short runs on the schematic cells with drawn values typed in. L8 to L15 hold its findings together with the first CI run on the drawn core. The balanced unit rows, the antenna diodes and the corrected rct areas that followed were checked by LVS, DRC, the operating point at ff_hot and the clean-clone CI run on commit 2557e58, not by a second review. The planted faults and the benches they exposed are the F rows. The B rows came from putting the transconductor's block benches under rows of their own and from the DC gain bench's start.
 
 .. list-table::
    :header-rows: 1
@@ -306,6 +306,21 @@ The drawn core (L rows) was reviewed at commits da8a110 and 40a9ef6 by a reviewe
      - medium
      - Caught by buffer_phase_margin.
      - [[fault]] miller_capacitor_half.
+   * - B1
+     - The offset contribution deck stepped each threshold by 1 mV, about 185 fA at the held output, where an operating point resolves about 7 fA, so Gm read 184.74 pA/V at all three corners and each share moved in 4% steps. The rct bench divided by zero at ss_cold, because its +/-0.1 V sweep of the held output moved the current by less than the sweep resolves.
+     - medium
+     - Steps of +/-5 mV with a central difference; output resistance read at 0.1 mHz as the division between 10 GOhm and the output (benches/output_resistance.inc, tests/test_output_resistance.py). The model bench's own output conductance keeps a 4% step at tt.
+     - rct and rct_offset benches at three corners under project rows. Closed.
+   * - B2
+     - With the block benches under rows, Gm1's cell at ff_hot gives 8.94 mV of untrimmed sigma at the output against the 8 mV budget and 5.96 mV of systematic offset against 3 mV, both from vcasn1 at 77 mV. 3 sigma plus the systematic part (32.8 mV) reaches past the DAC's +/-32 mV at that corner.
+     - medium
+     - None yet; the offset after calibration holds over the eight seeds at every corner, and the model record puts 0.22% of parts beyond 3 mV at the cal bench's 11 mV sigma.
+     - Rows transconductor_offset_sigma and transconductor_systematic_offset, pending at ff_hot.
+   * - B3
+     - A 1 s power-up start of the DC gain continuation left x out of balance by about 0.5 pA through the whole sweep (tt seed 2, up to 0.65 dB on one segment), with every point accepted as converged.
+     - low
+     - The bench keeps its 2 s start, which agrees with the ac bench's gain at 1 mHz; the simulator's cause is not found.
+     - Runs outside CI with copies of the dc deck; pending row dc_start.
 
 Crossings
 ---------
