@@ -1,37 +1,13 @@
-import os
-import re
-import shutil
-import subprocess
-
 import pytest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CASE = os.path.join(ROOT, "tests", "cases", "rect_quadratic.sp")
-FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
+import conftest
 
 # pulse edges of 1 us add a third of their length to each 199 us phase
 DUTY = 2 * (199e-6 + 1e-6 / 3) / 20e-3
 
 
 def run_case(tmp_path, parameters, remove=None):
-    text = open(CASE).read().replace("$ROOT", ROOT)
-    for name, value in parameters.items():
-        text, count = re.subn(rf"\b{name}=\S+", f"{name}={value}", text, count=1)
-        assert count == 1, name
-    if remove:
-        text = "\n".join(line for line in text.splitlines() if not line.startswith(remove)) + "\n"
-    deck = tmp_path / "rect.sp"
-    deck.write_text(text)
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=300)
-    output = result.stdout + result.stderr
-    if result.returncode != 0 or re.search(r"error", output, re.IGNORECASE):
-        raise RuntimeError(output[-2000:])
-    figures = {name: float(value) for name, value in FIGURE.findall(output)}
-    if "shift_signed_mv" not in figures or "shift_mv" not in figures:
-        raise RuntimeError(output[-2000:])
-    return figures
+    return conftest.run_case(tmp_path, "rect_quadratic.sp", parameters, remove, ("shift_signed_mv", "shift_mv"))
 
 
 def expected_shift_mv(gm=200e-12, curvature=100e-12, amplitude=0.2):
