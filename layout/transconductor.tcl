@@ -413,6 +413,21 @@ proc transconductor::draw_tracks {} {
 }
 
 # tap rings: diffusion, contact and li frames, each side given as its outer box
+# one checkerboard row of the pmos mirror, m27 where (row + column) % 2 equals parity, dummies at both ends
+proc transconductor::mirror_row_specs {r count w l parity} {
+    set pfet sky130_fd_pr__pfet_01v8
+    set specs [list [list p${r}_d0 $pfet $w $l 1 {vdd vdd}]]
+    for {set c 0} {$c < $count} {incr c} {
+        if {($r + $c) % 2 == $parity} {
+            lappend specs {tap n} [list m27_${r}_$c $pfet $w $l 1 {vdd qp}]
+        } else {
+            lappend specs {tap n} [list m28_${r}_$c $pfet $w $l 1 {hp vdd}]
+        }
+    }
+    lappend specs {tap n} [list p${r}_d1 $pfet $w $l 1 {vdd vdd}]
+    return $specs
+}
+
 proc transconductor::frame {layer net x0 y0 x1 y1 width} {
     rect $layer $net $x0 $y0 $x1 [expr {$y0 + $width}]
     rect $layer $net $x0 [expr {$y1 - $width}] $x1 $y1
@@ -613,15 +628,7 @@ proc draw_rct {} {
         # checkerboard rows on a shared gate band, strips of the lower row down and the upper row up
         set ypmos [channel ch4 [expr {$rowd_top + 0.4}] {qp hp vdd} {vdd qp hp}]
         for {set r 1} {$r <= 2} {incr r} {
-            set specs [list [list p${r}_d0 $pfet 62.5 12 1 {vdd vdd}]]
-            for {set c 0} {$c < 8} {incr c} {
-                if {($r + $c) % 2 == 1} {
-                    lappend specs {tap n} [list m27_${r}_$c $pfet 62.5 12 1 {vdd qp}]
-                } else {
-                    lappend specs {tap n} [list m28_${r}_$c $pfet 62.5 12 1 {hp vdd}]
-                }
-            }
-            lappend specs {tap n} [list p${r}_d1 $pfet 62.5 12 1 {vdd vdd}]
+            set specs [mirror_row_specs $r 8 62.5 12 1]
             set right [expr {max($right, [row rowp$r $xrow [expr {$ypmos + 0.4}] 1.2 $specs])}]
             set top [row_top [members rowp$r]]
             set ypmos [expr {$r == 1 ? $top + 1.6 : [channel cp2 [expr {$top + 0.4}] {vdd qp hp pgate} {}]}]
@@ -898,15 +905,7 @@ proc draw_rct_matched {} {
         set ypmos [channel ch4 [expr {$rowd_top + 0.4}] {qp hp} {vdd qp hp}]
         set pairs {}
         for {set r 1} {$r <= 8} {incr r} {
-            set specs [list [list p${r}_d0 $pfet 30 20 1 {vdd vdd}]]
-            for {set c 0} {$c < 10} {incr c} {
-                if {($r + $c) % 2 == 0} {
-                    lappend specs {tap n} [list m27_${r}_$c $pfet 30 20 1 {vdd qp}]
-                } else {
-                    lappend specs {tap n} [list m28_${r}_$c $pfet 30 20 1 {hp vdd}]
-                }
-            }
-            lappend specs {tap n} [list p${r}_d1 $pfet 30 20 1 {vdd vdd}]
+            set specs [mirror_row_specs $r 10 30 20 0]
             set ystart [expr {$ypmos + 0.4}]
             set right [expr {max($right, [row rowp$r $xrow $ystart 1.2 $specs])}]
             set top [row_top [members rowp$r]]
