@@ -154,9 +154,10 @@ proc biquad::draw_tgate {} {
 
     # en into the inverter, with a diode to the substrate beside its pad, because the en track
     # of the level above runs for hundreds of microns on met3 to this one small gate
+    # 1.6 um square, since the kit's table allows met3 ratios near 4400 only from 4.4 um2 of diode on the net
     rect metal1 -2.925 [expr {$middle - 0.15}] 0 [expr {$middle + 0.15}]
     set diode -2.75
-    rect ndiode [expr {$diode - 0.225}] [expr {$middle - 0.225}] [expr {$diode + 0.225}] [expr {$middle + 0.225}]
+    rect ndiode [expr {$diode - 0.8}] [expr {$middle - 0.8}] [expr {$diode + 0.8}] [expr {$middle + 0.8}]
     rect ndiodec [expr {$diode - 0.085}] [expr {$middle - 0.085}] [expr {$diode + 0.085}] [expr {$middle + 0.085}]
     rect locali [expr {$diode - 0.165}] [expr {$middle - 0.165}] [expr {$diode + 0.165}] [expr {$middle + 0.165}]
     rect mcon [expr {$diode - 0.085}] [expr {$middle - 0.085}] [expr {$diode + 0.085}] [expr {$middle + 0.085}]

@@ -414,6 +414,7 @@ proc transconductor::draw_tracks {} {
 
 # tap rings: diffusion, contact and li frames, each side given as its outer box
 # one checkerboard row of the pmos mirror, m27 where (row + column) % 2 equals parity, dummies at both ends
+# every unit has its source on the left, so m27 and m28 carry current in one direction
 proc transconductor::mirror_row_specs {r count w l parity} {
     set pfet sky130_fd_pr__pfet_01v8
     set specs [list [list p${r}_d0 $pfet $w $l 1 {vdd vdd}]]
@@ -421,7 +422,7 @@ proc transconductor::mirror_row_specs {r count w l parity} {
         if {($r + $c) % 2 == $parity} {
             lappend specs {tap n} [list m27_${r}_$c $pfet $w $l 1 {vdd qp}]
         } else {
-            lappend specs {tap n} [list m28_${r}_$c $pfet $w $l 1 {hp vdd}]
+            lappend specs {tap n} [list m28_${r}_$c $pfet $w $l 1 {vdd hp}]
         }
     }
     lappend specs {tap n} [list p${r}_d1 $pfet $w $l 1 {vdd vdd}]

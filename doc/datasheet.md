@@ -129,4 +129,6 @@ Tracking at tt after calibration, biphasic +/-200 mV pulses at 50 Hz carrying a 
 
 The biquad core is drawn by layout/biquad.tcl from the PDK's device generators. Gm1 and Gm2 sit side by side in one orientation, each matched pair is interdigitated with dummies at the row ends and with the same number of units on each side, and C1 and C2 are one MIM array with a ring of dummy units. The core measures 0.726 mm2 (726,300 um2, a run of signoff/biquad.toml outside CI on commit ac19334, after the run named above). The MIM array lies over Gm1 and Gm2, Gm3 stands over Gm4 in a column beside them, and every signal port is on met3 at its edge. The picture is drawn by tools/layout_png.py (`make layout-png`) from the GDS of commit ac19334.
 
+The core uses metal layers up to met4, and the top plates of C1 and C2 and the x and y wiring lie on met4 with nothing above them. A route on met5 over the core would couple straight into x and y, so met5 over the core must be left empty or carry vss only.
+
 ![biquad core layout](biquad_layout.png)
