@@ -5,7 +5,7 @@ The plan was reviewed before design by reading and hand calculation (R1 to R13).
 
 The first cut was then read again as netlists and benches, with a clean-clone CI run (V rows). The repairs that followed changed the architecture (the matched transconductor for Gm1 and Gm2 on a shared vcasn1, the bias reference cascodes on vcm, the trim DAC's one-body load, the power-up start of the filter benches), and a reviewer with no part in them worked the cases in the A rows. Faults met while building the repairs are the N rows.
 
-The drawn core (L rows) was reviewed at commits da8a110 and 40a9ef6 by a reviewer with no part in drawing it, for matching, coupling from ve, leakage paths on the picoampere nodes and antennas, from the layout scripts, the GDS, Magic's extraction and its antenna check, and short runs on the schematic cells with drawn values typed in. L8 to L15 hold its findings together with the first CI run on the drawn core. The balanced unit rows, the antenna diodes and the corrected rct areas that followed were checked by LVS, DRC, the operating point at ff_hot and the clean-clone CI run on commit 2557e58, not by a second review. The planted faults and the benches they exposed are the F rows. The B rows came from putting the transconductor's block benches under rows of their own and from the DC gain bench's start.
+The drawn core (L rows) was reviewed at commits da8a110 and 40a9ef6 by a reviewer with no part in drawing it, for matching, coupling from ve, leakage paths on the picoampere nodes and antennas, from the layout scripts, the GDS, Magic's extraction and its antenna check, and short runs on the schematic cells with drawn values typed in. L8 to L15 hold its findings together with the first CI run on the drawn core. The balanced unit rows, the antenna diodes and the corrected rct areas that followed were checked by LVS, DRC, the operating point at ff_hot and the clean-clone CI run on commit 2557e58, not by a second review. The compacted core (commits 25dbf9c to ac19334) was reviewed again by a reviewer with no part in it, from the scripts, the GDS, Magic's extraction and KLayout connectivity, with no simulation (L16 to L22); the larger diodes and the mirror orientation that followed were checked by DRC and LVS. The planted faults and the benches they exposed are the F rows. The B rows came from putting the transconductor's block benches under rows of their own and from the DC gain bench's start.
 
 .. list-table::
    :header-rows: 1
@@ -281,6 +281,41 @@ The drawn core (L rows) was reviewed at commits da8a110 and 40a9ef6 by a reviewe
      - low
      - None yet: a matter for the level that places the core.
      - Not covered by a run.
+   * - L16
+     - After compaction the init track is 686 um of met3 to four small gates, a ratio of 4360, while the kit's tech LEF allows 2762 for the two 0.45 um diodes; Magic's antenna check counts any loose diffusion as a tie-down and cannot see diode size, so L12 had been closed on it.
+     - medium
+     - Each diode 1.6 um square (2.56 um2, 5.12 um2 on the net, an allowance of about 4650).
+     - signoff/biquad.toml DRC and LVS; the ratio by hand from the review's track length. Closed.
+   * - L17
+     - M27 and M28 carried current in opposite directions in every cell (M27's units source left, M28's right), an orientation-dependent threshold difference that no model carries; at 51.8 mV per mV in Gm1 and Gm2, 29 uV of it would fill the 3 mV systematic budget.
+     - medium
+     - Every mirror unit drawn with its source on the left.
+     - signoff/biquad.toml DRC and LVS. Closed.
+   * - L18
+     - rct's mirror row (Gm3, Gm4) is da0 m16r m16p m26p m26r da1, so neither pair shares a centroid.
+     - low
+     - None: Gm3 and Gm4 set only x.
+     - Not covered by a run.
+   * - L19
+     - ve's met1 trunk runs 1.1 um beside the vcasp trunk for 326 um (12.1 fF) and 4.9 fF to ib_gm1; its met3 track crosses Gm1's drops of ib_gm1, vcasn1 (0.2 fF) and vcasp. No ve metal runs over or beside x, y or the top plates (0 fF).
+     - low
+     - None yet: the nets are common to both sides of the cell. Reordering rct_matched's trunks (inp outermost) would remove them.
+     - Magic extraction of the core, outside CI.
+   * - L20
+     - The MIM array's vss sheet covers about 47% of Gm1's and Gm2's M27 and M28 gates, 46 and 127 um2 apart out of 24,000.
+     - low
+     - None yet: metal over part of a pair can shift its threshold, which no model carries; covering each mirror whole or not at all would remove it.
+     - Not covered by a run.
+   * - L21
+     - The p-tap ring that the generator draws around each init switch's nfet has no contact to metal and reaches vss through the substrate.
+     - low
+     - None: the tgate's outer p+ ring holds the switch's body.
+     - Not covered by a run.
+   * - L22
+     - x, y and the top plates lie on met4 with nothing above them.
+     - low
+     - The datasheet keeps met5 over the core empty or at vss.
+     - Datasheet, layout section.
    * - F1
      - A strobe one cycle early passed the controller bench, whose comparator model decides at once.
      - medium
