@@ -71,6 +71,50 @@ The table gives 4.96 mV a cell and 7.02 mV at the output at tt (rct_offset bench
 
 **Replica loop margin.** Broken at the gates of the replica's M15 (xr15 and xr151) with the whole biquad as load, each loop has one dominant pole on its control node and a second near 30 Hz inside the replica, and keeps at least 86.7 deg at every corner (bias_loop bench). No change was needed.
 
+## Filter noise
+
+**Input noise above the corner.** The first cut, with C1 and C2 at 27 and 14 MIM units (49.1 and 25.5 pF), read 2.31 (tt), 2.11 (ss_cold) and 3.10 mV (ff_hot) from 0.05 to 5 Hz on the schematic core and 2.46 and 3.39 mV at tt and ff_hot with the core extracted, against the 2 mV stretch row. The noise2 plot of the .noise run, with a summary at every frequency point, splits the figure by device (schematic core, runs outside CI on commit 0ac73ea with a copy of the noise deck that prints that plot). The squares of the groups add up to the total.
+
+| group, input-referred (mV rms) | tt | tt 1/f | ff_hot | ff_hot 1/f |
+|---|---|---|---|---|
+| Gm3 | 1.609 | 0.252 | 2.165 | 0.312 |
+| Gm4 | 1.609 | 0.252 | 2.165 | 0.312 |
+| Gm1 mirrors and output cascodes (M26 to M38) | 0.200 | 0.024 | 0.246 | 0.029 |
+| Gm1 stacks (M15, M16) | 0.081 | 0.015 | 0.077 | 0.015 |
+| Gm1 followers and their sinks | 0.006 | 0.006 | 0.006 | 0.006 |
+| Gm2, each group | as Gm1 | | as Gm1 | |
+| bias | 0.192 | 0.075 | 0.267 | 0.104 |
+| buffer | 0.074 | 0.070 | 0.095 | 0.088 |
+| trim DAC transistors | 0.003 | 0.003 | 0.003 | 0.003 |
+| total | 2.305 | | 3.096 | |
+
+Gm3 and Gm4 carry 97% of the variance, almost all of it as channel (shot) noise, and 98% of the variance lies above 1 Hz, where the filter no longer passes the input. Their noise is a current into y, which reaches ve through (s C1 + go_x)/(Gm1 Gm3), so its input-referred density rises with frequency and the band's top decade sets the figure. By hand, full shot noise 2 q I0 of one device at I0 = 325 pA (M16's current at tt) gives 0.59 mV over the band through that path, with Gm1 = 190 pA/V, Gm3 = 180 pA/V and C1 = 49.1 pF, while ngspice gives 0.83 mV for each M26 and 1.61 mV for a whole cell, about 7.5 such devices' worth. Gm1's and Gm2's own noise reaches the input flat, sqrt(2 q N I0)/Gm1 (0.12 mV for one device's shot noise by hand, 0.22 mV a cell from ngspice), so their gate areas, follower and mirror ratios and bias move the figure by a few percent at most. The kit's nfet_01v8 and pfet_01v8 use BSIM4's unified flicker model (fnoimod = 1 with kf = 0, NOIA 2.5e42 and 1.5e42, EF 0.84 and 1), so KF and AF play no part. In weak inversion that model puts the flicker corner of rct's 75/20 M26 at 325 pA near 0.1 Hz by hand, consistent with flicker's 2.4% share of Gm3's variance. The kit's res_xhigh_po body has a voltage-dependent value, which ngspice simulates without noise, so the 2 MOhm DAC load shows only its heads (3 nV). By hand its 4kTR is 0.4 uV over the band at vt, which is negligible.
+
+The figure therefore falls with C1/(Gm1 Gm3). Three sizes of C1 and C2 were tried, each with C2 at half of C1 so that Q stays near 0.7, on copies of the cells (noise and ac benches, runs outside CI). Attempts 1 and 2 were run on commit 0ac73ea with the schematic core. Attempt 3 was also drawn, on a copy of the layout of commit 0ac73ea with the array as three rows of six units in a ring of 22 dummies, and run with that core extracted.
+
+| attempt | C1, C2 (units) | noise tt, ss_cold, ff_hot (mV) | f3db tt, ss_cold, ff_hot (Hz) | attenuation at 50 Hz (dB) | result |
+|---|---|---|---|---|---|
+| 1 | 14, 7 | 1.33, -, 1.79 (schematic) | 1.512, 1.522, 1.401 (schematic) | 61.2, 61.4, 60.0 | met on the schematic, but the first cut's extracted core read 10% above its schematic at ff_hot, which leaves about 1.96 mV |
+| 2 | 18, 9 | 1.63, -, 2.19 (schematic) | 1.208, 1.213, - (schematic) | 65.1, 65.4, - | missed at ff_hot |
+| 3 | 12, 6 | 1.19, -, 1.59 (schematic); 1.27, 1.14, 1.76 (extracted) | 1.724, 1.739, 1.601 (schematic); 1.588, 1.614, 1.410 (extracted) | 62.5, 62.5, 61.8 (extracted) | met, not taken |
+
+On that copy signoff/biquad.toml passed (DRC, LVS, extraction, corner_frequency and the layout fault), and with the core extracted and without mismatch the rows that C1 and C2 touch read as below (`signoff sim` on copies of signoff/residual_monitor.toml).
+
+| row | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| DC gain, least and greatest (dB) | -0.055, -0.007 | -0.048, -0.005 | -0.187, -0.075 |
+| tracking error (mV) | 0.98 | 0.94 | 1.13 |
+| supply current while tracking (uA) | 0.336 | | |
+| offset after calibration (mV), final code | 0.11, 66 | 0.004, 66 | 0.06, 78 |
+| offset after calibration over eight seeds, worst (mV) | 0.26 | | |
+| offset before trim over eight seeds (mV), sample sigma | -10.7 to +8.1, 6.0 | | |
+| filter start, y after 4 s (mV) | 0.002 | 0.013 | 0.0008 |
+| model against transistors, f3db (%) | 9.5 | 8.7 | 6.8 |
+
+The model's margin became thin. Its f3db sat 9.5% low at tt, and leaving out the 2.08 and 1.23 pF of wiring that it adds on x and y would bring it within 1.4%, so part of that wiring may be counted twice, which weighs more against the smaller capacitors. The cause is not isolated. Gm1, Gm2 and their bias are unchanged, and the model bench's open-loop gain reads as before (530.7, 645.6 and 179.7), so the untrimmed offset spread (rct_offset bench) and pulse rejection (rect bench) were not rerun. The noise that reaches vout from 0.05 to 5 Hz rose from 0.28 to 0.38 mV at tt and from 0.33 to 0.45 mV at ff_hot, since the filter passes a wider band, and the comparator decides on that noise during calibration.
+
+Attempt 3 is not taken. It meets the stretch row by moving the corner of what is specified as a 1 Hz low-pass to 1.6 Hz, it leaves the locked model_agreement row at 9.5% against 10% with the cause of the model's low f3db unknown, and it gives the comparator a third more noise. The route that keeps the corner scales Gm3 and Gm4 by a factor k together with C2, which leaves f0 and Q unchanged and lowers the figure by the square root of k, so ff_hot's 3.39 mV needs k of about 3.5: a stack current of about 1.1 nA a side in each of the two cells and C2 near 88 pF, about 40 more MIM units. It has not been tried, and the row stays open with the first cut's figures.
+
 ## Simulator settings
 
 **abstol.** At abstol = 1e-19 ngspice found no operating point once the bias and a transconductor shared a deck, and fell back silently to a transient operating point that left vcasp at 1.79 V and y at 0 V. The same setting made the transient time step collapse (0.6 ms of the rectification bench in five minutes). abstol = 1e-15 converges and runs the rectification bench in 43 s, and 1e-16 against 1e-15 moved Gm, V_E and the stack current by under 0.1%. The project uses 1e-15, 1 fA against a smallest measured difference of about 0.4 pA.
