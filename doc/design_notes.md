@@ -113,7 +113,7 @@ On that copy signoff/biquad.toml passed (DRC, LVS, extraction, corner_frequency 
 
 The model's margin became thin. Its f3db sat 9.5% low at tt, and leaving out the 2.08 and 1.23 pF of wiring that it adds on x and y would bring it within 1.4%, so part of that wiring may be counted twice, which weighs more against the smaller capacitors. The cause is not isolated. Gm1, Gm2 and their bias are unchanged, and the model bench's open-loop gain reads as before (530.7, 645.6 and 179.7), so the untrimmed offset spread (rct_offset bench) and pulse rejection (rect bench) were not rerun. The noise that reaches vout from 0.05 to 5 Hz rose from 0.28 to 0.38 mV at tt and from 0.33 to 0.45 mV at ff_hot, since the filter passes a wider band, and the comparator decides on that noise during calibration.
 
-Attempt 3 is not taken. It meets the stretch row by moving the corner of what is specified as a 1 Hz low-pass to 1.6 Hz, it leaves the locked model_agreement row at 9.5% against 10% with the cause of the model's low f3db unknown, and it gives the comparator a third more noise. The route that keeps the corner scales Gm3 and Gm4 by a factor k together with C2, which leaves f0 and Q unchanged and lowers the figure by the square root of k, so ff_hot's 3.39 mV needs k of about 3.5: a stack current of about 1.1 nA a side in each of the two cells and C2 near 88 pF, about 40 more MIM units. It has not been tried, and the row stays open with the first cut's figures.
+Attempt 3 is not taken. It meets the stretch row by moving the corner of what is specified as a 1 Hz low-pass to 1.6 Hz, it leaves the locked model_agreement row at 9.5% against 10% with the cause of the model's low f3db unknown, and it gives the comparator a third more noise. The route that keeps the corner scales Gm3 and Gm4 by a factor k together with C2, which leaves f0 and Q unchanged and lowers the figure by the square root of k, so ff_hot's 3.39 mV needs k of about 3.5: a stack current of about 1.1 nA a side in each of the two cells and C2 near 88 pF, about 40 more MIM units. A fourth attempt tried it on the schematic core with k = 3 (three rct instances for each of Gm3 and Gm4, their bias at 3 nA from six quarter units each, C2 at 42 units), in a copy of the cells on the commit that adds the review rows L16 to L22 (`signoff sim` on a copy of the configuration, noise and ac benches). The input noise fell to 1.37 mV at tt and 1.82 mV at ff_hot, as the square root of k predicts (1.33 and 1.79), while f3db stayed at 0.824 and 0.764 Hz and the 50 Hz attenuation at 71.9 and 70.6 dB. With the core extracted the first cut read 9% above its schematic at ff_hot, which would leave about 1.98 mV, so k = 4 is the least safe choice. It would add six rct cells (about 0.45 mm2 at the present rct's 0.074 mm2) and 42 MIM units to the core, and about 35 nA of supply current by hand, and has not been drawn, so the row stays open with the first cut's figures.
 
 ## Simulator settings
 
