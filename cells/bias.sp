@@ -145,12 +145,16 @@ xnfs1p1 top1 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.5
 xnfs1p2 top1 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnfs1s1 top1 iref nfs1s_1 vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnfs1s2 nfs1s_1 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* a quarter of rct_matched's stack, its m16 and m26 as series pairs like the cell's
+* a quarter of rct_matched's stack, its m16 and m26 as chains of four like the cell's
 xr151 top1 vcasn1 rs1 vss sky130_fd_pr__nfet_01v8 w=3000 l=0.15 nf=30 ad=435 as=449.5 pd=3008.7 ps=3109
-xr161 rs1 rs1 r161_low vss sky130_fd_pr__nfet_01v8 w=75 l=20 ad=21.75 as=21.75 pd=150.58 ps=150.58
-xr161b r161_low rs1 vss vss sky130_fd_pr__nfet_01v8 w=75 l=20 ad=21.75 as=21.75 pd=150.58 ps=150.58
-xr261 vcasn1 rs1 r261_low vss sky130_fd_pr__nfet_01v8 w=75 l=20 ad=21.75 as=21.75 pd=150.58 ps=150.58
-xr261b r261_low rs1 vss vss sky130_fd_pr__nfet_01v8 w=75 l=20 ad=21.75 as=21.75 pd=150.58 ps=150.58
+xr161 rs1 rs1 r161_1 vss sky130_fd_pr__nfet_01v8 w=37.5 l=20 ad=10.9 as=10.9 pd=75.6 ps=75.6
+xr161c r161_1 rs1 r161_2 vss sky130_fd_pr__nfet_01v8 w=37.5 l=20 ad=10.9 as=10.9 pd=75.6 ps=75.6
+xr161d r161_2 rs1 r161_low vss sky130_fd_pr__nfet_01v8 w=37.5 l=20 ad=10.9 as=10.9 pd=75.6 ps=75.6
+xr161b r161_low rs1 vss vss sky130_fd_pr__nfet_01v8 w=37.5 l=20 ad=10.9 as=10.9 pd=75.6 ps=75.6
+xr261 vcasn1 rs1 r261_1 vss sky130_fd_pr__nfet_01v8 w=37.5 l=20 ad=10.9 as=10.9 pd=75.6 ps=75.6
+xr261c r261_1 rs1 r261_2 vss sky130_fd_pr__nfet_01v8 w=37.5 l=20 ad=10.9 as=10.9 pd=75.6 ps=75.6
+xr261d r261_2 rs1 r261_low vss sky130_fd_pr__nfet_01v8 w=37.5 l=20 ad=10.9 as=10.9 pd=75.6 ps=75.6
+xr261b r261_low rs1 vss vss sky130_fd_pr__nfet_01v8 w=37.5 l=20 ad=10.9 as=10.9 pd=75.6 ps=75.6
 * forty units in series give about 100 pA against the stack quarter
 xpi01_1 q_i01 pref pi01__1 vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpi01_2 pi01__1 pref pi01__2 vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -777,9 +777,12 @@ proc draw_rct {} {
 
 # one row of the series mirrors, mirrored about its centre
 proc transconductor::mirror_row {rowname x y order} {
-    set nets {
-        m16p {sp m16p_low} m16pb {m16p_low vss} m26p {np m26p_low} m26pb {m26p_low vss}
-        m16r {sr m16r_low} m16rb {m16r_low vss} m26r {nr m26r_low} m26rb {m26r_low vss}
+    set nets {}
+    foreach {mirror top} {m16p sp m16r sr m26p np m26r nr} {
+        dict set nets $mirror [list $top ${mirror}_1]
+        dict set nets ${mirror}c [list ${mirror}_1 ${mirror}_2]
+        dict set nets ${mirror}d [list ${mirror}_2 ${mirror}_low]
+        dict set nets ${mirror}b [list ${mirror}_low vss]
     }
     set nfet sky130_fd_pr__nfet_01v8
     set specs [list [list ${rowname}_d0 $nfet 75 20 1 {vss vss}]]
@@ -815,18 +818,23 @@ proc draw_rct_matched {} {
         set nfet sky130_fd_pr__nfet_01v8
         set pfet sky130_fd_pr__pfet_01v8
         set native sky130_fd_pr__nfet_03v3_nvt
-        set lows {m16p_low m16r_low m26p_low m26r_low}
+        set lows {}
+        foreach mirror {m16p m16r m26p m26r} {
+            lappend lows ${mirror}_1 ${mirror}_2 ${mirror}_low
+        }
         set mirror_nets [concat {sp sr np nr} $lows]
 
         set xvdd 1.0
         array set xtrunk {ib 2.5 vcasn 4.0 vcasp 5.5 inp 7.0 inr 8.5}
         set ringx0 10.5
-        set xrow 19.0
+        set xrow 24.2
 
         # series mirrors in four rows, rows one and four and rows two and three mirrored, so
         # that every device has its centroid at the array's centre
-        set first {m16p m26r m16pb m26rb m26pb m16rb m26p m16r}
-        set second {m16r m26p m16rb m26pb m26rb m16pb m26r m16p}
+        # each mirror is a chain of four devices of two units, the upper two in rows one and
+        # four and the lower two in rows two and three
+        set first {m16p m26r m16pc m26rc m26pc m16rc m26p m16r}
+        set second {m16rd m26pd m16rb m26pb m26rb m16pb m26rd m16pd}
         set y 4.5
         set right [mirror_row rowm1 $xrow $y $first]
         set top [row_top [members rowm1]]
