@@ -49,7 +49,7 @@ Each entry is a failure met while designing, with its cause and its fix.
 
 The table gives 4.96 mV a cell and 7.02 mV at the output at tt (rct_offset bench, nominal, schematic cell, commit after 0ac73ea with the +/-5 mV steps). At ss_cold the output reads 6.98 mV and at ff_hot 8.94 mV, where M15's share grows to 2.99 mV and M27's and M28's to 2.81 mV, so ff_hot misses the 8 mV budget (signoff/pending). The cal bench over eight seeds a corner gave 4.7 (tt), 4.6 (ss_cold) and 5.9 mV (ff_hot) of untrimmed sigma on the schematic core, with final codes from 54 to 94.
 
-**Headroom of the first resized cell.** A wide M15 at the same 330 pA sits so deep in weak inversion that its gate-source voltage is near zero, so vcasn1 fell to about 0.17 V and M36 (800/4, on the same gate line) left M26's drain at 70 mV. Gm came out 16% low, A near 100 and the systematic offset -3 mV a cell. M16 and M26 are now series pairs of 300/20, which lifts sp to 0.188 V, and M36 is 4000/0.5, which puts np within 11 mV of sp. An M36 equal to M15 gave A = 43, because at l = 0.15 um the drain voltage moves its threshold and splits np from nr by 13 mV.
+**Headroom of the first resized cell.** A wide M15 at the same 330 pA sits so deep in weak inversion that its gate-source voltage is near zero, so vcasn1 fell to about 0.17 V and M36 (800/4, on the same gate line) left M26's drain at 70 mV. Gm came out 16% low, A near 100 and the systematic offset -3 mV a cell. M16 and M26 are now series pairs of 300/20, which lifts sp to 0.188 V, and M36 is 4000/0.5, which puts np within 11 mV of sp. M16 and M26 later became chains of four 150/20 (below, under offset and gain at ff_hot). An M36 equal to M15 gave A = 43, because at l = 0.15 um the drain voltage moves its threshold and splits np from nr by 13 mV.
 
 **Shared replica.** Gm2 on the small cell's vcasn would draw about six times its current with the wide M15, and a small cell with the same wide M15 and a single 150/20 mirror ran 4% less current than the series pair on the same replica (a series pair in weak inversion is not one device of twice the length). Gm1 and Gm2 therefore share vcasn1, whose replica is a quarter of rct_matched with the same series pairs. ib_gm2 was raised from 1 nA to 10 nA, because Gm2's followers at 2 nA would sit about 78 mV away from the replica's level shift, about 0.45 dB of DC gain.
 
@@ -60,6 +60,27 @@ The table gives 4.96 mV a cell and 7.02 mV at the output at tt (rct_offset bench
 **Block figures below the solver's resolution.** At the shared tolerances an operating point resolves the held output's current to about 7 fA. The offset contribution deck stepped each threshold and the input by 1 mV, about 185 fA at Gm1's 185 pA/V, so every sensitivity came out in steps of 4% and Gm read 184.74 pA/V at all three corners (against 190 and 158 pA/V from the sweep at tt and ff_hot). The steps are now +/-5 mV with a central difference, which cancels the curvature, and Gm agrees with the sweep within 2%. The rct bench's output resistance came from a +/-0.1 V dc sweep of the held output, in which the current moved by less than the sweep resolves at ss_cold (division by zero), and the held source's own ac current is resolved only to about 1.4e-14 S as well. It is now read at 0.1 mHz as the division between a 10 GOhm hold resistor and the output, and gives 2.88, 3.08 and 1.15 TOhm, an open-loop gain of 544, 657 and 179 at tt, ss_cold and ff_hot, close to the model bench's 531, 646 and 180 (runs outside CI on the commit after 0ac73ea). The model bench reads its output conductance from the held source's ac current and keeps that 4% step at tt.
 
 **Newton with two wide cells.** With two matched cells in one deck Newton's method failed or landed on false points with the bias collapsed. The block benches that hold them start from a short power-up transient (optran), and the model bench and the replica loop bench give every node 1 POhm to ground (1 fA at 1 V against 330 pA stacks), which clears the singular matrices that stopped them at ff_hot and ss_cold.
+
+**Offset and gain at ff_hot.** On commit 4a817a7 the cell missed three rows at ff_hot alone: the output offset sigma (8.94 mV against 8), the systematic offset (5.96 mV against 3) and the open-loop gain (179.7 against 300). Operating points of the rct bench's circuit at ff_hot (runs outside CI on copies of the deck) show two causes beside the low vcasn1. First, the PMOS mirror carries 418 pA while M26 carries 322 pA, because the junctions of the 4000 um wide M36 on np and pgate leak about 96 pA at 60 C, and M27's and M28's offset per millivolt of threshold grows with that current (74 against 52 at tt). Second, M15's share is its own gm/gds over the follower's gain, and at ff_hot the follower holds tp at 1.08 V, where M15's drain-induced barrier lowering is weaker. A lone 12000/0.15 device at ff_hot gives a gm/gds of 18.2 at 0.59 V from drain to source and 24.5 at 0.97 V. M15 also carries 457 pA, of which 137 pA leaks from sp through the junctions there, mostly M15's own source, which lowers Gm.
+
+Three attempts were run on the schematic cell with the block benches (`signoff sim signoff/residual_monitor.toml rct rct_offset --corner ff_hot,tt,ss_cold`), each on commit 4a817a7 with the cell, the replica and the two decks edited. Gm, the systematic offset, the open-loop gain (read through the 10 GOhm division) and the stack current come from the rct bench, the sigma from the rct_offset bench. Each entry gives tt, ss_cold and ff_hot.
+
+| attempt | Gm (pA/V) | output offset sigma (mV) | systematic offset (mV) | open-loop gain | stack current (pA) |
+|---|---|---|---|---|---|
+| none (4a817a7) | 188.9, 213.4, 155.6 | 7.02, 6.98, 8.94 | 1.10, 0.15, 5.96 | 544, 657, 179 | 326.6, 334.2, 320.4 |
+| 1: M36 at 2000/1 on vcasn | 189.2, 212.9, 160.2 | 7.13, 6.93, 8.47 | 0.80, 0.13, 2.35 | 771, 795, 467 | 326.7, 334.4, 320.4 |
+| 2: M16 and M26 as chains of four 150/20 | 199.9, 224.9, 162.7 | 6.79, 6.71, 8.50 | 0.60, 0.70, 2.47 | 851, 910, 475 | 327.8, 336.4, 315.2 |
+| 3: both, with M36 at 1000/1 | 201.2, 223.1, 161.5 | 6.79, 6.73, 8.07 | 0.58, 0.11, 2.40 | 991, 1035, 475 | 327.8, 336.9, 315.2 |
+
+The first row's sigma at tt and ss_cold is the entry above. The bench's supply current, bias included, moved by less than 0.2 nA in every attempt (113.7, 112.1 and 116.0 nA before them, in operating points of the same decks), since no attempt adds a branch.
+
+Attempt 1 puts the gates of M36p and M36r on a port of their own, tied in the biquad to vcasn, which sits 84 to 89 mV above vcasn1 at every corner. M36 is cut to half the width at twice the length, which halves its junctions. np and nr rise by 35 mV at ff_hot, M26 saturates, and the systematic offset and the gain are met at every corner. The sigma falls only to 8.47 mV, because M15's share does not move. It costs a port on rct_matched, a track in the drawn core, and a port that the model bench does not know, and it is not drawn.
+
+Attempt 2 draws M16 and M26 each as four 150/20 devices in series, the same 12000 um2, and the vcasn1 replica's pairs as chains of four 37.5/20. The chain needs about 50 mV more gate voltage, so sp rises to 0.24 V at tt and 0.17 V at ff_hot, and vcasn1, np and nr follow it (nr 0.18 V at ff_hot against 0.13 V). M15 sees more source voltage and less drain voltage, so its gm/gds falls and Gm rises by 4.6 to 5.8%, inside the 10% that the filter's corner allows. The systematic offset and the gain are met at every corner, with no new port. This attempt is drawn: each chain device is two 75/20 units, the upper two of each chain in rows one and four of the mirror array and the lower two in rows two and three, and rct_matched widens by 5.2 um for the links of the twelve nets inside the chains. The core measures 0.735 mm2, and a run of signoff/biquad.toml outside CI passes DRC in Magic and the KLayout deck, LVS (104 devices after the merge), and corner_frequency with 0.816, 0.814 and 0.706 Hz at tt, ss_cold and ff_hot. The model bench with this core extracted (`signoff sim signoff/residual_monitor.toml model --corner ff_hot,tt,ss_cold`, outside CI) reads 941, 923 and 474 for Gm1, so the least gain of the four transconductors is now rct's, 587, 642 and 287 (Gm3 and Gm4). Further runs outside CI with `signoff sim` on the same netlists read 76.1, 76.0 and 75.8 dB at 50 Hz (ac, core extracted), 0.003, 0.009 and 0.004 mV after 4 s (start), 1.70, 1.54 and 1.34 mV of pulse rejection (rect, Gm1 on its schematic cell) and at least 87.5 deg of replica loop margin (bias_loop). The calibration bench at ff_hot over its eight seeds (core extracted) leaves at most 1.19 mV after the search, with -14.4 to +18.2 mV before the trim (sigma 9.2 mV, against 11.0 mV in the CI run of commit 2557e58) and final codes 32 to 103, and its nominal run reads 0.87 mV before the trim, against 6.01 mV before the chains. The DC gain bench at ff_hot over the same seeds reads -0.14 to +0.06 dB. The calibration and DC gain benches at tt and ss_cold, the tracking and noise benches were not rerun. The change is kept in commit d211594.
+
+Attempt 3 adds attempt 1 to attempt 2 with M36 at 1000/1, a quarter of its junctions, which cuts the mirror's leakage current further. In its operating point at ff_hot np and nr sit at 0.15 V, the mirror carries 342 pA against M26's 315 pA, and M27's and M28's share falls from 2.65 to 2.25 mV. The sigma reads 8.07 mV, the best of the three and still 0.07 mV over the budget, with the systematic offset and the gain met at every corner. It carries the port of attempt 1 and is not drawn.
+
+In every attempt M15's share stays between 2.85 and 2.95 mV a side at ff_hot, so what remains lies in M15's drain voltage (the followers' level shift) or in more area for M27 and M28. Neither has been tried.
 
 ## Bias
 
