@@ -37,29 +37,29 @@ The bias reference copies are cascoded from vcm, so every bias current needs vcm
 
 ## Results
 
-Every figure below comes from the clean-clone run of .ci/run on commit 2557e58 (`signoff run` on signoff/residual_monitor.toml and signoff/biquad.toml), unless the row names another run. The biquad core in those runs is the one extracted from its layout, with Magic's fingers merged back into the schematic's devices (`make extracted`), and the other blocks are schematics. signoff's own tables call such a run "on the schematic", because bias, trim_dac, buffer, comparator and tgate are schematics. Eight fixed mismatch seeds run at each corner where a row asks for samples. The run took 9 min 16 s of wall time and 49.6 CPU minutes on 8 cores (user and system time of .ci/run and its children, /usr/bin/time). It ended SIGNOFF OPEN on residual_monitor, whose only open row is transconductor_gain, and SIGNOFF PASS on biquad, with pytest 153 passed. One calibration run took 35 to 48 s of ngspice analysis time and one tracking run 59 to 64 s. A second clean-clone run on commit 5589a7a, whose circuits and drawn geometry are those of 2557e58, printed the same figures, with pytest 155 passed, in 12 min 25 s and 65.4 CPU minutes, so the CPU time of one piece of work varies by about a third between runs on this machine.
+Every figure below comes from the clean-clone run of .ci/run on commit 023cae5 (`signoff run` on signoff/residual_monitor.toml and signoff/biquad.toml, with an empty HOME), unless the row names another run. The biquad core in that run is the one extracted from its layout, with Magic's fingers merged back into the schematic's devices (`make extracted`), and the other blocks are schematics. signoff's own tables call such a run "on the schematic", because bias, trim_dac, buffer, comparator and tgate are schematics. Eight fixed mismatch seeds run at each corner where a row asks for samples. The run took 17 min 16 s of wall time and 72.8 CPU minutes on 8 cores (user and system time of .ci/run and its children, /usr/bin/time), shared with other work on the machine. It ended SIGNOFF OPEN on residual_monitor, whose open rows are transconductor_gain and transconductor_offset_sigma, both in signoff/pending, and SIGNOFF PASS on biquad, with pytest 171 passed. The commits after 023cae5 change documents only.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| offset after calibration (8 seeds, worst) | at most 3 mV | 1.19 | 1.34 | 1.29 | met; the 1 mV stretch row is missed |
-| offset before trim (8 seeds, least to greatest; sigma) | reported | -16.3 to +10.8; 8.9 | -16.2 to +10.8; 8.9 | -14.3 to +18.6; 11.0 | final codes 30 to 107, none at a rail |
+| offset after calibration (8 seeds, worst) | at most 3 mV | 1.21 | 1.09 | 1.28 | met; the 1 mV stretch row is missed |
+| offset before trim (8 seeds, least to greatest; sigma) | reported | -12.8 to +13.9; 7.9 | -12.2 to +14.4; 7.8 | -14.5 to +18.7; 9.3 | final codes 32 to 104, none at a rail |
 | calibration time | at most 30 s | 25.8 | 25.8 | 25.8 | met |
-| tracking error, whole circuit | at most 6 mV | 1.28 | 1.17 | 2.18 | met |
+| tracking error, whole circuit | at most 6 mV | 1.32 | 1.75 | 2.73 | met |
 | supply current while tracking | at most 0.5 uA | 0.336 | | | met |
-| pulse rejection, first transconductor (schematic cell) | at most 2 mV | 1.58 | 1.73 | 1.03 | met |
-| corner frequency | 0.4 to 2.5 Hz | 0.769 | 0.777 | 0.680 | met |
-| attenuation at 50 Hz | at least 45 dB | 76.4 | 76.3 | 76.0 | met |
-| DC gain over +/-200 mV (8 seeds, least and greatest) | -1 to +1 dB | -0.09, +0.04 | -0.06, +0.04 | -0.18, -0.01 | met |
+| pulse rejection, first transconductor (schematic cell) | at most 2 mV | 1.70 | 1.54 | 1.34 | met |
+| corner frequency | 0.4 to 2.5 Hz | 0.817 | 0.815 | 0.705 | met |
+| attenuation at 50 Hz | at least 45 dB | 76.1 | 76.0 | 75.8 | met |
+| DC gain over +/-200 mV (8 seeds, least and greatest) | -1 to +1 dB | -0.07, +0.05 | -0.07, +0.05 | -0.11, +0.08 | met |
 | buffer phase margin, 5 pF and the comparator branch | at least 55 deg | 67.2 | 67.1 | 67.0 | met |
-| replica loop phase margin, lesser loop | at least 45 deg | 88.1 | 88.0 | 90.3 | met |
-| noise 0.05 to 5 Hz (.noise estimate) | at most 2 mVrms (stretch) | 2.46 | 2.23 | 3.39 | stretch, unmet |
-| model against transistors, f3db | at most 10% | 5.3 | 4.7 | 1.7 | met |
+| replica loop phase margin, lesser loop | at least 45 deg | 87.5 | 87.5 | 88.2 | met |
+| noise 0.05 to 5 Hz (.noise estimate) | at most 2 mVrms (stretch) | 2.31 | 2.12 | 3.24 | stretch, unmet |
+| model against transistors, f3db | at most 10% | 5.4 | 4.7 | 2.3 | met |
 | controller bench failures, unknown outputs | 0 | 0, 0 | | | met |
 | controller flow: route violations, slack slow, slack fast | 0, at least 0 ns | 0, 1.52 ns, 0.18 ns | | | met |
 
-The untrimmed offset's spread is larger than in the last run on the schematic core (sigma 4.7, 4.6 and 5.9 mV over the same seeds on commit cc799f6). The block bench gives 7.28 mV at the output (benches/rct_offset.sp), and eight seeds give a sigma only to about +/-25%, so both runs lie within the spread of the estimate. The pulse rejection row runs Gm1 alone on its schematic cell. With the drawn junction areas and Gm1's extracted wire capacitance typed into the cell, the layout review's run outside CI on commit da8a110 read 1.46, 1.62 and 1.24 mV. The figure creeps up as the tolerances tighten: at reltol 1e-5 and abstol 1e-16 (runs outside CI on commit 9f3875e) it reads 1.74, 1.89 and 1.26 mV, still within 2 mV (doc/design_notes.md, signoff/pending).
+The untrimmed offset's spread over the eight seeds (7.9, 7.8 and 9.3 mV) agrees with the block bench's estimate from each device's threshold sigma (6.8, 6.7 and 8.5 mV, rows below), within the +/-25% to which eight seeds give a sigma. The pulse rejection row runs Gm1 alone on its schematic cell. With the drawn junction areas and Gm1's extracted wire capacitance typed into the cell, the layout review's run outside CI on commit da8a110 read 1.46, 1.62 and 1.24 mV. The figure creeps up as the tolerances tighten: at reltol 1e-5 and abstol 1e-16 (runs outside CI on commit 9f3875e, before the chains of four in rct_matched) it read 1.74, 1.89 and 1.26 mV, still within 2 mV (doc/design_notes.md, signoff/pending).
 
-The project adds rows of its own for the blocks and the power-up order, held at every corner:
+The project adds rows of its own for the blocks and the power-up order, held at every corner in the same run:
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -67,35 +67,35 @@ The project adds rows of its own for the blocks and the power-up order, held at 
 | comparator output flips during reset | 0 | 0 | 0 | 0 | met |
 | trim DAC worst DNL | at most 0.5 LSB | 0.01 | 0.05 | 0.06 | met |
 | bias output error, worst of six | at most 10% | 2.0 | 0.8 | 3.2 | met |
-| filter start from x = y = 0 V, y after 4 s | at most 1 mV | 0.010 | 0.003 | 0.033 | met |
-| least open-loop gain of the four transconductors | at least 300 | 531 | 646 | 180 | pending at ff_hot |
-| offset after calibration, vcm within 1 mV 0.98 s after the supply | at most 3 mV | 0.12 | 0.03 | 0.19 | met |
+| filter start from x = y = 0 V, y after 4 s | at most 1 mV | 0.005 | 0.019 | 0.025 | met |
+| least open-loop gain of the four transconductors | at least 300 | 587 | 642 | 287 | pending at ff_hot (rct, Gm3 and Gm4) |
+| untrimmed output offset sigma of Gm1 and Gm2, by contribution | at most 8 mV | 6.79 | 6.71 | 8.50 | pending at ff_hot |
+| systematic output offset of Gm1 and Gm2 | at most 3 mV | 0.60 | 0.70 | 2.47 | met |
+| offset after calibration, vcm within 1 mV 0.98 s after the supply | at most 3 mV | 0.20 | 0.25 | 0.13 | met |
 | calibration time in the same run | at most 30 s | 25.8 | 25.8 | 25.8 | met |
 
-The last two rows come from the cal_vcm_late bench, in which vcm rises through 10 kOhm and 10 uF from 0.3 s after the supply and rst_n rises at 1.2 s, 0.22 s after vcm is within 1 mV of its final value. They are nominal runs with the core extracted, made with `signoff sim signoff/residual_monitor.toml cal_vcm_late` on commit 24948d9 outside CI, and the mismatch samples stay with the cal bench. Every bias output there is within 1 mV of its working point 0.43 to 0.51 s after vcm passes 0.55 V.
+The two offset rows come from benches/rct_offset.sp and benches/rct.sp on the schematic Gm1 cell with its bias; the 8 and 3 mV budgets keep three sigma and the systematic part inside the trim DAC's reach. The last two rows come from the cal_vcm_late bench, in which vcm rises through 10 kOhm and 10 uF from 0.3 s after the supply and rst_n rises at 1.2 s, 0.22 s after vcm is within 1 mV of its final value; they are nominal runs with the core extracted, and the mismatch samples stay with the cal bench.
 
 Block figures from runs outside CI (schematic, nominal):
 
 | figure | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|
-| Gm1 cell (rct_matched): Gm (pA/V), open-loop gain, V_E (V) | 190, 890, 1.47 | | | benches/rct.sp with the 10 GOhm reference |
-| Gm1 cell untrimmed offset sigma by contribution (mV) | 5.15 a cell, 7.28 at the output | | | benches/rct_offset.sp |
 | DAC step fed by the circuit's own bias (mV) | 0.572 | 0.637 | 0.499 | benches/dac.sp |
 | DAC shift when cal falls (mV) | 0.282 | 0.313 | 0.248 | benches/dac.sp |
 
-The Python model (model/records.py, parameters from block runs at each corner and the extracted core's capacitance on x and y) runs 60 s pulse records with the imbalance stepped to +/-3.5% and +/-7%, and the calibration residual over 10,000 seeds with the comparator's offset and the filter's noise at each decision. Its untrimmed offset sigma is 11.0 mV, the largest of the cal bench's corners over eight seeds with the core extracted (8.9, 8.9 and 11.0 mV in the CI run above), and its comparator sigma is 0.58 mV, the largest of the comparator bench's corners over eight seeds (0.58, 0.58 and 0.57 mV, schematic). Eight seeds give each sigma to about +/-25%. The model takes the DAC's tt step (0.57 mV, a reach of about +/-36 mV) at every corner. The worst tracking error is 0.24, 0.27 and 0.20 mV at tt, ss_cold and ff_hot and the residual sigma 0.70, 0.70 and 0.71 mV. At that sigma 45 of the 10,000 seeds end at a code rail and 0.22% lie beyond 3 mV (worst 11.75 mV), and 11.1 to 11.9% lie beyond 1 mV. With the block bench's 7.28 mV the tt run ends no seed at a rail and none beyond 3 mV (worst 2.50 mV). These are `signoff sim` runs of model/records.py outside CI, on the netlists of commit 2557e58.
+The Python model (model/records.py, parameters from block runs at each corner and the extracted core's capacitance on x and y) runs 60 s pulse records with the imbalance stepped to +/-3.5% and +/-7%, and the calibration residual over 10,000 seeds with the comparator's offset and the filter's noise at each decision. Its untrimmed offset sigma is 11.0 mV, the largest of the cal bench's corners over eight seeds with the core extracted in the CI run on commit 2557e58 (8.9, 8.9 and 11.0 mV, against 7.9, 7.8 and 9.3 mV in the run above), and its comparator sigma is 0.58 mV, the largest of the comparator bench's corners over eight seeds (0.58, 0.58 and 0.57 mV, schematic). Eight seeds give each sigma to about +/-25%. The model takes the DAC's tt step (0.57 mV, a reach of about +/-36 mV) at every corner. The worst tracking error is 0.24, 0.27 and 0.20 mV at tt, ss_cold and ff_hot and the residual sigma 0.70, 0.70 and 0.71 mV. At that sigma 45 of the 10,000 seeds end at a code rail and 0.22% lie beyond 3 mV (worst 11.75 mV), and 11.1 to 11.9% lie beyond 1 mV. At 7.28 mV, the block bench's figure at tt before its steps were mended (doc/design_notes.md), the tt run ends no seed at a rail and none beyond 3 mV (worst 2.50 mV). These are `signoff sim` runs of model/records.py outside CI, on the netlists of commit 2557e58.
 
 The crossings of the ranges (ff at 1.62 V and 60 C, and process against passives at 1.8 V and 27 C) are tabled in doc/design_review.rst, and the tolerance-halving record is doc/tolerance_halving.md. Rows still open stand in signoff/pending, which CI prints at the end of every run.
 
 ## Layout
 
-The biquad core is drawn by layout/biquad.tcl and layout/transconductor.tcl from the PDK's device generators in Magic (`make layout`, which writes build/layout/biquad.gds). Every matched pair of Gm1 and Gm2 is interdigitated with dummies at the row ends, Gm1 and Gm2 sit side by side in one orientation, and C1 and C2 are one common-centroid array of 41 MIM units inside a ring of dummy units tied to vss. Gm3 stands over Gm4 in a column beside Gm2, and the MIM array lies over Gm1 and Gm2 below the routing channel, where its vss bottom plates form one met3 sheet between x and y and the cells' own wiring. Each side of a stack or cascode row has the same number of units, so the picoampere nodes sp and sr, np and nr carry equal junction areas, which at 60 C leak a few picoamperes a strip. ve and vt enter on their own tracks and reach only Gm1's pins, and each init switch's enable has an antenna diode. The core measures 0.726 mm2 (biquad.area_um2 7.263e5, a run of signoff/biquad.toml outside CI on commit ac19334), down from 1.21 mm2 before the compaction recorded in doc/design_notes.md. That is still over the 0.3 mm2 budget of the architecture, because the gates alone take 0.264 mm2, and the row stays open in signoff/pending.
+The biquad core is drawn by layout/biquad.tcl and layout/transconductor.tcl from the PDK's device generators in Magic (`make layout`, which writes build/layout/biquad.gds). Every matched pair of Gm1 and Gm2 is interdigitated with dummies at the row ends, Gm1 and Gm2 sit side by side in one orientation, and C1 and C2 are one common-centroid array of 41 MIM units inside a ring of dummy units tied to vss. Gm3 stands over Gm4 in a column beside Gm2, and the MIM array lies over Gm1 and Gm2 below the routing channel, where its vss bottom plates form one met3 sheet between x and y and the cells' own wiring. Each side of a stack or cascode row has the same number of units, so the picoampere nodes sp and sr, np and nr carry equal junction areas, which at 60 C leak a few picoamperes a strip. Every unit of the PMOS mirrors has its source on the same side. ve and vt enter on their own tracks and reach only Gm1's pins, and each init switch's enable has a 1.6 um square antenna diode. The core measures 0.735 mm2 (biquad.area_um2 7.353e5 in the CI run on commit 023cae5), down from 1.21 mm2 before the compaction recorded in doc/design_notes.md, and met5 over it must stay empty or at vss (doc/datasheet.md). That is still over the 0.3 mm2 budget of the architecture, because the gates alone take 0.264 mm2, and the row stays open in signoff/pending.
 
-`make extracted` runs `signoff extract` on the core and merges Magic's parallel fingers back into the schematic's 104 devices (tools/merge_fingers.py), keeping every wire capacitance. Both configurations simulate that netlist. signoff/biquad.toml holds the core's own checks: DRC in the KLayout deck and in Magic, LVS, capacitance extraction, corner_frequency with the core extracted and the other blocks as schematics, and the layout fault. On commit 2557e58 f3db reads 0.769, 0.777 and 0.680 Hz at tt, ss_cold and ff_hot, against 0.824, 0.821 and 0.762 Hz on the schematic core (clean-clone CI run, and the last CI run on the schematic core, commit cc799f6). On the compacted layout of commit ac19334 the same check reads 0.770, 0.771 and 0.680 Hz, the ac bench 75.9, 75.8 and 75.3 dB at 50 Hz, and the calibration bench at ff_hot at most 1.22 mV after the search over the eight seeds (runs outside CI). The Results above come from the layout before the compaction. Magic adds about 79 fF from each MIM unit's top plate to its bottom plate, so C1 and C2 extract 5.5% and 6.6% high, and at ff_hot the extracted junctions leak more, because Magic gives each finger the whole of both strips beside it (doc/design_notes.md). Magic's antenna check, run outside CI on the layout of commit 2557e58, reports no violation.
+`make extracted` runs `signoff extract` on the core and merges Magic's parallel fingers back into the schematic's 104 devices (tools/merge_fingers.py), keeping every wire capacitance. Both configurations simulate that netlist. signoff/biquad.toml holds the core's own checks: DRC in the KLayout deck and in Magic, LVS, capacitance extraction, corner_frequency with the core extracted and the other blocks as schematics, and the layout fault. In the CI run on commit 023cae5 f3db reads 0.817, 0.815 and 0.705 Hz at tt, ss_cold and ff_hot. On commit 2557e58, before the compaction and the chains of four in rct_matched, it read 0.769, 0.777 and 0.680 Hz, against 0.824, 0.821 and 0.762 Hz on the schematic core of commit cc799f6. Magic adds about 79 fF from each MIM unit's top plate to its bottom plate, so C1 and C2 extract 5.5% and 6.6% high, and at ff_hot the extracted junctions leak more, because Magic gives each finger the whole of both strips beside it (doc/design_notes.md). Magic's antenna check reports no violation, but it counts any loose diffusion as a tie-down, so the init track's ratio (4360 on met3 after the compaction) was checked by hand against the kit's table, which the 5.12 um2 of diode on that net lifts to about 4650 (doc/design_review.rst, L16).
 
 ## Planted faults
 
-Each fault is a patch in tests/faults that signoff applies to a copy of the project, and each was caught in the clean-clone CI run on commit 2557e58.
+Each fault is a patch in tests/faults that signoff applies to a copy of the project, and each was caught in the clean-clone CI run on commit 023cae5.
 
 | fault | slip | caught by |
 |---|---|---|
