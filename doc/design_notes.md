@@ -47,7 +47,7 @@ Each entry is a failure met while designing, with its cause and its fix.
 | M16, upper and lower, each side | 300/20 | 0.042 | 10.1, 8.8 | 0.42, 0.37 |
 | sinks, M36, M37, M38 | | | | below 0.21 each |
 
-The table gives 4.96 mV a cell and 7.02 mV at the output at tt (rct_offset bench, nominal, schematic cell, commit after 0ac73ea with the +/-5 mV steps). At ss_cold the output reads 6.98 mV and at ff_hot 8.94 mV, where M15's share grows to 2.99 mV and M27's and M28's to 2.81 mV, so ff_hot misses the 8 mV budget (signoff/pending). The cal bench over eight seeds a corner gave 4.7 (tt), 4.6 (ss_cold) and 5.9 mV (ff_hot) of untrimmed sigma on the schematic core, with final codes from 54 to 94.
+The table gives 4.96 mV a cell and 7.02 mV at the output at tt (rct_offset bench, nominal, schematic cell, commit 938ef5d with the +/-5 mV steps). At ss_cold the output reads 6.98 mV and at ff_hot 8.94 mV, where M15's share grows to 2.99 mV and M27's and M28's to 2.81 mV, so ff_hot misses the 8 mV budget (signoff/pending). The cal bench over eight seeds a corner gave 4.7 (tt), 4.6 (ss_cold) and 5.9 mV (ff_hot) of untrimmed sigma on the schematic core, with final codes from 54 to 94.
 
 **Headroom of the first resized cell.** A wide M15 at the same 330 pA sits so deep in weak inversion that its gate-source voltage is near zero, so vcasn1 fell to about 0.17 V and M36 (800/4, on the same gate line) left M26's drain at 70 mV. Gm came out 16% low, A near 100 and the systematic offset -3 mV a cell. M16 and M26 are now series pairs of 300/20, which lifts sp to 0.188 V, and M36 is 4000/0.5, which puts np within 11 mV of sp. M16 and M26 later became chains of four 150/20 (below, under offset and gain at ff_hot). An M36 equal to M15 gave A = 43, because at l = 0.15 um the drain voltage moves its threshold and splits np from nr by 13 mV.
 
@@ -57,7 +57,7 @@ The table gives 4.96 mV a cell and 7.02 mV at the output at tt (rct_offset bench
 
 **Open-loop gain at ff_hot.** rct_matched reads A = 180 at ff_hot (model bench block runs), against 532 at tt and 678 at ss_cold. The rct bench with the output swept by +/-0.1 V and each device's current read (schematic, nominal) splits the output conductance. At tt the NMOS side carries 280 fS and the PMOS side 17 fS. At ff_hot the NMOS side carries 722 fS, of which 454 fS is M26 seen through M36 and about 270 fS leaves M36's own drain, and the PMOS side 207 fS. nr moves 6.7 mV per volt of out at both corners, so M36 cascodes as well as at tt, but M26 itself is 68 pS at ff_hot against 44 pS at tt, because vcasn1 sits at 77 mV and holds nr at 0.133 V, where the upper device of the series pair is barely saturated. Three sizes of M36 were run at ff_hot: 2000/0.5 gave 195, 4000/1 gave 242 (nr moves 4.7 mV per volt) and 2000/2 gave 134, because the narrower, longer device needs more gate drive and pulls nr lower still. None reaches 300, since the limit is set by where vcasn1 puts nr, and raising vcasn1 moves the stack current that sets Gm1 and Gm2 and their offset, which is a redesign of the replica and the cell. M36 stays at 4000/0.5 as drawn. The DC gain rows, which this project row protects, hold at ff_hot (-0.16 dB worst over eight seeds). The row stays open with its best figure.
 
-**Block figures below the solver's resolution.** At the shared tolerances an operating point resolves the held output's current to about 7 fA. The offset contribution deck stepped each threshold and the input by 1 mV, about 185 fA at Gm1's 185 pA/V, so every sensitivity came out in steps of 4% and Gm read 184.74 pA/V at all three corners (against 190 and 158 pA/V from the sweep at tt and ff_hot). The steps are now +/-5 mV with a central difference, which cancels the curvature, and Gm agrees with the sweep within 2%. The rct bench's output resistance came from a +/-0.1 V dc sweep of the held output, in which the current moved by less than the sweep resolves at ss_cold (division by zero), and the held source's own ac current is resolved only to about 1.4e-14 S as well. It is now read at 0.1 mHz as the division between a 10 GOhm hold resistor and the output, and gives 2.88, 3.08 and 1.15 TOhm, an open-loop gain of 544, 657 and 179 at tt, ss_cold and ff_hot, close to the model bench's 531, 646 and 180 (runs outside CI on the commit after 0ac73ea). The model bench reads its output conductance from the held source's ac current and keeps that 4% step at tt.
+**Block figures below the solver's resolution.** At the shared tolerances an operating point resolves the held output's current to about 7 fA. The offset contribution deck stepped each threshold and the input by 1 mV, about 185 fA at Gm1's 185 pA/V, so every sensitivity came out in steps of 4% and Gm read 184.74 pA/V at all three corners (against 190 and 158 pA/V from the sweep at tt and ff_hot). The steps are now +/-5 mV with a central difference, which cancels the curvature, and Gm agrees with the sweep within 2%. The rct bench's output resistance came from a +/-0.1 V dc sweep of the held output, in which the current moved by less than the sweep resolves at ss_cold (division by zero), and the held source's own ac current is resolved only to about 1.4e-14 S as well. It is now read at 0.1 mHz as the division between a 10 GOhm hold resistor and the output, and gives 2.88, 3.08 and 1.15 TOhm, an open-loop gain of 544, 657 and 179 at tt, ss_cold and ff_hot, close to the model bench's 531, 646 and 180 (runs outside CI on commit 938ef5d). The model bench reads its output conductance from the held source's ac current and keeps that 4% step at tt.
 
 **Newton with two wide cells.** With two matched cells in one deck Newton's method failed or landed on false points with the bias collapsed. The block benches that hold them start from a short power-up transient (optran), and the model bench and the replica loop bench give every node 1 POhm to ground (1 fA at 1 V against 330 pA stacks), which clears the singular matrices that stopped them at ff_hot and ss_cold.
 
@@ -134,7 +134,7 @@ On that copy signoff/biquad.toml passed (DRC, LVS, extraction, corner_frequency 
 
 The model's margin became thin. Its f3db sat 9.5% low at tt, and leaving out the 2.08 and 1.23 pF of wiring that it adds on x and y would bring it within 1.4%, so part of that wiring may be counted twice, which weighs more against the smaller capacitors. The cause is not isolated. Gm1, Gm2 and their bias are unchanged, and the model bench's open-loop gain reads as before (530.7, 645.6 and 179.7), so the untrimmed offset spread (rct_offset bench) and pulse rejection (rect bench) were not rerun. The noise that reaches vout from 0.05 to 5 Hz rose from 0.28 to 0.38 mV at tt and from 0.33 to 0.45 mV at ff_hot, since the filter passes a wider band, and the comparator decides on that noise during calibration.
 
-Attempt 3 is not taken. It meets the stretch row by moving the corner of what is specified as a 1 Hz low-pass to 1.6 Hz, it leaves the locked model_agreement row at 9.5% against 10% with the cause of the model's low f3db unknown, and it gives the comparator a third more noise. The route that keeps the corner scales Gm3 and Gm4 by a factor k together with C2, which leaves f0 and Q unchanged and lowers the figure by the square root of k, so ff_hot's 3.39 mV needs k of about 3.5: a stack current of about 1.1 nA a side in each of the two cells and C2 near 88 pF, about 40 more MIM units. A fourth attempt tried it on the schematic core with k = 3 (three rct instances for each of Gm3 and Gm4, their bias at 3 nA from six quarter units each, C2 at 42 units), in a copy of the cells on the commit that adds the review rows L16 to L22 (`signoff sim` on a copy of the configuration, noise and ac benches). The input noise fell to 1.37 mV at tt and 1.82 mV at ff_hot, as the square root of k predicts (1.33 and 1.79), while f3db stayed at 0.824 and 0.764 Hz and the 50 Hz attenuation at 71.9 and 70.6 dB. With the core extracted the first cut read 9% above its schematic at ff_hot, which would leave about 1.98 mV, so k = 4 is the least safe choice. It would add six rct cells (about 0.45 mm2 at the present rct's 0.074 mm2) and 42 MIM units to the core, and about 35 nA of supply current by hand, and has not been drawn, so the row stays open with the first cut's figures.
+Attempt 3 is not taken. It meets the stretch row by moving the corner of what is specified as a 1 Hz low-pass to 1.6 Hz, it leaves the locked model_agreement row at 9.5% against 10% with the cause of the model's low f3db unknown, and it gives the comparator a third more noise. The route that keeps the corner scales Gm3 and Gm4 by a factor k together with C2, which leaves f0 and Q unchanged and lowers the figure by the square root of k, so ff_hot's 3.39 mV needs k of about 3.5: a stack current of about 1.1 nA a side in each of the two cells and C2 near 88 pF, about 40 more MIM units. A fourth attempt tried it on the schematic core with k = 3 (three rct instances for each of Gm3 and Gm4, their bias at 3 nA from six quarter units each, C2 at 42 units), in a copy of the cells of commit 8fea4dc, before the chains of four in rct_matched (`signoff sim` on a copy of the configuration, noise and ac benches). The input noise fell to 1.37 mV at tt and 1.82 mV at ff_hot, as the square root of k predicts (1.33 and 1.79), while f3db stayed at 0.824 and 0.764 Hz and the 50 Hz attenuation at 71.9 and 70.6 dB. With the core extracted the first cut read 9% above its schematic at ff_hot, which would leave about 1.98 mV, so k = 4 is the least safe choice. It would add six rct cells (about 0.45 mm2 at the present rct's 0.074 mm2) and 42 MIM units to the core, and about 35 nA of supply current by hand, and has not been drawn, so the row stays open with the first cut's figures.
 
 ## Simulator settings
 
@@ -146,7 +146,7 @@ Attempt 3 is not taken. It meets the stretch row by moving the corner of what is
 
 **DC gain against the length of the start.** A 1 s power-up start in place of 2 s, tried to save CPU time, moved the DC gain of the continuation over the 24 seeds from -0.16..+0.05 dB to -0.60..+0.42 dB. A unique DC solution would not depend on where Newton starts, so the continuation lands on slightly different points. The bench keeps the 2 s start, whose figures agree with the AC bench's gain at 1 mHz, and the cause is open. With the core extracted the same comparison over the eight tt seeds gave -0.087 to +0.039 dB for the 2 s start and -0.97 to +0.37 dB for a 1 s start, and setting reltol to 1e-6 for the .dc alone left the 1 s figures within 0.02 dB of where they were, so the sweep's own tolerance is not the cause (runs outside CI with copies of the dc deck).
 
-**Where the 1 s start goes wrong.** On tt seed 2 both sweeps were dumped node by node (copies of the dc deck outside CI, on the commit that adds the block rows). With the core extracted the 1 s start leaves y 98 mV from the 2 s start's value at the start point, 6.8 mV off at the first measured point and 2.8 to 3.1 mV off over the remaining seven, so the first segment reads -0.65 dB. Only x, y and the nodes they drive differ by more than 60 uV, and vt agrees within 7 uV. On the schematic core (+0.376 dB against +0.040 dB) Gm1's output currents agree within 20 fA between the sweeps and Gm2's differ by about 0.5 pA, and the drain currents into x sum to 1.8 pA at every point of the 1 s sweep against 2.3 pA in the 2 s sweep. One of the two sweeps therefore holds x out of balance by about 0.5 pA at points that ngspice accepted as converged. A higher iteration limit (itl2 = 1000, with nobypass) changed nothing, and reltol 1e-7 with vntol 1e-12 and abstol 1e-18 stopped the power-up transient itself. The 2 s start agrees with the ac bench's gain at 1 mHz and stays in the bench.
+**Where the 1 s start goes wrong.** On tt seed 2 both sweeps were dumped node by node (copies of the dc deck outside CI, on commit 938ef5d). With the core extracted the 1 s start leaves y 98 mV from the 2 s start's value at the start point, 6.8 mV off at the first measured point and 2.8 to 3.1 mV off over the remaining seven, so the first segment reads -0.65 dB. Only x, y and the nodes they drive differ by more than 60 uV, and vt agrees within 7 uV. On the schematic core (+0.376 dB against +0.040 dB) Gm1's output currents agree within 20 fA between the sweeps and Gm2's differ by about 0.5 pA, and the drain currents into x sum to 1.8 pA at every point of the 1 s sweep against 2.3 pA in the 2 s sweep. One of the two sweeps therefore holds x out of balance by about 0.5 pA at points that ngspice accepted as converged. A higher iteration limit (itl2 = 1000, with nobypass) changed nothing, and reltol 1e-7 with vntol 1e-12 and abstol 1e-18 stopped the power-up transient itself. The 2 s start agrees with the ac bench's gain at 1 mHz and stays in the bench.
 
 **Saturated solution at start-up.** From x = y = 0 V with init low the filter returns to its working point within 3 mV after 2 s and 0.03 mV after 4 s at all three corners (start bench), so the saturated solution is a start point of Newton's method and not a state of the circuit.
 
