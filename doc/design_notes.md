@@ -146,7 +146,7 @@ Attempt 3 is not taken. It meets the stretch row by moving the corner of what is
 
 **DC gain against the length of the start.** A 1 s power-up start in place of 2 s, tried to save CPU time, moved the DC gain of the continuation over the 24 seeds from -0.16..+0.05 dB to -0.60..+0.42 dB. A unique DC solution would not depend on where Newton starts, so the continuation lands on slightly different points. The bench keeps the 2 s start, whose figures agree with the AC bench's gain at 1 mHz, and the cause is open. With the core extracted the same comparison over the eight tt seeds gave -0.087 to +0.039 dB for the 2 s start and -0.97 to +0.37 dB for a 1 s start, and setting reltol to 1e-6 for the .dc alone left the 1 s figures within 0.02 dB of where they were, so the sweep's own tolerance is not the cause (runs outside CI with copies of the dc deck).
 
-**Where the 1 s start goes wrong.** On tt seed 2 both sweeps were dumped node by node (copies of the dc deck outside CI, on commit 938ef5d). With the core extracted the 1 s start leaves y 98 mV from the 2 s start's value at the start point, 6.8 mV off at the first measured point and 2.8 to 3.1 mV off over the remaining seven, so the first segment reads -0.65 dB. Only x, y and the nodes they drive differ by more than 60 uV, and vt agrees within 7 uV. On the schematic core (+0.376 dB against +0.040 dB) Gm1's output currents agree within 20 fA between the sweeps and Gm2's differ by about 0.5 pA, and the drain currents into x sum to 1.8 pA at every point of the 1 s sweep against 2.3 pA in the 2 s sweep. One of the two sweeps therefore holds x out of balance by about 0.5 pA at points that ngspice accepted as converged. A higher iteration limit (itl2 = 1000, with nobypass) changed nothing, and reltol 1e-7 with vntol 1e-12 and abstol 1e-18 stopped the power-up transient itself. The 2 s start agrees with the ac bench's gain at 1 mHz and stays in the bench.
+**Where the 1 s start goes wrong.** On tt seed 2 both sweeps were dumped node by node (copies of the dc deck outside CI). With the core extracted (commit 938ef5d) the 1 s start leaves y 98 mV from the 2 s start's value at the start point, 6.8 mV off at the first measured point and 2.8 to 3.1 mV off over the remaining seven, so the first segment reads -0.65 dB. Only x, y and the nodes they drive differ by more than 60 uV, and vt agrees within 7 uV. On the schematic core (commit 4a817a7, +0.376 dB against +0.040 dB) Gm1's output currents agree within 20 fA between the sweeps and Gm2's differ by about 0.5 pA, and the drain currents into x sum to 1.8 pA at every point of the 1 s sweep against 2.3 pA in the 2 s sweep. One of the two sweeps therefore holds x out of balance by about 0.5 pA at points that ngspice accepted as converged. A higher iteration limit (itl2 = 1000, with nobypass) changed nothing, and reltol 1e-7 with vntol 1e-12 and abstol 1e-18 stopped the power-up transient itself. The 2 s start agrees with the ac bench's gain at 1 mHz and stays in the bench.
 
 **Saturated solution at start-up.** From x = y = 0 V with init low the filter returns to its working point within 3 mV after 2 s and 0.03 mV after 4 s at all three corners (start bench), so the saturated solution is a start point of Newton's method and not a state of the circuit.
 
