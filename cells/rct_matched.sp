@@ -17,30 +17,31 @@ xfr vdd inr tr vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.9 nf=4 ad=7.25 as=14.5 
 * it sits deep in weak inversion with its vgs near zero, and its 1740 um2 of drain at tp is the price
 * m16 and m26 are each four 150/20 in series, 12000 um2, which lifts sp to about 0.24 V (0.17 V at ff_hot)
 * so that m26 stays saturated
+* each chain device is drawn as two separate 75/20 units with strips of their own, hence its areas
 xm15p tp vcasn sp vss sky130_fd_pr__nfet_01v8 w=12000 l=0.15 nf=120 ad=1740 as=1769 pd=12034.8 ps=12135.1
-xm16p sp sp m16p_1 vss sky130_fd_pr__nfet_01v8 w=150 l=20 nf=2 ad=21.75 as=43.5 pd=150.58 ps=301.16
-xm16pc m16p_1 sp m16p_2 vss sky130_fd_pr__nfet_01v8 w=150 l=20 nf=2 ad=21.75 as=43.5 pd=150.58 ps=301.16
-xm16pd m16p_2 sp m16p_low vss sky130_fd_pr__nfet_01v8 w=150 l=20 nf=2 ad=21.75 as=43.5 pd=150.58 ps=301.16
-xm16pb m16p_low sp vss vss sky130_fd_pr__nfet_01v8 w=150 l=20 nf=2 ad=21.75 as=43.5 pd=150.58 ps=301.16
+xm16p sp sp m16p_1 vss sky130_fd_pr__nfet_01v8 w=150 l=20 nf=2 ad=43.5 as=43.5 pd=301.16 ps=301.16
+xm16pc m16p_1 sp m16p_2 vss sky130_fd_pr__nfet_01v8 w=150 l=20 nf=2 ad=43.5 as=43.5 pd=301.16 ps=301.16
+xm16pd m16p_2 sp m16p_low vss sky130_fd_pr__nfet_01v8 w=150 l=20 nf=2 ad=43.5 as=43.5 pd=301.16 ps=301.16
+xm16pb m16p_low sp vss vss sky130_fd_pr__nfet_01v8 w=150 l=20 nf=2 ad=43.5 as=43.5 pd=301.16 ps=301.16
 xm15r tr vcasn sr vss sky130_fd_pr__nfet_01v8 w=12000 l=0.15 nf=120 ad=1740 as=1769 pd=12034.8 ps=12135.1
-xm16r sr sr m16r_1 vss sky130_fd_pr__nfet_01v8 w=150 l=20 nf=2 ad=21.75 as=43.5 pd=150.58 ps=301.16
-xm16rc m16r_1 sr m16r_2 vss sky130_fd_pr__nfet_01v8 w=150 l=20 nf=2 ad=21.75 as=43.5 pd=150.58 ps=301.16
-xm16rd m16r_2 sr m16r_low vss sky130_fd_pr__nfet_01v8 w=150 l=20 nf=2 ad=21.75 as=43.5 pd=150.58 ps=301.16
-xm16rb m16r_low sr vss vss sky130_fd_pr__nfet_01v8 w=150 l=20 nf=2 ad=21.75 as=43.5 pd=150.58 ps=301.16
+xm16r sr sr m16r_1 vss sky130_fd_pr__nfet_01v8 w=150 l=20 nf=2 ad=43.5 as=43.5 pd=301.16 ps=301.16
+xm16rc m16r_1 sr m16r_2 vss sky130_fd_pr__nfet_01v8 w=150 l=20 nf=2 ad=43.5 as=43.5 pd=301.16 ps=301.16
+xm16rd m16r_2 sr m16r_low vss sky130_fd_pr__nfet_01v8 w=150 l=20 nf=2 ad=43.5 as=43.5 pd=301.16 ps=301.16
+xm16rb m16r_low sr vss vss sky130_fd_pr__nfet_01v8 w=150 l=20 nf=2 ad=43.5 as=43.5 pd=301.16 ps=301.16
 
 * nmos mirrors
 * m36 is wide and short so that its vgs nearly matches m15's and np sits within 15 mV of sp
 * at l 0.5 it still cascodes m26 for an open-loop gain of 850 at tt and 475 at ff_hot
 * its junctions on np and pgate leak about 95 pA into the pmos mirror at ff_hot, which raises m27's and m28's offset share
-xm26p np sp m26p_1 vss sky130_fd_pr__nfet_01v8 w=150 l=20 nf=2 ad=21.75 as=43.5 pd=150.58 ps=301.16
-xm26pc m26p_1 sp m26p_2 vss sky130_fd_pr__nfet_01v8 w=150 l=20 nf=2 ad=21.75 as=43.5 pd=150.58 ps=301.16
-xm26pd m26p_2 sp m26p_low vss sky130_fd_pr__nfet_01v8 w=150 l=20 nf=2 ad=21.75 as=43.5 pd=150.58 ps=301.16
-xm26pb m26p_low sp vss vss sky130_fd_pr__nfet_01v8 w=150 l=20 nf=2 ad=21.75 as=43.5 pd=150.58 ps=301.16
+xm26p np sp m26p_1 vss sky130_fd_pr__nfet_01v8 w=150 l=20 nf=2 ad=43.5 as=43.5 pd=301.16 ps=301.16
+xm26pc m26p_1 sp m26p_2 vss sky130_fd_pr__nfet_01v8 w=150 l=20 nf=2 ad=43.5 as=43.5 pd=301.16 ps=301.16
+xm26pd m26p_2 sp m26p_low vss sky130_fd_pr__nfet_01v8 w=150 l=20 nf=2 ad=43.5 as=43.5 pd=301.16 ps=301.16
+xm26pb m26p_low sp vss vss sky130_fd_pr__nfet_01v8 w=150 l=20 nf=2 ad=43.5 as=43.5 pd=301.16 ps=301.16
 xm36p pgate vcasn np vss sky130_fd_pr__nfet_01v8 w=4000 l=0.5 nf=40 ad=580 as=609 pd=4011.6 ps=4212.2
-xm26r nr sr m26r_1 vss sky130_fd_pr__nfet_01v8 w=150 l=20 nf=2 ad=21.75 as=43.5 pd=150.58 ps=301.16
-xm26rc m26r_1 sr m26r_2 vss sky130_fd_pr__nfet_01v8 w=150 l=20 nf=2 ad=21.75 as=43.5 pd=150.58 ps=301.16
-xm26rd m26r_2 sr m26r_low vss sky130_fd_pr__nfet_01v8 w=150 l=20 nf=2 ad=21.75 as=43.5 pd=150.58 ps=301.16
-xm26rb m26r_low sr vss vss sky130_fd_pr__nfet_01v8 w=150 l=20 nf=2 ad=21.75 as=43.5 pd=150.58 ps=301.16
+xm26r nr sr m26r_1 vss sky130_fd_pr__nfet_01v8 w=150 l=20 nf=2 ad=43.5 as=43.5 pd=301.16 ps=301.16
+xm26rc m26r_1 sr m26r_2 vss sky130_fd_pr__nfet_01v8 w=150 l=20 nf=2 ad=43.5 as=43.5 pd=301.16 ps=301.16
+xm26rd m26r_2 sr m26r_low vss sky130_fd_pr__nfet_01v8 w=150 l=20 nf=2 ad=43.5 as=43.5 pd=301.16 ps=301.16
+xm26rb m26r_low sr vss vss sky130_fd_pr__nfet_01v8 w=150 l=20 nf=2 ad=43.5 as=43.5 pd=301.16 ps=301.16
 xm36r out vcasn nr vss sky130_fd_pr__nfet_01v8 w=4000 l=0.5 nf=40 ad=580 as=609 pd=4011.6 ps=4212.2
 
 * pmos mirror

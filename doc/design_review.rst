@@ -5,7 +5,7 @@ The plan was reviewed before design by reading and hand calculation (R1 to R13).
 
 The first cut was then read again as netlists and benches, with a clean-clone CI run (V rows). The repairs that followed changed the architecture (the matched transconductor for Gm1 and Gm2 on a shared vcasn1, the bias reference cascodes on vcm, the trim DAC's one-body load, the power-up start of the filter benches), and a reviewer with no part in them worked the cases in the A rows. Faults met while building the repairs are the N rows.
 
-The drawn core (L rows) was reviewed at commits da8a110 and 40a9ef6 by a reviewer with no part in drawing it, for matching, coupling from ve, leakage paths on the picoampere nodes and antennas, from the layout scripts, the GDS, Magic's extraction and its antenna check, and short runs on the schematic cells with drawn values typed in. L8 to L15 hold its findings together with the first CI run on the drawn core. The balanced unit rows, the antenna diodes and the corrected rct areas that followed were checked by LVS, DRC, the operating point at ff_hot and the clean-clone CI run on commit 2557e58, not by a second review. The compacted core (commits 25dbf9c to ac19334) was reviewed again by a reviewer with no part in it, from the scripts, the GDS, Magic's extraction and KLayout connectivity, with no simulation (L16 to L22); the larger diodes and the mirror orientation that followed were checked by DRC and LVS. The planted faults and the benches they exposed are the F rows. The B rows came from putting the transconductor's block benches under rows of their own and from the DC gain bench's start.
+The drawn core (L rows) was reviewed at commits da8a110 and 40a9ef6 by a reviewer with no part in drawing it, for matching, coupling from ve, leakage paths on the picoampere nodes and antennas, from the layout scripts, the GDS, Magic's extraction and its antenna check, and short runs on the schematic cells with drawn values typed in. L8 to L15 hold its findings together with the first CI run on the drawn core. The balanced unit rows, the antenna diodes and the corrected rct areas that followed were checked by LVS, DRC, the operating point at ff_hot and the clean-clone CI run on commit 2557e58, not by a second review. The compacted core (commits 25dbf9c to ac19334) was reviewed again by a reviewer with no part in it, from the scripts, the GDS, Magic's extraction and KLayout connectivity, with no simulation (L16 to L22); the larger diodes and the mirror orientation that followed were checked by DRC and LVS. The chains of four in rct_matched and its replica (commit d211594) were reviewed by a further reviewer with no part in them, by operating points at both extreme corners with the inputs at vcm +/- 230 mV, the block benches and rect at a tight tolerance (K1 to K6). The planted faults and the benches they exposed are the F rows. The B rows came from putting the transconductor's block benches under rows of their own and from the DC gain bench's start.
 
 .. list-table::
    :header-rows: 1
@@ -316,6 +316,36 @@ The drawn core (L rows) was reviewed at commits da8a110 and 40a9ef6 by a reviewe
      - low
      - The datasheet keeps met5 over the core empty or at vss.
      - Datasheet, layout section.
+   * - K1
+     - After the chains of four, rect at reltol 1e-5 and abstol 1e-16 reads 1.859 mV at tt and 1.909 mV at ss_cold against 2 mV, where CI reads 1.700 and 1.537, so the CI figure at ss_cold lies 0.37 mV low and the margin left is 0.09 mV. The chains raise sp, so M15's drain-source voltage falls on the negative pulse and Gm1 rectifies more.
+     - medium
+     - None yet: the row holds at the tight setting. More room between tp and sp (the followers' level shift) would restore margin.
+     - Reviewer's runs of the rect deck at both settings, outside CI on commit 023cae5; pending row tolerance.
+   * - K2
+     - The tolerance row argued from rect figures of the cell before the chains.
+     - low
+     - Renewed with the figures of K1.
+     - signoff/pending. Closed.
+   * - K3
+     - B2 still stated the ff_hot offsets before the chains.
+     - low
+     - B2 renewed.
+     - This table. Closed.
+   * - K4
+     - README and datasheet stated the area and picture of the layout before the chains (0.726 mm2).
+     - low
+     - Both state 0.735 mm2 from the CI run on commit 023cae5, with its picture.
+     - README, datasheet. Closed.
+   * - K5
+     - The chain devices carried the areas of a folded two-finger device (ad 21.75 um2) while each is drawn as two separate 75/20 units (43.5 um2), so the schematic cell leaked a quarter less at its midpoints at 60 C than the drawn one (systematic offset 2.47 against 2.39 mV at ff_hot).
+     - low
+     - Schematic areas set to the drawn ones.
+     - rct, rct_offset and rect in the final CI run. Closed.
+   * - K6
+     - The design notes described the vcasn1 replica with series pairs.
+     - low
+     - Notes say chains of four.
+     - doc/design_notes.md. Closed.
    * - F1
      - A strobe one cycle early passed the controller bench, whose comparator model decides at once.
      - medium
@@ -347,10 +377,10 @@ The drawn core (L rows) was reviewed at commits da8a110 and 40a9ef6 by a reviewe
      - Steps of +/-5 mV with a central difference; output resistance read at 0.1 mHz as the division between 10 GOhm and the output (benches/output_resistance.inc, tests/test_output_resistance.py). The model bench's own output conductance keeps a 4% step at tt.
      - rct and rct_offset benches at three corners under project rows. Closed.
    * - B2
-     - With the block benches under rows, Gm1's cell at ff_hot gives 8.94 mV of untrimmed sigma at the output against the 8 mV budget and 5.96 mV of systematic offset against 3 mV, both from vcasn1 at 77 mV. 3 sigma plus the systematic part (32.8 mV) reaches past the DAC's +/-32 mV at that corner.
+     - With the block benches under rows, Gm1's cell at ff_hot gave 8.94 mV of untrimmed sigma at the output against the 8 mV budget and 5.96 mV of systematic offset against 3 mV, both from vcasn1 at 77 mV. 3 sigma plus the systematic part (32.8 mV) reached past the DAC's +/-32 mV at that corner.
      - medium
-     - None yet; the offset after calibration holds over the eight seeds at every corner, and the model record puts 0.22% of parts beyond 3 mV at the cal bench's 11 mV sigma.
-     - Rows transconductor_offset_sigma and transconductor_systematic_offset, pending at ff_hot.
+     - M16 and M26 as chains of four 150/20 (commit d211594) lift sp, vcasn1 and nr by about 50 mV, so M26 saturates at ff_hot: systematic 2.47 mV, sigma 8.50 mV, 3 sigma plus systematic 28.0 mV. The sigma row stays open (M15 and the mirror's leakage-raised share, doc/design_notes.md).
+     - Rows transconductor_offset_sigma (pending at ff_hot) and transconductor_systematic_offset (met), CI on commit 023cae5.
    * - B3
      - A 1 s power-up start of the DC gain continuation left x out of balance by about 0.5 pA through the whole sweep (tt seed 2, up to 0.65 dB on one segment), with every point accepted as converged.
      - low

@@ -51,7 +51,7 @@ The table gives 4.96 mV a cell and 7.02 mV at the output at tt (rct_offset bench
 
 **Headroom of the first resized cell.** A wide M15 at the same 330 pA sits so deep in weak inversion that its gate-source voltage is near zero, so vcasn1 fell to about 0.17 V and M36 (800/4, on the same gate line) left M26's drain at 70 mV. Gm came out 16% low, A near 100 and the systematic offset -3 mV a cell. M16 and M26 are now series pairs of 300/20, which lifts sp to 0.188 V, and M36 is 4000/0.5, which puts np within 11 mV of sp. M16 and M26 later became chains of four 150/20 (below, under offset and gain at ff_hot). An M36 equal to M15 gave A = 43, because at l = 0.15 um the drain voltage moves its threshold and splits np from nr by 13 mV.
 
-**Shared replica.** Gm2 on the small cell's vcasn would draw about six times its current with the wide M15, and a small cell with the same wide M15 and a single 150/20 mirror ran 4% less current than the series pair on the same replica (a series pair in weak inversion is not one device of twice the length). Gm1 and Gm2 therefore share vcasn1, whose replica is a quarter of rct_matched with the same series pairs. ib_gm2 was raised from 1 nA to 10 nA, because Gm2's followers at 2 nA would sit about 78 mV away from the replica's level shift, about 0.45 dB of DC gain.
+**Shared replica.** Gm2 on the small cell's vcasn would draw about six times its current with the wide M15, and a small cell with the same wide M15 and a single 150/20 mirror ran 4% less current than the series pair on the same replica (a series pair in weak inversion is not one device of twice the length). Gm1 and Gm2 therefore share vcasn1, whose replica is a quarter of rct_matched with the same series chains (pairs at first, chains of four since the ff_hot offset work). ib_gm2 was raised from 1 nA to 10 nA, because Gm2's followers at 2 nA would sit about 78 mV away from the replica's level shift, about 0.45 dB of DC gain.
 
 **Pulse rejection of the wide cell.** Gm1's M15 has 2.9 pF of gate-drain overlap into vcasn1, and the first run read 1.95 mV at ss_cold against 2 mV. With Gm2 on vcasn1 in the rect bench as in the biquad and each run started from a power-up, it reads 1.58 (tt), 1.73 (ss_cold) and 1.03 mV (ff_hot). Three times the decoupling on vcasn1 (36 MIM units) moved tt by 0.01 mV and slowed vcasn1's start past 250 ms at ss_cold, so it stays at 12 units. A doubled follower current moved ss_cold from 1.95 to 1.66 mV in one run, at 40 nA of supply a cell, and is not taken.
 
