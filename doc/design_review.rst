@@ -317,7 +317,7 @@ The drawn core (L rows) was reviewed at commits da8a110 and 40a9ef6 by a reviewe
      - The datasheet keeps met5 over the core empty or at vss.
      - Datasheet, layout section.
    * - K1
-     - After the chains of four, rect at reltol 1e-5 and abstol 1e-16 reads 1.859 mV at tt and 1.909 mV at ss_cold against 2 mV, where CI reads 1.700 and 1.537, so the CI figure at ss_cold lies 0.37 mV low and the margin left is 0.09 mV. The chains raise sp, so M15's drain-source voltage falls on the negative pulse and Gm1 rectifies more.
+     - After the chains of four, rect at reltol 1e-5 and abstol 1e-16 reads 1.859 mV at tt and 1.909 mV at ss_cold against 2 mV, where CI read 1.700 and 1.537, so the CI figure at ss_cold lies 0.37 mV low and the margin left is 0.09 mV; a run at reltol 5e-6, stopped before its Gm step, put ss_cold near 1.93 mV. The chains raise sp, so M15's drain-source voltage falls on the negative pulse and Gm1 rectifies more.
      - medium
      - None yet: the row holds at the tight setting. More room between tp and sp (the followers' level shift) would restore margin.
      - Reviewer's runs of the rect deck at both settings, outside CI on commit 023cae5; pending row tolerance.
@@ -340,7 +340,7 @@ The drawn core (L rows) was reviewed at commits da8a110 and 40a9ef6 by a reviewe
      - The chain devices carried the areas of a folded two-finger device (ad 21.75 um2) while each is drawn as two separate 75/20 units (43.5 um2), so the schematic cell leaked a quarter less at its midpoints at 60 C than the drawn one (systematic offset 2.47 against 2.39 mV at ff_hot).
      - low
      - Schematic areas set to the drawn ones.
-     - rct, rct_offset and rect in the final CI run. Closed.
+     - rct, rct_offset and rect in the CI run on commit 2b8da9a (systematic 2.41 mV, sigma 8.49 mV at ff_hot). Closed.
    * - K6
      - The design notes described the vcasn1 replica with series pairs.
      - low
@@ -380,7 +380,7 @@ The drawn core (L rows) was reviewed at commits da8a110 and 40a9ef6 by a reviewe
      - With the block benches under rows, Gm1's cell at ff_hot gave 8.94 mV of untrimmed sigma at the output against the 8 mV budget and 5.96 mV of systematic offset against 3 mV, both from vcasn1 at 77 mV. 3 sigma plus the systematic part (32.8 mV) reached past the DAC's +/-32 mV at that corner.
      - medium
      - M16 and M26 as chains of four 150/20 (commit d211594) lift sp, vcasn1 and nr by about 50 mV, so M26 saturates at ff_hot: systematic 2.47 mV, sigma 8.50 mV, 3 sigma plus systematic 28.0 mV. The sigma row stays open (M15 and the mirror's leakage-raised share, doc/design_notes.md).
-     - Rows transconductor_offset_sigma (pending at ff_hot) and transconductor_systematic_offset (met), CI on commit 023cae5.
+     - Rows transconductor_offset_sigma (pending at ff_hot, 8.49 mV) and transconductor_systematic_offset (met, 2.41 mV), CI on commit 2b8da9a.
    * - B3
      - A 1 s power-up start of the DC gain continuation left x out of balance by about 0.5 pA through the whole sweep (tt seed 2, up to 0.65 dB on one segment), with every point accepted as converged.
      - low
@@ -469,7 +469,7 @@ Each block's shortest bench was run once, nominal and on the schematic, at the c
 CPU time of CI
 --------------
 
-The latest clean-clone run of .ci/run, on commit 023cae5 (the compacted core, the chains of four in rct_matched, the block benches under rows and the cal_vcm_late bench), took 17 min 16 s of wall time and 72.8 CPU minutes on 8 cores while a reviewer's simulations ran beside it, with pytest 171 passed, SIGNOFF OPEN on residual_monitor and SIGNOFF PASS on biquad. The rct_offset bench, new in CI, took 3 to 4 minutes a corner in runs outside CI. The clean-clone run of .ci/run on commit 2557e58, with an empty HOME and the drawn core in both configurations, took 9 min 16 s of wall time on 8 cores and 49.6 CPU minutes (user and system time of .ci/run and its children, /usr/bin/time), ending SIGNOFF OPEN on residual_monitor and SIGNOFF PASS on biquad with pytest 153 passed. A second clean-clone run on commit 5589a7a (the same circuits and geometry, two more tests) gave the same figures and took 12 min 25 s and 65.4 CPU minutes. A third, on commit 11a3c88 (the halving tool changed), gave the same figures again in 13 min 13 s and 57.7 CPU minutes, with pytest 159 passed. Its calibration runs took 35 to 48 s of ngspice analysis time each (18.9 minutes over 27 runs), and a run of signoff/biquad.toml with its layout fault outside CI took 5.9 CPU minutes. The table below comes from two earlier clean-clone runs on the schematic core, on commit cc799f6 (149.9 CPU minutes) and commit a3e10c8 (126.5 CPU minutes), whose calibration runs took 1.8 to 2.9 CPU minutes each. The circuits and settings of those runs differ from the present ones only by the drawn core, so most of the threefold difference lies between the machines, or the load on them, of those sessions and of this one. Cutting the DC gain bench's power-up start from 2 s to 1 s saved nothing and moved its figures, so it was not taken. The run logs give ngspice's own analysis time for the transient benches only, so the other figures come from single runs of ``signoff sim`` with /usr/bin/time on the earlier machine.
+The latest clean-clone run of .ci/run, on commit 2b8da9a (the compacted core, the chains of four in rct_matched with their drawn areas, the block benches under rows and the cal_vcm_late bench), took 18 min 19 s of wall time and 77.0 CPU minutes on 8 cores while a reviewer's simulations ran beside it, with pytest 171 passed, SIGNOFF OPEN on residual_monitor and SIGNOFF PASS on biquad. The run before it, on commit 023cae5, took 17 min 16 s and 72.8 CPU minutes. The rct_offset bench, new in CI, took 3 to 4 minutes a corner in runs outside CI. The clean-clone run of .ci/run on commit 2557e58, with an empty HOME and the drawn core in both configurations, took 9 min 16 s of wall time on 8 cores and 49.6 CPU minutes (user and system time of .ci/run and its children, /usr/bin/time), ending SIGNOFF OPEN on residual_monitor and SIGNOFF PASS on biquad with pytest 153 passed. A second clean-clone run on commit 5589a7a (the same circuits and geometry, two more tests) gave the same figures and took 12 min 25 s and 65.4 CPU minutes. A third, on commit 11a3c88 (the halving tool changed), gave the same figures again in 13 min 13 s and 57.7 CPU minutes, with pytest 159 passed. Its calibration runs took 35 to 48 s of ngspice analysis time each (18.9 minutes over 27 runs), and a run of signoff/biquad.toml with its layout fault outside CI took 5.9 CPU minutes. The table below comes from two earlier clean-clone runs on the schematic core, on commit cc799f6 (149.9 CPU minutes) and commit a3e10c8 (126.5 CPU minutes), whose calibration runs took 1.8 to 2.9 CPU minutes each. The circuits and settings of those runs differ from the present ones only by the drawn core, so most of the threefold difference lies between the machines, or the load on them, of those sessions and of this one. Cutting the DC gain bench's power-up start from 2 s to 1 s saved nothing and moved its figures, so it was not taken. The run logs give ngspice's own analysis time for the transient benches only, so the other figures come from single runs of ``signoff sim`` with /usr/bin/time on the earlier machine.
 
 .. list-table::
    :header-rows: 1

@@ -37,7 +37,7 @@ The bias reference copies are cascoded from vcm, so every bias current needs vcm
 
 ## Results
 
-Every figure below comes from the clean-clone run of .ci/run on commit 023cae5 (`signoff run` on signoff/residual_monitor.toml and signoff/biquad.toml, with an empty HOME), unless the row names another run. The biquad core in that run is the one extracted from its layout, with Magic's fingers merged back into the schematic's devices (`make extracted`), and the other blocks are schematics. signoff's own tables call such a run "on the schematic", because bias, trim_dac, buffer, comparator and tgate are schematics. Eight fixed mismatch seeds run at each corner where a row asks for samples. The run took 17 min 16 s of wall time and 72.8 CPU minutes on 8 cores (user and system time of .ci/run and its children, /usr/bin/time), shared with other work on the machine. It ended SIGNOFF OPEN on residual_monitor, whose open rows are transconductor_gain and transconductor_offset_sigma, both in signoff/pending, and SIGNOFF PASS on biquad, with pytest 171 passed. The commits after 023cae5 change documents only.
+Every figure below comes from the clean-clone run of .ci/run on commit 2b8da9a (`signoff run` on signoff/residual_monitor.toml and signoff/biquad.toml, with an empty HOME), unless the row names another run. The biquad core in that run is the one extracted from its layout, with Magic's fingers merged back into the schematic's devices (`make extracted`), and the other blocks are schematics. signoff's own tables call such a run "on the schematic", because bias, trim_dac, buffer, comparator and tgate are schematics. Eight fixed mismatch seeds run at each corner where a row asks for samples. The run took 18 min 19 s of wall time and 77.0 CPU minutes on 8 cores (user and system time of .ci/run and its children, /usr/bin/time), shared with other work on the machine. It ended SIGNOFF OPEN on residual_monitor, whose open rows are transconductor_gain and transconductor_offset_sigma, both in signoff/pending, and SIGNOFF PASS on biquad, with pytest 171 passed. The commits after 2b8da9a change documents only.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -46,18 +46,18 @@ Every figure below comes from the clean-clone run of .ci/run on commit 023cae5 (
 | calibration time | at most 30 s | 25.8 | 25.8 | 25.8 | met |
 | tracking error, whole circuit | at most 6 mV | 1.32 | 1.75 | 2.73 | met |
 | supply current while tracking | at most 0.5 uA | 0.336 | | | met |
-| pulse rejection, first transconductor (schematic cell) | at most 2 mV | 1.70 | 1.54 | 1.34 | met |
+| pulse rejection, first transconductor (schematic cell) | at most 2 mV | 1.71 | 1.57 | 1.34 | met |
 | corner frequency | 0.4 to 2.5 Hz | 0.817 | 0.815 | 0.705 | met |
 | attenuation at 50 Hz | at least 45 dB | 76.1 | 76.0 | 75.8 | met |
 | DC gain over +/-200 mV (8 seeds, least and greatest) | -1 to +1 dB | -0.07, +0.05 | -0.07, +0.05 | -0.11, +0.08 | met |
 | buffer phase margin, 5 pF and the comparator branch | at least 55 deg | 67.2 | 67.1 | 67.0 | met |
 | replica loop phase margin, lesser loop | at least 45 deg | 87.5 | 87.5 | 88.2 | met |
 | noise 0.05 to 5 Hz (.noise estimate) | at most 2 mVrms (stretch) | 2.31 | 2.12 | 3.24 | stretch, unmet |
-| model against transistors, f3db | at most 10% | 5.4 | 4.7 | 2.3 | met |
+| model against transistors, f3db | at most 10% | 5.4 | 4.7 | 2.4 | met |
 | controller bench failures, unknown outputs | 0 | 0, 0 | | | met |
 | controller flow: route violations, slack slow, slack fast | 0, at least 0 ns | 0, 1.52 ns, 0.18 ns | | | met |
 
-The untrimmed offset's spread over the eight seeds (7.9, 7.8 and 9.3 mV) agrees with the block bench's estimate from each device's threshold sigma (6.8, 6.7 and 8.5 mV, rows below), within the +/-25% to which eight seeds give a sigma. The pulse rejection row runs Gm1 alone on its schematic cell. With the drawn junction areas and Gm1's extracted wire capacitance typed into the cell, the layout review's run outside CI on commit da8a110 read 1.46, 1.62 and 1.24 mV. The figure creeps up as the tolerances tighten: at reltol 1e-5 and abstol 1e-16 (runs outside CI on commit 9f3875e, before the chains of four in rct_matched) it read 1.74, 1.89 and 1.26 mV, still within 2 mV (doc/design_notes.md, signoff/pending).
+The untrimmed offset's spread over the eight seeds (7.9, 7.8 and 9.3 mV) agrees with the block bench's estimate from each device's threshold sigma (6.8, 6.7 and 8.5 mV, rows below), within the +/-25% to which eight seeds give a sigma. The pulse rejection row runs Gm1 alone on its schematic cell. At reltol 1e-5 and abstol 1e-16 it reads 1.86 mV at tt and 1.91 mV at ss_cold (review runs outside CI on commit 023cae5, before the chain devices took their drawn junction areas), so the CI figure sits up to 0.37 mV low and the row holds with less than 0.1 mV to spare at ss_cold (doc/design_review.rst, K1). With the drawn junction areas and Gm1's extracted wire capacitance typed into the cell, the layout review's run outside CI on commit da8a110 read 1.46, 1.62 and 1.24 mV. Before the chains of four in rct_matched the same setting read 1.74, 1.89 and 1.26 mV (runs outside CI on commit 9f3875e; doc/design_notes.md, signoff/pending).
 
 The project adds rows of its own for the blocks and the power-up order, held at every corner in the same run:
 
@@ -69,8 +69,8 @@ The project adds rows of its own for the blocks and the power-up order, held at 
 | bias output error, worst of six | at most 10% | 2.0 | 0.8 | 3.2 | met |
 | filter start from x = y = 0 V, y after 4 s | at most 1 mV | 0.005 | 0.019 | 0.025 | met |
 | least open-loop gain of the four transconductors | at least 300 | 587 | 642 | 287 | pending at ff_hot (rct, Gm3 and Gm4) |
-| untrimmed output offset sigma of Gm1 and Gm2, by contribution | at most 8 mV | 6.79 | 6.71 | 8.50 | pending at ff_hot |
-| systematic output offset of Gm1 and Gm2 | at most 3 mV | 0.60 | 0.70 | 2.47 | met |
+| untrimmed output offset sigma of Gm1 and Gm2, by contribution | at most 8 mV | 6.84 | 6.71 | 8.49 | pending at ff_hot |
+| systematic output offset of Gm1 and Gm2 | at most 3 mV | 0.68 | 0.82 | 2.41 | met |
 | offset after calibration, vcm within 1 mV 0.98 s after the supply | at most 3 mV | 0.20 | 0.25 | 0.13 | met |
 | calibration time in the same run | at most 30 s | 25.8 | 25.8 | 25.8 | met |
 
@@ -89,13 +89,13 @@ The crossings of the ranges (ff at 1.62 V and 60 C, and process against passives
 
 ## Layout
 
-The biquad core is drawn by layout/biquad.tcl and layout/transconductor.tcl from the PDK's device generators in Magic (`make layout`, which writes build/layout/biquad.gds). Every matched pair of Gm1 and Gm2 is interdigitated with dummies at the row ends, Gm1 and Gm2 sit side by side in one orientation, and C1 and C2 are one common-centroid array of 41 MIM units inside a ring of dummy units tied to vss. Gm3 stands over Gm4 in a column beside Gm2, and the MIM array lies over Gm1 and Gm2 below the routing channel, where its vss bottom plates form one met3 sheet between x and y and the cells' own wiring. Each side of a stack or cascode row has the same number of units, so the picoampere nodes sp and sr, np and nr carry equal junction areas, which at 60 C leak a few picoamperes a strip. Every unit of the PMOS mirrors has its source on the same side. ve and vt enter on their own tracks and reach only Gm1's pins, and each init switch's enable has a 1.6 um square antenna diode. The core measures 0.735 mm2 (biquad.area_um2 7.353e5 in the CI run on commit 023cae5), down from 1.21 mm2 before the compaction recorded in doc/design_notes.md, and met5 over it must stay empty or at vss (doc/datasheet.md). That is still over the 0.3 mm2 budget of the architecture, because the gates alone take 0.264 mm2, and the row stays open in signoff/pending.
+The biquad core is drawn by layout/biquad.tcl and layout/transconductor.tcl from the PDK's device generators in Magic (`make layout`, which writes build/layout/biquad.gds). Every matched pair of Gm1 and Gm2 is interdigitated with dummies at the row ends, Gm1 and Gm2 sit side by side in one orientation, and C1 and C2 are one common-centroid array of 41 MIM units inside a ring of dummy units tied to vss. Gm3 stands over Gm4 in a column beside Gm2, and the MIM array lies over Gm1 and Gm2 below the routing channel, where its vss bottom plates form one met3 sheet between x and y and the cells' own wiring. Each side of a stack or cascode row has the same number of units, so the picoampere nodes sp and sr, np and nr carry equal junction areas, which at 60 C leak a few picoamperes a strip. Every unit of the PMOS mirrors has its source on the same side. ve and vt enter on their own tracks and reach only Gm1's pins, and each init switch's enable has a 1.6 um square antenna diode. The core measures 0.735 mm2 (biquad.area_um2 7.353e5 in the CI run on commit 2b8da9a), down from 1.21 mm2 before the compaction recorded in doc/design_notes.md, and met5 over it must stay empty or at vss (doc/datasheet.md). That is still over the 0.3 mm2 budget of the architecture, because the gates alone take 0.264 mm2, and the row stays open in signoff/pending.
 
-`make extracted` runs `signoff extract` on the core and merges Magic's parallel fingers back into the schematic's 104 devices (tools/merge_fingers.py), keeping every wire capacitance. Both configurations simulate that netlist. signoff/biquad.toml holds the core's own checks: DRC in the KLayout deck and in Magic, LVS, capacitance extraction, corner_frequency with the core extracted and the other blocks as schematics, and the layout fault. In the CI run on commit 023cae5 f3db reads 0.817, 0.815 and 0.705 Hz at tt, ss_cold and ff_hot. On commit 2557e58, before the compaction and the chains of four in rct_matched, it read 0.769, 0.777 and 0.680 Hz, against 0.824, 0.821 and 0.762 Hz on the schematic core of commit cc799f6. Magic adds about 79 fF from each MIM unit's top plate to its bottom plate, so C1 and C2 extract 5.5% and 6.6% high, and at ff_hot the extracted junctions leak more, because Magic gives each finger the whole of both strips beside it (doc/design_notes.md). Magic's antenna check reports no violation, but it counts any loose diffusion as a tie-down, so the init track's ratio (4360 on met3 after the compaction) was checked by hand against the kit's table, which the 5.12 um2 of diode on that net lifts to about 4650 (doc/design_review.rst, L16).
+`make extracted` runs `signoff extract` on the core and merges Magic's parallel fingers back into the schematic's 104 devices (tools/merge_fingers.py), keeping every wire capacitance. Both configurations simulate that netlist. signoff/biquad.toml holds the core's own checks: DRC in the KLayout deck and in Magic, LVS, capacitance extraction, corner_frequency with the core extracted and the other blocks as schematics, and the layout fault. In the CI run on commit 2b8da9a f3db reads 0.817, 0.815 and 0.705 Hz at tt, ss_cold and ff_hot. On commit 2557e58, before the compaction and the chains of four in rct_matched, it read 0.769, 0.777 and 0.680 Hz, against 0.824, 0.821 and 0.762 Hz on the schematic core of commit cc799f6. Magic adds about 79 fF from each MIM unit's top plate to its bottom plate, so C1 and C2 extract 5.5% and 6.6% high, and at ff_hot the extracted junctions leak more, because Magic gives each finger the whole of both strips beside it (doc/design_notes.md). Magic's antenna check reports no violation, but it counts any loose diffusion as a tie-down, so the init track's ratio (4360 on met3 after the compaction) was checked by hand against the kit's table, which the 5.12 um2 of diode on that net lifts to about 4650 (doc/design_review.rst, L16).
 
 ## Planted faults
 
-Each fault is a patch in tests/faults that signoff applies to a copy of the project, and each was caught in the clean-clone CI run on commit 023cae5.
+Each fault is a patch in tests/faults that signoff applies to a copy of the project, and each was caught in the clean-clone CI run on commit 2b8da9a.
 
 | fault | slip | caught by |
 |---|---|---|
