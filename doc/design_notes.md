@@ -59,6 +59,8 @@ The table gives 4.96 mV a cell and 7.02 mV at the output at tt (rct_offset bench
 
 **Block figures below the solver's resolution.** At the shared tolerances an operating point resolves the held output's current to about 7 fA. The offset contribution deck stepped each threshold and the input by 1 mV, about 185 fA at Gm1's 185 pA/V, so every sensitivity came out in steps of 4% and Gm read 184.74 pA/V at all three corners (against 190 and 158 pA/V from the sweep at tt and ff_hot). The steps are now +/-5 mV with a central difference, which cancels the curvature, and Gm agrees with the sweep within 2%. The rct bench's output resistance came from a +/-0.1 V dc sweep of the held output, in which the current moved by less than the sweep resolves at ss_cold (division by zero), and the held source's own ac current is resolved only to about 1.4e-14 S as well. It is now read at 0.1 mHz as the division between a 10 GOhm hold resistor and the output, and gives 2.88, 3.08 and 1.15 TOhm, an open-loop gain of 544, 657 and 179 at tt, ss_cold and ff_hot, close to the model bench's 531, 646 and 180 (runs outside CI on commit 938ef5d). The model bench reads its output conductance from the held source's ac current and keeps that 4% step at tt.
 
+**Open-loop gain of rct at ff_hot.** Once the chains of four lifted rct_matched to 474, the least open-loop gain at ff_hot became rct's (Gm3 and Gm4, 286.8 in the CI run on commit 2b8da9a). Three changes of its output branch were run with the model bench at ff_hot on the schematic cells (outside CI, on commit 2b8da9a with cells/rct.sp edited in a copy): M36 at 800/8 instead of 800/4 gave 242.7, M37 and M38 at 80/16 instead of 80/8 gave 284.7, and both gave 241.2. A longer M36 needs more gate drive from the same vcasn and pulls nr lower, so the single 75/20 M26 leaves saturation further, as in rct_matched before its chains. The same cure for rct (its M16 and M26 as chains, with the vcasn replica following) has not been tried, and the row stays open at 286.8.
+
 **Newton with two wide cells.** With two matched cells in one deck Newton's method failed or landed on false points with the bias collapsed. The block benches that hold them start from a short power-up transient (optran), and the model bench and the replica loop bench give every node 1 POhm to ground (1 fA at 1 V against 330 pA stacks), which clears the singular matrices that stopped them at ff_hot and ss_cold.
 
 **Offset and gain at ff_hot.** On commit 4a817a7 the cell missed three rows at ff_hot alone: the output offset sigma (8.94 mV against 8), the systematic offset (5.96 mV against 3) and the open-loop gain (179.7 against 300). Operating points of the rct bench's circuit at ff_hot (runs outside CI on copies of the deck) show two causes beside the low vcasn1. First, the PMOS mirror carries 418 pA while M26 carries 322 pA, because the junctions of the 4000 um wide M36 on np and pgate leak about 96 pA at 60 C, and M27's and M28's offset per millivolt of threshold grows with that current (74 against 52 at tt). Second, M15's share is its own gm/gds over the follower's gain, and at ff_hot the follower holds tp at 1.08 V, where M15's drain-induced barrier lowering is weaker. A lone 12000/0.15 device at ff_hot gives a gm/gds of 18.2 at 0.59 V from drain to source and 24.5 at 0.97 V. M15 also carries 457 pA, of which 137 pA leaks from sp through the junctions there, mostly M15's own source, which lowers Gm.
