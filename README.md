@@ -37,7 +37,7 @@ The bias reference copies are cascoded from vcm, so every bias current needs vcm
 
 ## Results
 
-Every figure below comes from the clean-clone run of .ci/run on commit 2b8da9a (`signoff run` on signoff/residual_monitor.toml and signoff/biquad.toml, with an empty HOME), unless the row names another run. The biquad core in that run is the one extracted from its layout, with Magic's fingers merged back into the schematic's devices (`make extracted`), and the other blocks are schematics. signoff's own tables call such a run "on the schematic", because bias, trim_dac, buffer, comparator and tgate are schematics. Eight fixed mismatch seeds run at each corner where a row asks for samples. The run took 18 min 19 s of wall time and 77.0 CPU minutes on 8 cores (user and system time of .ci/run and its children, /usr/bin/time), shared with other work on the machine. It ended SIGNOFF OPEN on residual_monitor, whose open rows are transconductor_gain and transconductor_offset_sigma, both in signoff/pending, and SIGNOFF PASS on biquad, with pytest 171 passed. The commits after 2b8da9a change documents only.
+Every figure below comes from the clean-clone run of .ci/run on commit 2b8da9a (`signoff run` on signoff/residual_monitor.toml and signoff/biquad.toml, with an empty HOME), unless the row names another run. The biquad core in that run is the one extracted from its layout, with Magic's fingers merged back into the schematic's devices (`make extracted`), and the other blocks are schematics. signoff's own tables call such a run "on the schematic", because bias, trim_dac, buffer, comparator and tgate are schematics. Eight fixed mismatch seeds run at each corner where a row asks for samples. The run took 18 min 19 s of wall time and 77.0 CPU minutes on 8 cores (user and system time of .ci/run and its children, /usr/bin/time), shared with other work on the machine. It ended SIGNOFF OPEN on residual_monitor, whose open rows are transconductor_gain and transconductor_offset_sigma, both in signoff/pending, and SIGNOFF PASS on biquad, with pytest 171 passed. The commits after 2b8da9a change documents and the reasons in signoff/pending only.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
