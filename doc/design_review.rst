@@ -469,7 +469,7 @@ Each block's shortest bench was run once, nominal and on the schematic, at the c
 CPU time of CI
 --------------
 
-The latest clean-clone run of .ci/run, on commit 2b8da9a (the compacted core, the chains of four in rct_matched with their drawn areas, the block benches under rows and the cal_vcm_late bench), took 18 min 19 s of wall time and 77.0 CPU minutes on 8 cores while a reviewer's simulations ran beside it, with pytest 171 passed, SIGNOFF OPEN on residual_monitor and SIGNOFF PASS on biquad. The run before it, on commit 023cae5, took 17 min 16 s and 72.8 CPU minutes. The rct_offset bench, new in CI, took 3 to 4 minutes a corner in runs outside CI. The clean-clone run of .ci/run on commit 2557e58, with an empty HOME and the drawn core in both configurations, took 9 min 16 s of wall time on 8 cores and 49.6 CPU minutes (user and system time of .ci/run and its children, /usr/bin/time), ending SIGNOFF OPEN on residual_monitor and SIGNOFF PASS on biquad with pytest 153 passed. A second clean-clone run on commit 5589a7a (the same circuits and geometry, two more tests) gave the same figures and took 12 min 25 s and 65.4 CPU minutes. A third, on commit 11a3c88 (the halving tool changed), gave the same figures again in 13 min 13 s and 57.7 CPU minutes, with pytest 159 passed. Its calibration runs took 35 to 48 s of ngspice analysis time each (18.9 minutes over 27 runs), and a run of signoff/biquad.toml with its layout fault outside CI took 5.9 CPU minutes. The table below comes from two earlier clean-clone runs on the schematic core, on commit cc799f6 (149.9 CPU minutes) and commit a3e10c8 (126.5 CPU minutes), whose calibration runs took 1.8 to 2.9 CPU minutes each. The circuits and settings of those runs differ from the present ones only by the drawn core, so most of the threefold difference lies between the machines, or the load on them, of those sessions and of this one. Cutting the DC gain bench's power-up start from 2 s to 1 s saved nothing and moved its figures, so it was not taken. The run logs give ngspice's own analysis time for the transient benches only, so the other figures come from single runs of ``signoff sim`` with /usr/bin/time on the earlier machine.
+The latest clean-clone run of .ci/run, on commit 2b8da9a (the compacted core, the chains of four in rct_matched with their drawn areas, the block benches under rows and the cal_vcm_late bench), took 18 min 19 s of wall time and 77.0 CPU minutes on 8 cores while a reviewer's simulations ran beside it, with pytest 171 passed, SIGNOFF OPEN on residual_monitor and SIGNOFF PASS on biquad. The run before it, on commit 023cae5, took 17 min 16 s and 72.8 CPU minutes. A run on commit 06310bc, which changes only documents and pending reasons after 2b8da9a, printed the same figures in 15 min 42 s and 72.7 CPU minutes. The rct_offset bench, new in CI, took 3 to 4 minutes a corner in runs outside CI. The clean-clone run of .ci/run on commit 2557e58, with an empty HOME and the drawn core in both configurations, took 9 min 16 s of wall time on 8 cores and 49.6 CPU minutes (user and system time of .ci/run and its children, /usr/bin/time), ending SIGNOFF OPEN on residual_monitor and SIGNOFF PASS on biquad with pytest 153 passed. A second clean-clone run on commit 5589a7a (the same circuits and geometry, two more tests) gave the same figures and took 12 min 25 s and 65.4 CPU minutes. A third, on commit 11a3c88 (the halving tool changed), gave the same figures again in 13 min 13 s and 57.7 CPU minutes, with pytest 159 passed. Its calibration runs took 35 to 48 s of ngspice analysis time each (18.9 minutes over 27 runs), and a run of signoff/biquad.toml with its layout fault outside CI took 5.9 CPU minutes. The table below comes from two earlier clean-clone runs on the schematic core, on commit cc799f6 (149.9 CPU minutes) and commit a3e10c8 (126.5 CPU minutes), whose calibration runs took 1.8 to 2.9 CPU minutes each. The circuits and settings of those runs differ from the present ones only by the drawn core, so most of the threefold difference lies between the machines, or the load on them, of those sessions and of this one. Cutting the DC gain bench's power-up start from 2 s to 1 s saved nothing and moved its figures, so it was not taken. The run logs give ngspice's own analysis time for the transient benches only, so the other figures come from single runs of ``signoff sim`` with /usr/bin/time on the earlier machine.
 
 .. list-table::
    :header-rows: 1
