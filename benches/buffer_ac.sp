@@ -18,10 +18,8 @@ lloop out inn 1e12
 cinject inn inject 1
 vinject inject 0 dc 0 ac 1
 
-* next stage, 5 pF in three mim units
-xload1 out 0 sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
-xload2 out 0 sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
-xload3 out 0 sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
+* next stage off chip, the specified 5 pF at every corner
+cnext out 0 5p
 
 * comparator input branch on the output, as in the analog top, comparator idle
 vcm cm_source 0 0.9
@@ -43,9 +41,7 @@ rib2 vdd ib2 1g
 vstep step_source 0 dc 0.9 pwl(0 0.9 100u 0.9 101u 0.91)
 rstep step_source step 100k
 xbuffer step vout ib2 vdd 0 buffer
-xstepload1 vout 0 sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
-xstepload2 vout 0 sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
-xstepload3 vout 0 sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
+cstepnext vout 0 5p
 xstepresistor vout stepinp 0 sky130_fd_pr__res_high_po w=0.35 l=100
 xstepcapacitor1 stepinp 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xstepcapacitor2 stepinp 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -2,11 +2,12 @@ residual monitor: power-on calibration with vcm settling after the supply
 .include $ROOT/cells/biquad.sp
 .include $ROOT/cells/residual_monitor.sp
 
-* supply and reference up in 1 ms
+* supply up in 1 ms, the reference from iref_start
+.param iref_start=0
 vsupply supply 0 pwl(0 0 1m {vdd})
 rsupply supply vdd 1
 vrefsupply refsupply 0 pwl(0 0 1m {vdd})
-ireference refsupply iref pwl(0 0 1m 10n)
+ireference refsupply iref pwl(0 0 {iref_start + 1u} 0 {iref_start + 1m} 10n)
 rreference refsupply iref 10g
 
 * vcm from a reference that comes up late, through an rc of 100 ms

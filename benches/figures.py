@@ -124,6 +124,7 @@ def power_sequence(time, waves, vdd, band=1e-3, arrival=0.55, kick=0.1):
         "vcm_settled_s": vcm_settled,
         "reset_after_vcm_s": release - vcm_settled,
         "bias_settled_s": bias_settled,
+        "reset_after_bias_s": release - bias_settled,
         "bias_after_vcm_s": bias_settled - vcm_arrival,
         "bias_before_strobe_s": first_strobe - bias_settled,
         "bias_error_strobe_mv": 1e3 * strobe_error,

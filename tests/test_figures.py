@@ -129,6 +129,7 @@ def test_power_sequence_known_answer():
     assert result["vcm_settled_s"] == pytest.approx(settled, abs=2e-4)
     assert result["reset_after_vcm_s"] == pytest.approx(1.2 - settled, abs=2e-4)
     assert result["bias_settled_s"] == pytest.approx(1.099, abs=2e-4)
+    assert result["reset_after_bias_s"] == pytest.approx(1.2 - 1.099, abs=2e-4)
     assert result["bias_after_vcm_s"] == pytest.approx(1.099 - 0.3 - 0.1 * np.log(0.9 / 0.35), abs=2e-4)
     assert result["bias_before_strobe_s"] == pytest.approx(8.5 - 1.099, abs=2e-4)
     assert result["bias_error_strobe_mv"] == pytest.approx(0.0, abs=1e-6)
@@ -153,6 +154,7 @@ def test_power_sequence_bias_moving_at_the_first_strobe():
     assert result["bias_error_strobe_mv"] == pytest.approx(3.0, abs=1e-3)
     assert result["bias_settled_s"] == pytest.approx(8.6, abs=2e-3)
     assert result["bias_before_strobe_s"] == pytest.approx(-0.1, abs=2e-3)
+    assert result["reset_after_bias_s"] == pytest.approx(1.2 - 8.6, abs=2e-3)
 
 
 def test_power_sequence_refuses_a_missing_vcm_or_init():
