@@ -65,7 +65,7 @@ clean:
 
 .PHONY: halving
 halving: rtl generated layout extracted
-	python3 tools/halving.py --out $(BUILD)/halving -j 3 cal track rect ac dc comparator
+	python3 tools/halving.py --out $(BUILD)/halving -j 3 cal track rect ac dc noise comparator rct rct_offset
 
 .PHONY: datasheet
 datasheet: layout-png

@@ -162,3 +162,29 @@ def test_judge_a_figure_on_its_limit():
     assert halving.judge(0, 0, rows)[2] == "holds"
     assert halving.judge(0, 1, rows)[2] == "moves"
     assert halving.judge(1, 1, rows)[2] == "limit missed"
+
+
+def test_start_doubled_known_answer():
+    deck = "t\n.control\noptran 0 0 0 20m 2 0\ntran 1m 3\n.endc\n"
+    text, value = halving.double_start(deck)
+    assert value == pytest.approx(2)
+    assert "optran 0 0 0 20m 4 0\n" in text
+    assert "tran 1m 3\n" in text
+
+
+def test_start_absent_or_unequal():
+    assert halving.double_start("t\n.control\ntran 1m 3\n.endc\n") is None
+    with pytest.raises(halving.HalvingError):
+        halving.double_start("t\noptran 0 0 0 1m 0.5 0\noptran 0 0 0 1m 1 0\n")
+
+
+def test_includes_written_out(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "start.inc").write_text(".control\noptran 0 0 0 1m 0.5 0\n.endc\n")
+    deck = "t\n.include $ROOT/cells/x.sp\n.include $ROOT/benches/start.inc\n.end\n"
+    text = halving.inline_includes(deck, str(tmp_path))
+    assert ".include $ROOT/cells/x.sp\n" in text
+    assert "optran 0 0 0 1m 0.5 0\n.endc\n.end\n" in text
+    assert halving.double_start(text)[1] == pytest.approx(0.5)
+    with pytest.raises(halving.HalvingError):
+        halving.inline_includes("t\n.include $ROOT/benches/missing.inc\n", str(tmp_path))

@@ -114,7 +114,7 @@ The tools come with the machine image: ngspice 45 with d_cosim and its Icarus br
 | `make test` | what CI runs: the measurement tests (pytest), then `signoff run` on signoff/residual_monitor.toml and signoff/biquad.toml |
 | `make ctrl-bench` | the controller's self-checking Icarus bench |
 | `make generated` | regenerates the trim DAC netlist into build/generated |
-| `make halving` | reruns cal, track, rect, ac, dc and comparator at tt with each simulator tolerance and step limit halved in turn, and rewrites doc/tolerance_halving.md |
+| `make halving` | reruns cal, track, rect, ac, dc, noise, comparator, rct and rct_offset at tt with each simulator tolerance and step limit halved in turn and each optran power-up doubled, and rewrites doc/tolerance_halving.md |
 | `make layout` | draws the biquad core into build/layout/biquad.gds |
 | `make extracted` | extracts the drawn core and merges its fingers into build/extracted/biquad_merged.spice, the netlist both configurations simulate |
 | `make datasheet` | redraws the datasheet's curves and table (doc/datasheet.md) from the last `signoff run` in build/signoff |
