@@ -25,7 +25,7 @@ The analog macro is residual_monitor (cells/residual_monitor.sp); the controller
 |---|---|---|
 | ve | analog in | electrode voltage, through the electrode's series resistance |
 | vout | analog out | filtered residual, drives up to 5 pF |
-| vcm | analog in | common-mode reference, 0.9 V |
+| vcm | analog in | common-mode reference, 0.9 V, sinks the trim DAC's constant current (below) |
 | iref | analog in | 10 nA reference current into the bias block |
 | code0 to code6 | digital in | trim code from the controller |
 | init | digital in | holds x and y at vcm while high |
@@ -46,8 +46,13 @@ The analog macro is residual_monitor (cells/residual_monitor.sp); the controller
 | load on vout | | | 5 | pF |
 | input range around vcm | -200 | | 200 | mV |
 | delay from vcm within 1 mV of its final value to the rise of rst_n | 0 | | | s |
+| delay from iref settled (every bias output within 1 mV) to the rise of rst_n | 0 | | | s |
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high passives) and ff_hot (ff, 1.98 V, 60 C, low passives).
+
+### The vcm pin
+
+vcm is the reference of the calibration and of every transconductor, and it carries the trim DAC's steered current at every code, 17.3 to 17.4 nA at tt, 17.6 to 17.7 nA at ss_cold and 17.0 to 17.1 nA at ff_hot, within 0.9% over the 128 codes (benches/dac.sp, schematic, outside CI on commit d4428fb). The other blocks take no DC current from vcm. The electrode's return must be taken at the vcm pin itself, as in every testbench, so that the drop across the source impedance of the vcm reference is common to ve and to the reference. Where the return is taken at the reference's source instead, that drop appears at the input as offset after calibration, and 0.1 mV of it allows at most 5.6 kOhm of source impedance. vcm must not rise before vdd, because the switches on vcm have p-type diffusions that would then forward-bias into their vdd well.
 
 ### Power-up order
 
@@ -70,6 +75,17 @@ A later vcm_start releases rst_n before vcm has settled. The table gives the off
 | 9.5 | -8.98 | 0.21, 66 | | | |
 
 With vcm settling up to 4.98 s after rst_n the bias has settled at least 1.9 s before the first decision, and every run ends on the code of the run without delay. At 5.98 s the bias settles only 0.9 s before the first decision. init has already released x and y while the bias was off, so the filter is still returning to its working point when the search starts, and the tt run ends three codes low (1.96 mV). At 6.48 s seed 3 takes its first bit with vout 32 mV (tt) and 29 mV (ff_hot) above ve, keeps it and ends at code 64 with 16.7 and 14.5 mV. When vcm arrives after the first decision (7.98 s) the first bit is decided with the bias off, where vout reads above vcm, so the bit is kept and seed 3 ends at code 64 (16.7 mV at tt, 14.5 mV at ff_hot). A run whose code without the delay is 64 or more keeps the right first bit by chance at these delays, which is why the nominal runs pass there. The least delay that was seen to calibrate within 3 mV in every run is therefore -5.98 s, and -4.98 s leaves every code unchanged. With the clock at its worst phase the first decision comes 0.8 s sooner, which leaves about 4 s of margin behind the 0 s required.
+
+The same rule holds for iref, because every bias output is a copy of it: rst_n must rise only after iref has settled, which puts every bias output within 1 mV of its working point about 0.55 s after iref arrives. The runs below hold vcm_start at 0.3 s and start iref at iref_start, with the rest as above (`signoff sim signoff/residual_monitor.toml cal_vcm_late --corner tt --at iref_start=T`, and signoff's seed 3 deck with iref_start changed, on the circuits of commit d4428fb, core extracted, outside CI). The table gives the offset after calibration in mV and the final code. The nominal run with iref_start at 0 is the project row offset_after_cal_vcm_late.
+
+| iref_start (s) | rst_n after the bias settled (s) | first decision after the bias settled (s) | tt | tt, seed 3 |
+|---|---|---|---|---|
+| 0 | +0.31 | 7.6 | | 0.35, 90 |
+| 3.2 | -2.57 | 4.7 | 0.19, 65 | |
+| 5.2 | -5.05 | 2.2 | 0.19, 65 | 0.35, 90 |
+| 6.2 | -6.05 | 1.2 | 1.18, 63 | 0.35, 90 |
+
+With the bias settling 2.2 s before the first decision every run ends on its code without delay, as with a late vcm. At 1.2 s the filter is still returning to its working point and the nominal run ends two codes low. The project row reset_after_bias holds the cal_vcm_late run itself to this order at every corner in CI.
 
 ## Electrical characteristics
 
