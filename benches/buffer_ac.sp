@@ -26,11 +26,11 @@ xload3 out 0 sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
 * comparator input branch on the output, as in the analog top, comparator idle
 vcm cm_source 0 0.9
 rcm cm_source vcm 10k
-xsignalresistor out inp 0 sky130_fd_pr__res_high_po w=0.35 l=100
+xsignalresistor out inp 0 sky130_fd_pr__res_high_po w=0.35 l=1000
 xsignalcapacitor1 inp 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xsignalcapacitor2 inp 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xsignalcapacitor3 inp 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xreferenceresistor vcm inn_reference 0 sky130_fd_pr__res_high_po w=0.35 l=100
+xreferenceresistor vcm inn_reference 0 sky130_fd_pr__res_high_po w=0.35 l=1000
 xreferencecapacitor1 inn_reference 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xreferencecapacitor2 inn_reference 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xreferencecapacitor3 inn_reference 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -46,7 +46,7 @@ xbuffer step vout ib2 vdd 0 buffer
 xstepload1 vout 0 sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
 xstepload2 vout 0 sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
 xstepload3 vout 0 sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
-xstepresistor vout stepinp 0 sky130_fd_pr__res_high_po w=0.35 l=100
+xstepresistor vout stepinp 0 sky130_fd_pr__res_high_po w=0.35 l=1000
 xstepcapacitor1 stepinp 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xstepcapacitor2 stepinp 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xstepcapacitor3 stepinp 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30

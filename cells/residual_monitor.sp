@@ -12,11 +12,11 @@ xbuffer y vout ib_buf vdd vss buffer
 * equal kit resistors and mims on both inputs, so kickback sees the same impedance at every corner
 * whatever the next stage hangs on vout
 * three 30 um mim units a side, 5.45 pF, the largest unit the layout generator draws
-xsignalresistor vout inp vss sky130_fd_pr__res_high_po w=0.35 l=100
+xsignalresistor vout inp vss sky130_fd_pr__res_high_po w=0.35 l=1000
 xsignalcapacitor1 inp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xsignalcapacitor2 inp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xsignalcapacitor3 inp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xreferenceresistor vcm inn vss sky130_fd_pr__res_high_po w=0.35 l=100
+xreferenceresistor vcm inn vss sky130_fd_pr__res_high_po w=0.35 l=1000
 xreferencecapacitor1 inn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xreferencecapacitor2 inn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xreferencecapacitor3 inn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -21,6 +21,9 @@ IMBALANCE_STEPS = [(0, 0.0), (10, 0.035), (20, -0.035), (30, 0.07), (40, -0.07),
 UNTRIMMED_SIGMA = 11.0e-3
 COMPARATOR_SIGMA = 0.58e-3
 
+# trim DAC step fed by the circuit's own bias at each corner (benches/dac.sp, schematic, nominal)
+TRIM_STEP = {"tt": 0.572e-3, "ss_cold": 0.637e-3, "ff_hot": 0.499e-3}
+
 
 def measured():
     environment = bench.environment_settings()
@@ -56,7 +59,8 @@ def main():
     parser.add_argument("--offset-sigma", type=float, default=UNTRIMMED_SIGMA)
     parser.add_argument("--systematic", type=float, default=0.0)
     parser.add_argument("--comparator-sigma", type=float, default=COMPARATOR_SIGMA)
-    parser.add_argument("--trim-resistance", type=float, default=monitor.TRIM_RESISTANCE)
+    parser.add_argument("--trim-step", type=float, default=None,
+                        help="DAC step, V (default: the corner's own step, or unit times 2 MOhm for --design)")
     parser.add_argument("--early-voltage", type=float, default=1.5)
     parser.add_argument("--mirror-ratio", type=float, default=1.0)
     parser.add_argument("--devices", type=int, default=2)
@@ -67,6 +71,12 @@ def main():
 
     biquad, voltage, current, source = design() if arguments.design else measured()
     print(f"# parameters from {source}")
+    step = arguments.trim_step
+    if step is None:
+        step = TRIM_STEP.get(source, monitor.TRIM_UNIT * monitor.TRIM_RESISTANCE)
+    if not step > 0:
+        raise monitor.ModelError(f"trim step {step} V is not positive")
+    resistance = step / monitor.TRIM_UNIT
 
     # filter
     figures = {
@@ -105,8 +115,9 @@ def main():
     # calibration over seeds
     residual, code = monitor.calibration_residuals(
         biquad, arguments.trials, arguments.offset_sigma, arguments.systematic,
-        arguments.comparator_sigma, noise_rms, arguments.seed, resistance=arguments.trim_resistance)
+        arguments.comparator_sigma, noise_rms, arguments.seed, resistance=resistance)
     figures["model_cal_trials"] = arguments.trials
+    figures["model_trim_step_mv"] = 1e3 * step
     figures["model_cal_sigma_mv"] = 1e3 * float(np.std(residual))
     figures["model_cal_worst_mv"] = 1e3 * float(np.max(np.abs(residual)))
     figures["model_cal_beyond_3mv"] = monitor.fraction_beyond(residual, 3e-3)

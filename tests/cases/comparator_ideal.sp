@@ -1,0 +1,37 @@
+comparator measurement on an edge-triggered comparator of known threshold and hysteresis
+* at each rising clock edge the decision is vout - inn above threshold, moved by half the hysteresis
+* away from the held decision; return_to_zero 1 pulls the output low while the clock is low
+
+.param ramp_center=0.9 ramp_span=3m ramp_step=0.2m period=1m
+.param ramp_time={2*ramp_span/ramp_step*period}
+.param start={5*period}
+.csparam period={period}
+.csparam ramp_time={ramp_time}
+.csparam start={start}
+.csparam ramp_center={ramp_center}
+.csparam ramp_span={ramp_span}
+.csparam ramp_step={ramp_step}
+.param threshold=0 hysteresis=0 return_to_zero=0
+
+vsupply vdd 0 1.8
+vmeter vdd vdd_comparator 0
+rmeter_bleed vdd_comparator 0 1.8meg
+
+vramp ramp 0 pwl(0 {ramp_center-ramp_span} {start} {ramp_center-ramp_span}
++ {start+ramp_time} {ramp_center+ramp_span} {start+2*ramp_time} {ramp_center-ramp_span})
+rramp ramp vout 10meg
+cvout vout 0 25p
+vcm inn 0 0.9
+vclk clk 0 pulse(0 1.8 {period/2} 1u 1u {period/2-1u} {period})
+
+bcompare compare 0 v = 1.8*u(v(vout) - v(inn) - {threshold} + {hysteresis/2}*(2*v(held)/1.8 - 1))
+abridgein [compare clk] [compare_digital clk_digital] bridgein
+aflop compare_digital clk_digital NULL NULL held_digital NULL flop
+abridgeout [held_digital] [held] bridgeout
+bout out 0 v = v(held)*(1 - {return_to_zero} + {return_to_zero}*v(clk)/1.8)
+.model bridgein adc_bridge(in_low=0.9 in_high=0.9)
+.model flop d_dff(clk_delay=10n)
+.model bridgeout dac_bridge(out_low=0 out_high=1.8 t_rise=1u t_fall=1u)
+
+.include $ROOT/benches/comparator_measure.inc
+.end

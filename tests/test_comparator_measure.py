@@ -1,0 +1,55 @@
+import pytest
+
+import conftest
+
+# each threshold lies between the two ramp levels that bracket it, 0.2 mV apart
+LEVEL_MV = 0.2
+FIGURES = ("reset_flips", "thr_up_mv", "thr_down_mv", "thr_mv", "thr_magnitude_mv", "thr_up_magnitude_mv",
+           "thr_down_magnitude_mv", "thr_split_mv", "thr_split_magnitude_mv")
+
+
+def run_case(tmp_path, parameters, remove=None):
+    return conftest.run_case(tmp_path, "comparator_ideal.sp", parameters, remove, FIGURES)
+
+
+def test_threshold_without_hysteresis(tmp_path):
+    figures = run_case(tmp_path, {"threshold": "0.6m"})
+    assert figures["thr_up_mv"] == pytest.approx(0.6, abs=LEVEL_MV / 2 + 0.01)
+    assert figures["thr_down_mv"] == pytest.approx(0.6, abs=LEVEL_MV / 2 + 0.01)
+    assert figures["thr_mv"] == pytest.approx(0.6, abs=0.02)
+    assert abs(figures["thr_split_mv"]) <= LEVEL_MV / 2 + 0.01
+    assert figures["reset_flips"] == 0
+
+
+def test_hysteresis_splits_the_thresholds(tmp_path):
+    figures = run_case(tmp_path, {"hysteresis": "1.2m"})
+    assert figures["thr_up_mv"] == pytest.approx(0.6, abs=LEVEL_MV / 2 + 0.01)
+    assert figures["thr_down_mv"] == pytest.approx(-0.6, abs=LEVEL_MV / 2 + 0.01)
+    assert figures["thr_split_mv"] == pytest.approx(1.2, abs=LEVEL_MV / 2 + 0.01)
+    assert figures["thr_split_magnitude_mv"] == pytest.approx(figures["thr_split_mv"])
+    assert figures["thr_magnitude_mv"] < 0.05
+
+
+def test_negative_threshold_prints_magnitudes(tmp_path):
+    figures = run_case(tmp_path, {"threshold": "-0.6m", "hysteresis": "0.4m"})
+    assert figures["thr_up_mv"] == pytest.approx(-0.4, abs=LEVEL_MV / 2 + 0.01)
+    assert figures["thr_down_mv"] == pytest.approx(-0.8, abs=LEVEL_MV / 2 + 0.01)
+    assert figures["thr_up_magnitude_mv"] == pytest.approx(-figures["thr_up_mv"])
+    assert figures["thr_down_magnitude_mv"] == pytest.approx(-figures["thr_down_mv"])
+    assert figures["thr_magnitude_mv"] == pytest.approx(-figures["thr_mv"])
+    assert figures["thr_split_mv"] == pytest.approx(0.4, abs=LEVEL_MV / 2 + 0.01)
+
+
+def test_output_lost_in_reset_is_counted(tmp_path):
+    figures = run_case(tmp_path, {"return_to_zero": "1"})
+    assert figures["reset_flips"] >= 10
+
+
+def test_threshold_beyond_the_ramp_fails(tmp_path):
+    with pytest.raises(RuntimeError):
+        run_case(tmp_path, {"threshold": "5m"})
+
+
+def test_missing_output_fails(tmp_path):
+    with pytest.raises(RuntimeError):
+        run_case(tmp_path, {}, remove="bout")
