@@ -70,3 +70,16 @@ halving: rtl generated layout extracted
 .PHONY: datasheet
 datasheet: layout-png
 	python3 tools/datasheet.py $(BUILD)/signoff/residual_monitor/spec --run "$(RUN)" --document doc/datasheet.md --out doc
+
+# the model's calibration record over 10,000 seeds at each corner, with the sigmas measured last
+OFFSET_SIGMA ?= 9.3e-3
+COMPARATOR_SIGMA ?= 0.157e-3
+.PHONY: records
+records: rtl generated layout extracted
+	mkdir -p $(BUILD)/records
+	printf '%s\n' 'include = "$(CONFIG)"' '' '[[bench]]' 'name = "records"' \
+	  'command = "python3 model/records.py --offset-sigma $(OFFSET_SIGMA) --comparator-sigma $(COMPARATOR_SIGMA)"' \
+	  'cell = ["bias", "biquad", "trim_dac", "buffer", "comparator", "tgate"]' 'minutes = 30' > $(BUILD)/records/records.toml
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim $(BUILD)/records/records.toml records --corner $$corner -j 1 --out $(BUILD)/records/$$corner || exit 1; \
+	done

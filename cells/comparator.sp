@@ -11,11 +11,13 @@ xstroben strobe clockb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29
 xtail tail strobe vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * input pair, 1024 um2 each for 0.14 mV sigma, since calibration cannot remove it
+* each strobe edge moves a few pC of channel charge through these gates, so the input branches must be equal
 xinp dp inp tail vss sky130_fd_pr__nfet_01v8 w=64 l=16 ad=18.56 as=18.56 pd=128.58 ps=128.58
 xinn dn inn tail vss sky130_fd_pr__nfet_01v8 w=64 l=16 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
 * latch
-* l 1 keeps the cross-coupled pairs' mismatch below the input pair's after its gain
+* the pair's gain of about 36 before regeneration puts the nmos pair's 2.6 mV at 0.07 mV, and the
+* pmos pair switches only once the decision is made
 xlatchnp xp xn dp vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlatchnn xn xp dn vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlatchpp xp xn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

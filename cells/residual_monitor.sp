@@ -12,6 +12,8 @@ xbuffer y vout ib_buf vdd vss buffer
 * equal kit resistors and mims on both inputs, so kickback sees the same impedance at every corner
 * whatever the next stage hangs on vout
 * three 30 um mim units a side, 5.45 pF, the largest unit the layout generator draws
+* 1000 um of res_high_po a side (1.0 MOhm) holds the strobe's kick on the mims for about 10 us, past
+* the decision, because vout and vcm return it at different rates
 xsignalresistor vout inp vss sky130_fd_pr__res_high_po w=0.35 l=1000
 xsignalcapacitor1 inp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xsignalcapacitor2 inp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30

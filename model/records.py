@@ -16,10 +16,10 @@ DESIGN_GM = 2 * math.pi * math.sqrt(DESIGN_C1 * DESIGN_C2)
 
 IMBALANCE_STEPS = [(0, 0.0), (10, 0.035), (20, -0.035), (30, 0.07), (40, -0.07), (50, 0.0), (60, None)]
 
-# the largest of the three corners over eight seeds a corner (cal bench offset_before_mv with the
-# core extracted, comparator bench thr_mv on the schematic), so each is known to about 25%
-UNTRIMMED_SIGMA = 11.0e-3
-COMPARATOR_SIGMA = 0.58e-3
+# the largest of the three corners (cal bench offset_before_mv over eight seeds with the core
+# extracted, comparator bench thr_mv over sixteen on the schematic), each known to about 25% and 18%
+UNTRIMMED_SIGMA = 9.3e-3
+COMPARATOR_SIGMA = 0.157e-3
 
 # trim DAC step fed by the circuit's own bias at each corner (benches/dac.sp, schematic, nominal)
 TRIM_STEP = {"tt": 0.572e-3, "ss_cold": 0.637e-3, "ff_hot": 0.499e-3}

@@ -8,7 +8,7 @@ giant-tau is an analog IP for an implantable neurostimulator. It takes the volta
       │            Gm3(inp=x,  inr=vcm) ──► y ◄── Gm4(inp=vcm, inr=y)      C2 25 pF at y
       │            x, y ──[tgate: init]── vcm
       │                                y ──► [buffer] ──► vout (5 pF) ──► [comparator] inp
-      │                          vcm ──[94 kOhm, 5.45 pF]──────────────► [comparator] inn ──► cmp
+      │                          vcm ──[1.0 MOhm, 5.45 pF]─────────────► [comparator] inn ──► cmp
       │            [trim_dac] ──► vt, 0.57 mV a step, 2 MOhm to vcm
  iref 10 nA ──► [bias] ──► ib_*, vcasn (Gm3, Gm4), vcasn1 (Gm1, Gm2), vcasp
  clk 1 Hz, rst_n ──► [cal_ctrl] ──► init, cal, code[6:0], cmp_clk, done ◄── cmp
@@ -83,7 +83,19 @@ Block figures from runs outside CI (schematic, nominal):
 | DAC step fed by the circuit's own bias (mV) | 0.572 | 0.637 | 0.499 | benches/dac.sp |
 | DAC shift when cal falls (mV) | 0.282 | 0.313 | 0.248 | benches/dac.sp |
 
-The Python model (model/records.py, parameters from block runs at each corner and the extracted core's capacitance on x and y) runs 60 s pulse records with the imbalance stepped to +/-3.5% and +/-7%, and the calibration residual over 10,000 seeds with the comparator's offset and the filter's noise at each decision. Its untrimmed offset sigma is 11.0 mV, the largest of the cal bench's corners over eight seeds with the core extracted in the CI run on commit 2557e58 (8.9, 8.9 and 11.0 mV, against 7.9, 7.8 and 9.3 mV in the run above), and its comparator sigma is 0.58 mV, the largest of the comparator bench's corners over eight seeds (0.58, 0.58 and 0.57 mV, schematic). Eight seeds give each sigma to about +/-25%. The model takes the DAC's tt step (0.57 mV, a reach of about +/-36 mV) at every corner. The worst tracking error is 0.24, 0.27 and 0.20 mV at tt, ss_cold and ff_hot and the residual sigma 0.70, 0.70 and 0.71 mV. At that sigma 45 of the 10,000 seeds end at a code rail and 0.22% lie beyond 3 mV (worst 11.75 mV), and 11.1 to 11.9% lie beyond 1 mV. At 7.28 mV, the block bench's figure at tt before its steps were mended (doc/design_notes.md), the tt run ends no seed at a rail and none beyond 3 mV (worst 2.50 mV). These are `signoff sim` runs of model/records.py outside CI, on the netlists of commit 2557e58.
+The Python model (model/records.py, parameters from block runs at each corner and the extracted core's capacitance on x and y) runs 60 s pulse records with the imbalance stepped to +/-3.5% and +/-7%, and the calibration residual over 10,000 seeds with the comparator's offset and the filter's noise at each decision. Its untrimmed offset sigma is 9.3 mV, the largest of the cal bench's corners over eight seeds in the run above (7.9, 7.8 and 9.3 mV), and its comparator sigma is 0.157 mV, the largest of the comparator bench's corners over sixteen seeds (0.157, 0.141 and 0.149 mV at tt, ss_cold and ff_hot, schematic, seeds 1 and 2 of `signoff sim`, runs outside CI on commit f26876d). Eight seeds give a sigma to about +/-25% and sixteen to about +/-18%. The model takes each corner's own DAC step from the block runs above, so the reach is about +/-36, +/-41 and +/-32 mV. These are `signoff sim` runs of model/records.py outside CI on the netlists of commit f26876d (`make records OFFSET_SIGMA=9.3e-3 COMPARATOR_SIGMA=0.157e-3`).
+
+| model figure, 10,000 seeds | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| DAC step (mV) | 0.572 | 0.637 | 0.499 |
+| worst tracking error (mV) | 0.25 | 0.28 | 0.07 |
+| residual sigma after calibration (mV) | 0.314 | 0.318 | 0.321 |
+| worst residual (mV) | 1.18 | 1.18 | 5.13 |
+| seeds beyond 3 mV (budget 0.01%) | 0 | 0 | 0.04% |
+| seeds beyond 1 mV (budget 1%) | 0.11% | 0.15% | 0.18% |
+| seeds at a code rail | 1 | 0 | 12 |
+
+At ff_hot the 3 mV budget is missed by the seeds whose untrimmed offset lies beyond the DAC's reach (3.4 sigma at 9.3 mV). The same draws with the design-value filter put all four seeds beyond 3 mV among the twelve at a rail, and the worst seed off the rails at 1.16 mV.
 
 The crossings of the ranges (ff at 1.62 V and 60 C, and process against passives at 1.8 V and 27 C) are tabled in doc/design_review.rst, and the tolerance-halving record is doc/tolerance_halving.md. Rows still open stand in signoff/pending, which CI prints at the end of every run.
 
@@ -118,6 +130,7 @@ The tools come with the machine image: ngspice 45 with d_cosim and its Icarus br
 | `make layout` | draws the biquad core into build/layout/biquad.gds |
 | `make extracted` | extracts the drawn core and merges its fingers into build/extracted/biquad_merged.spice, the netlist both configurations simulate |
 | `make datasheet` | redraws the datasheet's curves and table (doc/datasheet.md) from the last `signoff run` in build/signoff |
+| `make records` | runs the model's calibration record over 10,000 seeds at each corner, with the untrimmed and comparator sigmas given as OFFSET_SIGMA and COMPARATOR_SIGMA (V) |
 | `make crossings` | runs each block's shortest bench at the crossings of the supply, temperature, process and passive ranges, and rewrites doc/crossings.md |
 
 `signoff` is the project's sign-off tool and a tool the project needs. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints at the end of every run.

@@ -11,7 +11,7 @@ giant-tau returns the DC residual of a stimulation electrode (ve) at its output 
       │     Gm3(inp=x,  inr=vcm) ──► y ◄── Gm4(inp=vcm, inr=y)      C2 25.5 pF at y
       │     x, y ──[tgate: init]── vcm
       │                                y ──► [buffer] ──► vout (5 pF) ──► [comparator] inp
-      │                          vcm ──[94 kOhm, 5.45 pF]──────────────► [comparator] inn ──► cmp
+      │                          vcm ──[1.0 MOhm, 5.45 pF]─────────────► [comparator] inn ──► cmp
       │            [trim_dac] ──► vt, 0.57 mV a step, 2 MOhm to vcm
  iref 10 nA ──► [bias] ──► ib_*, vcasn (Gm3, Gm4), vcasn1 (Gm1, Gm2), vcasp
  clk 1 Hz, rst_n ──► [cal_ctrl] ──► init, cal, code[6:0], cmp_clk, done ◄── cmp

@@ -188,6 +188,36 @@ Attempt 3 is not taken. It meets the stretch row by moving the corner of what is
 
 **Decisions read at the first output edge.** Under mismatch the threshold bench read up to 4 mV between its up and down thresholds, and one seed found no downward flip, because the first output edge after the ramp started was taken as the decision and the buffer's offset moved the ramp. Each decision is now read 5 us before its strobe ends, as the controller reads cmp, and the ramp is centred where vout equals inn.
 
+**Offset of 0.58 mV sigma.** The offset after calibration missed the 1 mV stretch row (1.28 mV worst, ff_hot seed 2), and the comparator's own offset was its largest term. Its threshold sigma over eight seeds was 0.58, 0.58 and 0.57 mV at tt, ss_cold and ff_hot, which the 16/4 input pair alone explains. The kit draws each device's threshold with a sigma of 3.356 mV um over the square root of its area for nfet_01v8 (5.856 for pfet_01v8), times a small geometry factor, so a 16/4 device has 0.41 mV and the pair 0.59 mV. The budget allows 0.25 mV for the whole comparator. The input pair is now 64/16 (1024 um2), which gives 0.101 mV a device and 0.143 mV for the pair. The other devices were weighed by a 50 mV source in series with one gate in copies of the threshold bench at tt. On the latch nmos it moved the threshold by 1.40 mV, a gain of 36 from the pair's integration, so the nmos pair's 2.61 mV (4/1 devices) adds 0.07 mV. On the latch pmos it left both readings where they were, and the bench resolves about 0.1 mV, so the pmos pair's 7.4 mV (2/1 devices) adds under 0.015 mV. The pmos pair conducts only once the decision is made. Each threshold is read to within half a ramp level (0.1 mV), which adds about 0.04 mV to the spread of their mean, so the expected figure is 0.17 mV.
+
+**Held output lost at each strobe's end.** With a 48/12 or 64/16 pair and the former 0.42/0.5 precharge devices the held output changed in all 62 periods of the threshold bench at tt. When the strobe fell, the pair's gates released their channel charge, so its drains (dp, dn) rose more slowly than xp and xn, and the latch nmos on the held side pulled xp to about 1.0 V, which set the NOR latch. The dp and dn precharge devices are now 2/0.5, so dp and dn lead, and no period changed at any corner.
+
+**Systematic threshold of -0.36 mV at ff_hot.** With the 64/16 pair each strobe edge moves a few pC of channel charge through the gates (8.6 pF of gate oxide a device, by hand), so at tt the inputs stepped by up to -140 mV when the strobe rose and +300 mV when it fell, and vout by -80 and +200 mV, against about 13 mV before. The 0.1 MOhm branches let vout (the buffer and the 5 pF next stage) and vcm (its source) pull the two inputs back at different rates within the 0.5 us branch time constant, while the decision was still being made. The nominal threshold read -0.130, +0.013 and -0.364 mV at tt, ss_cold and ff_hot. Both branch resistors are now 1000 um of res_high_po (1.0 MOhm), so the kick stays on the mims for about 10 us, past the decision, and the threshold reads -0.058, -0.016 and +0.011 mV. The inputs now step by up to -210 and +360 mV together and vout by -50 and +120 mV at tt, and 0.1 ms before each strobe vout again follows the ramp's slope to within 2 uV. The buffer's phase margin with these branches reads 68.4, 68.8 and 67.7 deg (67.0 to 67.2 before), because the branch is a resistor in series with its capacitance at the buffer's unity-gain frequency.
+
+| attempt | pair | dp, dn precharge | branch resistors | threshold sigma, eight seeds (mV) | nominal threshold (mV) | reset flips |
+|---|---|---|---|---|---|---|
+| 1, the cell before | 16/4 | 0.42/0.5 | 0.1 MOhm | 0.58, 0.58, 0.57 | 0.024, 0.019, 0.057 (magnitudes) | 0 |
+| 2 | 48/12 and 64/16 | 0.42/0.5 | 0.1 MOhm | not run | -0.127 and -0.130 (tt) | 62 of 62 (tt) |
+| 3 | 64/16 | 2/0.5 | 0.1 MOhm | 0.127, 0.115, 0.143 | -0.130, +0.013, -0.364 | 0 |
+| 4, commit f26876d | 64/16 | 2/0.5 | 1.0 MOhm | 0.141, 0.132, 0.124 | -0.058, -0.016, +0.011 | 0 |
+
+Figures are at tt, ss_cold and ff_hot, from the threshold bench (benches/comparator.sp) with the comparator and buffer as schematics at the bench's own reltol of 1e-5 (`signoff sim signoff/residual_monitor.toml comparator --samples 8`, outside CI). Attempt 1's sigma is the earlier record and was not rerun. Attempts 2 and 3 ran on uncommitted edits that became commit f26876d, attempt 2 on copies of the tt deck alone. The sigma is that of the mean of the upward and downward thresholds over the eight fixed seeds, which gives a sigma to about +/-25%.
+
+The current in reset rose from 10 to 176 pA at tt (170 and 196 pA at ss_cold and ff_hot), the tail node charging through the larger pair after the strobe falls, and the current while a decision is held stays at 1 to 23 pA.
+
+With attempt 4 the calibration bench at ff_hot (`signoff sim signoff/residual_monitor.toml cal --corner ff_hot --samples 8`, core extracted, the configuration's tolerances, outside CI on commit f26876d) leaves 0.004 to 0.354 mV after the search, against 1.28 mV worst before, and takes 25.8 s.
+
+| seed | offset before (mV) | offset after (mV) | final code |
+|---|---|---|---|
+| 1 | -14.52 | 0.107 | 33 |
+| 2 | +2.75 | 0.354 | 70 |
+| 3 | +18.66 | 0.004 | 104 |
+| 4 | +8.84 | 0.207 | 83 |
+| 5 | +3.30 | 0.247 | 71 |
+| 6 | +3.47 | 0.323 | 70 |
+| 7 | +7.96 | 0.146 | 80 |
+| 8 | +0.76 | 0.041 | 65 |
+
 ## Layout
 
 **One MIM unit extracted.** Magic refuses a cell placed exactly on a copy of itself, and every unit was first generated at the same spot. Each device is now generated at its own place.
