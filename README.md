@@ -114,7 +114,10 @@ Each fault is a patch in tests/faults that signoff applies to a copy of the proj
 | strobe_one_cycle_early | the controller strobes in each bit slot's second cycle | controller_bench (126 failures) |
 | pmos_reference_unit_missing | one of the four PMOS reference diode units left out of bias | bias_current_error (33.6 to 36.8%); in a run outside CI on the schematic core the model's f3db moved from 0.775 to 1.042 Hz at tt |
 | miller_capacitor_half | one of the buffer's two Miller units left out | buffer_phase_margin (51.1 to 51.8 deg) |
+| miller_side_half | both Miller units drawn at 12 um a side instead of 24 um | buffer_phase_margin (44.6 to 47.8 deg in a run of buffer_ac on a patched copy outside CI, commit f26876d) |
 | layout_open_stack | the via that takes enb to each init switch's pfet gate left out | lvs of signoff/biquad.toml |
+
+Since the comparator branches became 1.0 MOhm (commit f26876d), miller_capacitor_half leaves the buffer 56.7 to 59.1 deg and is no longer caught, so it stands in signoff/pending, and miller_side_half was added (runs of buffer_ac on patched copies outside CI).
 
 ## Using it
 

@@ -24,7 +24,7 @@ The analog macro is residual_monitor (cells/residual_monitor.sp); the controller
 | pin | direction | function |
 |---|---|---|
 | ve | analog in | electrode voltage, through the electrode's series resistance |
-| vout | analog out | filtered residual, drives up to 5 pF |
+| vout | analog out | filtered residual, drives up to 5 pF, and steps by up to -50 and +120 mV at each cmp_clk edge while calibrating (threshold bench at tt, settled within 0.4 ms) |
 | vcm | analog in | common-mode reference, 0.9 V |
 | iref | analog in | 10 nA reference current into the bias block |
 | code0 to code6 | digital in | trim code from the controller |

@@ -170,6 +170,8 @@ Attempt 3 is not taken. It meets the stretch row by moving the corner of what is
 
 **Phase margin with the comparator branch.** The loop-gain bench loaded the buffer with 5 pF alone. With the comparator's input branch on the output as in the analog top (94 kOhm, three 30 um MIM units and the comparator), the phase margin reads 67.0 to 67.2 deg at the three corners instead of 73.8 deg, close to the 68 deg found by hand.
 
+**Half Miller capacitance no longer caught.** With the comparator branches at 1.0 MOhm the buffer with one of its two Miller units left out keeps 58.2, 59.1 and 56.7 deg of phase margin at tt, ss_cold and ff_hot, against 51.1 to 51.8 deg with the 0.1 MOhm branches, so the fault miller_capacitor_half no longer fails the 55 deg row and stands in signoff/pending. Both units drawn at 12 um a side give 46.7, 47.8 and 44.6 deg, and that slip is the fault miller_side_half (buffer_ac on patched copies of commit f26876d, schematic, outside CI).
+
 **Silent fallback operating point.** The first loop-gain bench reported 22 dB of loop gain and a 2.7 Hz unity-gain frequency from a transient operating point. A node set at 0.9 V and a higher iteration limit fixed it, and the bench now prints nothing when the operating point is more than 10 mV off.
 
 ## Comparator
@@ -192,7 +194,7 @@ Attempt 3 is not taken. It meets the stretch row by moving the corner of what is
 
 **Held output lost at each strobe's end.** With a 48/12 or 64/16 pair and the former 0.42/0.5 precharge devices the held output changed in all 62 periods of the threshold bench at tt. When the strobe fell, the pair's gates released their channel charge, so its drains (dp, dn) rose more slowly than xp and xn, and the latch nmos on the held side pulled xp to about 1.0 V, which set the NOR latch. The dp and dn precharge devices are now 2/0.5, so dp and dn lead, and no period changed at any corner.
 
-**Systematic threshold of -0.36 mV at ff_hot.** With the 64/16 pair each strobe edge moves a few pC of channel charge through the gates (8.6 pF of gate oxide a device, by hand), so at tt the inputs stepped by up to -140 mV when the strobe rose and +300 mV when it fell, and vout by -80 and +200 mV, against about 13 mV before. The 0.1 MOhm branches let vout (the buffer and the 5 pF next stage) and vcm (its source) pull the two inputs back at different rates within the 0.5 us branch time constant, while the decision was still being made. The nominal threshold read -0.130, +0.013 and -0.364 mV at tt, ss_cold and ff_hot. Both branch resistors are now 1000 um of res_high_po (1.0 MOhm), so the kick stays on the mims for about 10 us, past the decision, and the threshold reads -0.058, -0.016 and +0.011 mV. The inputs now step by up to -210 and +360 mV together and vout by -50 and +120 mV at tt, and 0.1 ms before each strobe vout again follows the ramp's slope to within 2 uV. The buffer's phase margin with these branches reads 68.4, 68.8 and 67.7 deg (67.0 to 67.2 before), because the branch is a resistor in series with its capacitance at the buffer's unity-gain frequency.
+**Systematic threshold of -0.36 mV at ff_hot.** With the 64/16 pair each strobe edge moves a few pC of channel charge through the gates (8.6 pF of gate oxide a device, by hand), so at tt the inputs stepped by up to -140 mV when the strobe rose and +300 mV when it fell, and vout by -80 and +200 mV, against about 13 mV before. The 0.1 MOhm branches let vout (the buffer and the 5 pF next stage) and vcm (its source) pull the two inputs back at different rates within the branch time constant of under a microsecond, while the decision was still being made. The nominal threshold read -0.130, +0.013 and -0.364 mV at tt, ss_cold and ff_hot. Both branch resistors are now 1000 um of res_high_po (1.0 MOhm), so the kick stays on the mims for about 10 us, past the decision, and the threshold reads -0.058, -0.016 and +0.011 mV. The inputs now step by up to -210 and +360 mV together and vout by -50 and +120 mV at tt, and 0.1 ms before each strobe vout again follows the ramp's slope to within 2 uV. The buffer's phase margin with these branches reads 68.4, 68.8 and 67.7 deg (67.0 to 67.2 before), because the branch is a resistor in series with its capacitance at the buffer's unity-gain frequency.
 
 | attempt | pair | dp, dn precharge | branch resistors | threshold sigma, eight seeds (mV) | nominal threshold (mV) | reset flips |
 |---|---|---|---|---|---|---|
@@ -201,22 +203,24 @@ Attempt 3 is not taken. It meets the stretch row by moving the corner of what is
 | 3 | 64/16 | 2/0.5 | 0.1 MOhm | 0.127, 0.115, 0.143 | -0.130, +0.013, -0.364 | 0 |
 | 4, commit f26876d | 64/16 | 2/0.5 | 1.0 MOhm | 0.141, 0.132, 0.124 | -0.058, -0.016, +0.011 | 0 |
 
-Figures are at tt, ss_cold and ff_hot, from the threshold bench (benches/comparator.sp) with the comparator and buffer as schematics at the bench's own reltol of 1e-5 (`signoff sim signoff/residual_monitor.toml comparator --samples 8`, outside CI). Attempt 1's sigma is the earlier record and was not rerun. Attempts 2 and 3 ran on uncommitted edits that became commit f26876d, attempt 2 on copies of the tt deck alone. The sigma is that of the mean of the upward and downward thresholds over the eight fixed seeds, which gives a sigma to about +/-25%.
+Figures are at tt, ss_cold and ff_hot, from the threshold bench (benches/comparator.sp) with the comparator and buffer as schematics at the bench's own reltol of 1e-5 (`signoff sim signoff/residual_monitor.toml comparator --samples 8`, outside CI). Attempt 1's sigma is the earlier record and was not rerun. Attempts 2 and 3 ran on uncommitted edits that became commit f26876d, attempt 2 on copies of the tt deck alone. The sigma is that of the mean of the upward and downward thresholds over the eight fixed seeds, which gives a sigma to about +/-25%. Eight more seeds on commit f26876d (`--seed 2`) read 0.167, 0.153 and 0.175 mV, and the sixteen together 0.157, 0.141 and 0.149 mV, against the 0.17 mV expected by hand. Every one of the 48 seeds held its output through reset and read its two thresholds within 0.11 mV of each other.
 
-The current in reset rose from 10 to 176 pA at tt (170 and 196 pA at ss_cold and ff_hot), the tail node charging through the larger pair after the strobe falls, and the current while a decision is held stays at 1 to 23 pA.
+The current in reset rose from 10 to 176 pA at tt (170 and 196 pA at ss_cold and ff_hot). The tail node charges through the larger pair after the strobe falls and was still rising 0.5 ms later (48/12 pair at tt), so most of it is that charge. The current while a decision is held stays at 1 to 23 pA.
 
-With attempt 4 the calibration bench at ff_hot (`signoff sim signoff/residual_monitor.toml cal --corner ff_hot --samples 8`, core extracted, the configuration's tolerances, outside CI on commit f26876d) leaves 0.004 to 0.354 mV after the search, against 1.28 mV worst before, and takes 25.8 s.
+With attempt 4 the calibration bench (`signoff sim signoff/residual_monitor.toml cal --corner CORNER --samples 8`, core extracted, the configuration's tolerances, outside CI on commit f26876d) leaves at most 0.57 mV after the search over the 24 seeds, against 1.28 mV before, with every calibration taking 25.8 s and no code at a rail.
 
-| seed | offset before (mV) | offset after (mV) | final code |
+| seed | tt before, after (mV), code | ss_cold before, after (mV), code | ff_hot before, after (mV), code |
 |---|---|---|---|
-| 1 | -14.52 | 0.107 | 33 |
-| 2 | +2.75 | 0.354 | 70 |
-| 3 | +18.66 | 0.004 | 104 |
-| 4 | +8.84 | 0.207 | 83 |
-| 5 | +3.30 | 0.247 | 71 |
-| 6 | +3.47 | 0.323 | 70 |
-| 7 | +7.96 | 0.146 | 80 |
-| 8 | +0.76 | 0.041 | 65 |
+| 1 | -12.81, 0.152, 40 | -12.15, 0.061, 44 | -14.52, 0.107, 33 |
+| 2 | +3.57, 0.568, 71 | +4.23, 0.367, 71 | +2.75, 0.354, 70 |
+| 3 | +13.92, 0.066, 89 | +14.37, 0.054, 87 | +18.66, 0.004, 104 |
+| 4 | +7.49, 0.008, 78 | +8.27, 0.216, 77 | +8.84, 0.207, 83 |
+| 5 | +0.57, 0.067, 65 | +1.03, 0.049, 65 | +3.30, 0.247, 71 |
+| 6 | +3.73, 0.007, 70 | +4.36, 0.249, 70 | +3.47, 0.323, 70 |
+| 7 | +7.20, 0.019, 76 | +7.41, 0.000, 75 | +7.96, 0.146, 80 |
+| 8 | -1.23, 0.043, 61 | -0.78, 0.077, 62 | +0.76, 0.041, 65 |
+
+With the deck's reltol halved to 5e-6 the nominal thresholds moved by at most 0.003 mV at tt and ff_hot and no period changed (copies of the threshold deck, commit f26876d).
 
 ## Layout
 
