@@ -55,7 +55,8 @@ xcomparator inp inn clk out vdd_comparator 0 comparator
 
 .option itl1=2000 itl2=500 itl4=200
 * at the shared reltol of 1e-4 single steps of 5 to 8 ns at a clock edge let a held latch land in its
-* other state with steady inputs; at 1e-5 no period changed over 27 runs and the thresholds agree to five digits
+* other state with steady inputs. At 1e-5 no period changed over 51 runs, and 5e-6 moves the
+* thresholds by under 0.003 mV.
 .option reltol=1e-5
 
 .include $ROOT/benches/comparator_measure.inc

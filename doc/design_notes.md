@@ -205,7 +205,7 @@ Attempt 3 is not taken. It meets the stretch row by moving the corner of what is
 
 Figures are at tt, ss_cold and ff_hot, from the threshold bench (benches/comparator.sp) with the comparator and buffer as schematics at the bench's own reltol of 1e-5 (`signoff sim signoff/residual_monitor.toml comparator --samples 8`, outside CI). Attempt 1's sigma is the earlier record and was not rerun. Attempts 2 and 3 ran on uncommitted edits that became commit f26876d, attempt 2 on copies of the tt deck alone. The sigma is that of the mean of the upward and downward thresholds over the eight fixed seeds, which gives a sigma to about +/-25%. Eight more seeds on commit f26876d (`--seed 2`) read 0.167, 0.153 and 0.175 mV, and the sixteen together 0.157, 0.141 and 0.149 mV, against the 0.17 mV expected by hand. Every one of the 48 seeds held its output through reset and read its two thresholds within 0.11 mV of each other.
 
-The current in reset rose from 10 to 176 pA at tt (170 and 196 pA at ss_cold and ff_hot). The tail node charges through the larger pair after the strobe falls and was still rising 0.5 ms later (48/12 pair at tt), so most of it is that charge. The current while a decision is held stays at 1 to 23 pA.
+The current in reset rose from 10 to 176 pA at tt (170 and 196 pA at ss_cold and ff_hot). It is the tail node charging through the larger pair after the strobe falls: at tt the current falls from 1.05 nA 0.05 ms after the edge to 0.10 nA 0.45 ms after it while the tail rises from 0.55 to 0.61 V, so it keeps falling through a reset that lasts longer than the bench's 0.5 ms. The current while a decision is held stays at 1 to 23 pA.
 
 With attempt 4 the calibration bench (`signoff sim signoff/residual_monitor.toml cal --corner CORNER --samples 8`, core extracted, the configuration's tolerances, outside CI on commit f26876d) leaves at most 0.57 mV after the search over the 24 seeds, against 1.28 mV before, with every calibration taking 25.8 s and no code at a rail.
 
