@@ -220,7 +220,7 @@ With attempt 4 the calibration bench (`signoff sim signoff/residual_monitor.toml
 | 7 | +7.20, 0.019, 76 | +7.41, 0.000, 75 | +7.96, 0.146, 80 |
 | 8 | -1.23, 0.043, 61 | -0.78, 0.077, 62 | +0.76, 0.041, 65 |
 
-With the deck's reltol halved to 5e-6 the nominal thresholds moved by at most 0.003 mV at tt and ff_hot and no period changed (copies of the threshold deck, commit f26876d).
+On the same commit the tracking bench at tt reads 1.33 mV of tracking error and 0.336 uA of supply current, and the ac bench 0.814 Hz and 76.1 dB (nominal, core extracted, outside CI), against 1.32 mV, 0.336 uA, 0.817 Hz and 76.1 dB in the CI run on commit 2b8da9a. With the deck's reltol halved to 5e-6 the nominal thresholds moved by at most 0.003 mV at tt and ff_hot and no period changed (copies of the threshold deck, commit f26876d).
 
 ## Layout
 
