@@ -52,7 +52,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high passives) and f
 
 ### The vcm pin
 
-vcm is the reference of the calibration and of every transconductor, and it carries the trim DAC's steered current at every code, 17.3 to 17.4 nA at tt, 17.6 to 17.7 nA at ss_cold and 17.0 to 17.1 nA at ff_hot, within 0.9% over the 128 codes (benches/dac.sp, schematic, outside CI on commit d4428fb). The other blocks take no DC current from vcm. The electrode's return must be taken at the vcm pin itself, as in every testbench, so that the drop across the source impedance of the vcm reference is common to ve and to the reference. Where the return is taken at the reference's source instead, that drop appears at the input as offset after calibration, and 0.1 mV of it allows at most 5.6 kOhm of source impedance. vcm must not rise before vdd, because the switches on vcm have p-type diffusions that would then forward-bias into their vdd well.
+vcm is the reference of the calibration and of every transconductor, and it carries the trim DAC's steered current at every code, 17.3 to 17.4 nA at tt, 17.6 to 17.7 nA at ss_cold and 17.0 to 17.1 nA at ff_hot, within 0.9% over the 128 codes (benches/dac.sp, schematic, outside CI on commit d4428fb). The other blocks take no DC current from vcm. That current flows through the source impedance of the vcm reference, so vcm sits below the potential of the electrode's return by the current times that impedance, and the residual read against vcm carries the difference. For 0.1 mV the source impedance must be at most 5.6 kOhm. The calibration removes only the monitor's own offset (vout against ve), which the drop does not move. The cal and track testbenches feed vcm through 10 kOhm and take the return at the ideal 0.9 V source, so vcm sits about 0.17 mV below the return there, and their offset and tracking figures, read as vout against ve, do not include it. vcm must not rise before vdd, because the switches on vcm have p-type diffusions that would then forward-bias into their vdd well.
 
 ### Power-up order
 
