@@ -37,10 +37,10 @@ cnext vout 0 5p
 set num_threads=1
 
 * refuse a start that left the filter off its working branch
-* the saturated solution puts y near 0 V, while an untrimmed offset stays within 0.25 V
+* the saturated solution puts y near 0 V, while the untrimmed offset (about 9 mV sigma at the output) stays within 50 mV
 op
 let settled = abs(v(xmonitor.y) - 0.9)
-if settled > 0.25
+if settled > 0.05
   echo "error: operating point not found, y sits at $&v(xmonitor.y) V"
   quit 1
 end

@@ -12,7 +12,7 @@ ireference vdd iref 10n
 rreference vdd iref 10g
 
 * bias with each replica's sensing gates on their own node
-xbias iref vcm vcasn vcasn1 vcasp ib_gm1 ib_gm2 ib_gm3 ib_gm4 ib_dac ib_buf vdd 0 vcasn_sense vcasn1_sense bias_open
+xbias iref vcm vcasn vcasn1 vcasp ib_gm1 ib_gm2 ib_gm3 ib_gm3b ib_gm4 ib_gm4b ib_dac ib_buf vdd 0 vcasn_sense vcasn1_sense bias_open
 
 * inductors close each loop for dc, capacitors inject the ac
 lloop vcasn vcasn_sense 1e18
@@ -30,7 +30,7 @@ vhigh high 0 {vdd}
 rinit high init 1k
 rve vcm ve 5k
 rvt vcm vt 100k
-xbiquad ve vt vcm x y init vcasn vcasn1 vcasp ib_gm1 ib_gm2 ib_gm3 ib_gm4 vdd 0 biquad
+xbiquad ve vt vcm x y init vcasn vcasn1 vcasp ib_gm1 ib_gm2 ib_gm3 ib_gm3b ib_gm4 ib_gm4b vdd 0 biquad
 
 * the dac's and buffer's bias inputs
 xdacload ib_dac ib_dac 0 0 sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58

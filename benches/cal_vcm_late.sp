@@ -64,9 +64,9 @@ cnext vout 0 5p
 set num_threads=1
 save v(vout) v(ve) v(reset) v(done) v(cmp_clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 save v(vcm) v(init) v(xmonitor.vcasn) v(xmonitor.vcasn1) v(xmonitor.vcasp) v(xmonitor.ib_gm1) v(xmonitor.ib_gm2)
-save v(xmonitor.ib_gm3) v(xmonitor.ib_gm4) v(xmonitor.ib_dac) v(xmonitor.ib_buf)
+save v(xmonitor.ib_gm3) v(xmonitor.ib_gm3b) v(xmonitor.ib_gm4) v(xmonitor.ib_gm4b) v(xmonitor.ib_dac) v(xmonitor.ib_buf)
 tran 1m 31 0 $&tmax uic
 rusage time totiter accept rejected
-wrdata cal.txt v(vout) v(ve) v(reset) v(done) v(cmp_clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(vcm) v(init) v(xmonitor.vcasn) v(xmonitor.vcasn1) v(xmonitor.vcasp) v(xmonitor.ib_gm1) v(xmonitor.ib_gm2) v(xmonitor.ib_gm3) v(xmonitor.ib_gm4) v(xmonitor.ib_dac) v(xmonitor.ib_buf)
+wrdata cal.txt v(vout) v(ve) v(reset) v(done) v(cmp_clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(vcm) v(init) v(xmonitor.vcasn) v(xmonitor.vcasn1) v(xmonitor.vcasp) v(xmonitor.ib_gm1) v(xmonitor.ib_gm2) v(xmonitor.ib_gm3) v(xmonitor.ib_gm3b) v(xmonitor.ib_gm4) v(xmonitor.ib_gm4b) v(xmonitor.ib_dac) v(xmonitor.ib_buf)
 .endc
 .end

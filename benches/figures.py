@@ -132,7 +132,7 @@ def power_sequence(time, waves, vdd, band=1e-3, arrival=0.55, kick=0.1):
 
 CAL_COLUMNS = ["vout", "ve", "rst_n", "done", "cmp_clk"] + [f"code{bit}" for bit in range(7)]
 TRACK_COLUMNS = CAL_COLUMNS + ["vcm", "idd", "icm"]
-BIAS_NODES = ["vcasn", "vcasn1", "vcasp", "ib_gm1", "ib_gm2", "ib_gm3", "ib_gm4", "ib_dac", "ib_buf"]
+BIAS_NODES = ["vcasn", "vcasn1", "vcasp", "ib_gm1", "ib_gm2", "ib_gm3", "ib_gm3b", "ib_gm4", "ib_gm4b", "ib_dac", "ib_buf"]
 LATE_COLUMNS = CAL_COLUMNS + ["vcm", "init"] + BIAS_NODES
 
 

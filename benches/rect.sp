@@ -8,13 +8,15 @@ vcmsource cmsource 0 0.9
 rcmsource cmsource vcm 10k
 ireference vdd iref 10n
 rreference vdd iref 10g
-xbias iref vcm vcasn vcasn1 vcasp ib_gm1 ib_gm2 ib_gm3 ib_gm4 ib_dac ib_buf vdd 0 bias
+xbias iref vcm vcasn vcasn1 vcasp ib_gm1 ib_gm2 ib_gm3 ib_gm3b ib_gm4 ib_gm4b ib_dac ib_buf vdd 0 bias
 
 * loads standing in for the other consumers of the bias
 xloaddac ib_dac ib_dac 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xloadbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xloadgm3 ib_gm3 ib_gm3 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xloadgm3b ib_gm3b ib_gm3b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xloadgm4 ib_gm4 ib_gm4 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xloadgm4b ib_gm4b ib_gm4b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * biphasic +/-200 mV, 200 us a phase at 50 Hz, through the electrode's series resistance
 .param amplitude=0.2 step=0 period=20m phase=200u

@@ -1,4 +1,4 @@
-.subckt bias iref vcm vcasn vcasn1 vcasp ib_gm1 ib_gm2 ib_gm3 ib_gm4 ib_dac ib_buf vdd vss
+.subckt bias iref vcm vcasn vcasn1 vcasp ib_gm1 ib_gm2 ib_gm3 ib_gm3b ib_gm4 ib_gm4b ib_dac ib_buf vdd vss
 
 * reference diode
 * five unit devices at 2 nA each, the unit current of the copies below
@@ -64,9 +64,15 @@ xcgm2 ib_gm2 vcasp q_gm2 vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=
 xpgm3_1 q_gm3 pref_quarter vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpgm3_2 q_gm3 pref_quarter vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcgm3 ib_gm3 vcasp q_gm3 vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpgm3b_1 q_gm3b pref_quarter vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpgm3b_2 q_gm3b pref_quarter vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcgm3b ib_gm3b vcasp q_gm3b vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpgm4_1 q_gm4 pref_quarter vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpgm4_2 q_gm4 pref_quarter vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcgm4 ib_gm4 vcasp q_gm4 vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpgm4b_1 q_gm4b pref_quarter vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpgm4b_2 q_gm4b pref_quarter vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcgm4b ib_gm4b vcasp q_gm4b vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pmos cascode bias
 * a weak diode at 2 nA puts vcasp about 0.35 V below the mirror gates, mid-window of the low-voltage cascode
@@ -90,8 +96,15 @@ xnfs_2 nfs__1 iref nfs__2 vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd
 xnfs_3 nfs__2 iref nfs__3 vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnfs_4 nfs__3 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xr15 top vcasn rs vss sky130_fd_pr__nfet_01v8 w=500 l=0.15 nf=5 ad=72.5 as=87 pd=501.5 ps=601.8
-xr16 rs rs vss vss sky130_fd_pr__nfet_01v8 w=18.75 l=20 ad=5.44 as=5.44 pd=38.08 ps=38.08
-xr26 vcasn rs vss vss sky130_fd_pr__nfet_01v8 w=18.75 l=20 ad=5.44 as=5.44 pd=38.08 ps=38.08
+* rct's m16 and m26 chains at a quarter of their width
+xr16 rs rs r16_1 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xr16c r16_1 rs r16_2 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xr16d r16_2 rs r16_low vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xr16b r16_low rs vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xr26 vcasn rs r26_1 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xr26c r26_1 rs r26_2 vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xr26d r26_2 rs r26_low vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xr26b r26_low rs vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * forty units in series give about 100 pA against the stack quarter
 xpi0_1 q_i0 pref pi0__1 vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpi0_2 pi0__1 pref pi0__2 vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58

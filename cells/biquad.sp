@@ -1,14 +1,18 @@
-.subckt biquad ve vt vcm x y init vcasn vcasn1 vcasp ib_gm1 ib_gm2 ib_gm3 ib_gm4 vdd vss
+.subckt biquad ve vt vcm x y init vcasn vcasn1 vcasp ib_gm1 ib_gm2 ib_gm3 ib_gm3b ib_gm4 ib_gm4b vdd vss
 
 * transconductors
 * gm1 and gm2 set the output offset, so they are the matched cell and share vcasn1,
 * whose replica follows that cell; both feed x, and a pulse on vcasn1 is common to both stacks of each
 xgm1 ve vt x vcasn1 vcasp ib_gm1 vdd vss rct_matched
 xgm2 vcm y x vcasn1 vcasp ib_gm2 vdd vss rct_matched
+* gm3 and gm4 are two cells each, which keeps x equal to y at dc and q near 0.75 with the larger capacitor at y
+* with gm4 alone doubled x swung twice y and the dc gain at ss_cold fell to -0.83 dB over eight seeds
 xgm3 x vcm y vcasn vcasp ib_gm3 vdd vss rct
+xgm3b x vcm y vcasn vcasp ib_gm3b vdd vss rct
 xgm4 vcm y y vcasn vcasp ib_gm4 vdd vss rct
+xgm4b vcm y y vcasn vcasp ib_gm4b vdd vss rct
 
-* c1 at x, 49.1 pF in 1.82 pF units
+* c1 at x, 43.7 pF in 1.82 pF units
 xc1_1 x vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc1_2 x vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc1_3 x vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -33,11 +37,8 @@ xc1_21 x vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc1_22 x vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc1_23 x vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc1_24 x vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xc1_25 x vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xc1_26 x vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xc1_27 x vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* c2 at y, 25.5 pF in 1.82 pF units
+* c2 at y, 49.1 pF in 1.82 pF units
 xc2_1 y vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc2_2 y vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc2_3 y vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -52,6 +53,19 @@ xc2_11 y vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc2_12 y vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc2_13 y vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc2_14 y vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_15 y vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_16 y vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_17 y vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_18 y vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_19 y vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_20 y vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_21 y vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_22 y vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_23 y vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_24 y vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_25 y vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_26 y vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2_27 y vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * init switches
 xinitx x vcm init vdd vss tgate

@@ -15,19 +15,32 @@ xfr vdd inr tr vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.9 nf=4 ad=7.25 as=14.5 
 
 * input stacks
 * m15 is short because its drain-induced barrier lowering sets the effective early voltage near 1.5 V
-* m16 at 1500 um2 keeps its share of the stack current mismatch near 0.2%
+* m16 and m26 are each four 20/20 in series, 1600 um2, which lifts sp by about 0.1 V so that m26 stays saturated at ff_hot
+* a single 75/20 device gave about 2.2 times the shot noise of its current in the kit's model, a chain about 1.0
 xm15pa tp vcasn sp vss sky130_fd_pr__nfet_01v8 w=1000 l=0.15 nf=10 ad=145 as=159.5 pd=1003 ps=1103
 xm15pb tp vcasn sp vss sky130_fd_pr__nfet_01v8 w=1000 l=0.15 nf=10 ad=145 as=159.5 pd=1003 ps=1103
-xm16p sp sp vss vss sky130_fd_pr__nfet_01v8 w=75 l=20 ad=21.75 as=21.75 pd=150.58 ps=150.58
+xm16p sp sp m16p_1 vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm16pc m16p_1 sp m16p_2 vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm16pd m16p_2 sp m16p_low vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm16pb m16p_low sp vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm15ra tr vcasn sr vss sky130_fd_pr__nfet_01v8 w=1000 l=0.15 nf=10 ad=145 as=159.5 pd=1003 ps=1103
 xm15rb tr vcasn sr vss sky130_fd_pr__nfet_01v8 w=1000 l=0.15 nf=10 ad=145 as=159.5 pd=1003 ps=1103
-xm16r sr sr vss vss sky130_fd_pr__nfet_01v8 w=75 l=20 ad=21.75 as=21.75 pd=150.58 ps=150.58
+xm16r sr sr m16r_1 vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm16rc m16r_1 sr m16r_2 vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm16rd m16r_2 sr m16r_low vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm16rb m16r_low sr vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * nmos mirrors
-* m26 copies m16 at the same 1500 um2, m36 is a long cascode on vcasn for an open-loop gain above 300
-xm26p np sp vss vss sky130_fd_pr__nfet_01v8 w=75 l=20 ad=21.75 as=21.75 pd=150.58 ps=150.58
+* m26 copies m16, m36 is a long cascode on vcasn for an open-loop gain above 300
+xm26p np sp m26p_1 vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm26pc m26p_1 sp m26p_2 vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm26pd m26p_2 sp m26p_low vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm26pb m26p_low sp vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm36p pgate vcasn np vss sky130_fd_pr__nfet_01v8 w=800 l=4 nf=8 ad=116 as=145 pd=802.32 ps=1002.9
-xm26r nr sr vss vss sky130_fd_pr__nfet_01v8 w=75 l=20 ad=21.75 as=21.75 pd=150.58 ps=150.58
+xm26r nr sr m26r_1 vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm26rc m26r_1 sr m26r_2 vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm26rd m26r_2 sr m26r_low vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm26rb m26r_low sr vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm36r out vcasn nr vss sky130_fd_pr__nfet_01v8 w=800 l=4 nf=8 ad=116 as=145 pd=802.32 ps=1002.9
 
 * pmos mirror

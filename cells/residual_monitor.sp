@@ -1,8 +1,8 @@
 .subckt residual_monitor ve vout vcm iref code0 code1 code2 code3 code4 code5 code6 init cal cmp_clk cmp vdd vss
 
-xbias iref vcm vcasn vcasn1 vcasp ib_gm1 ib_gm2 ib_gm3 ib_gm4 ib_dac ib_buf vdd vss bias
+xbias iref vcm vcasn vcasn1 vcasp ib_gm1 ib_gm2 ib_gm3 ib_gm3b ib_gm4 ib_gm4b ib_dac ib_buf vdd vss bias
 
-xcore ve vt vcm x y init vcasn vcasn1 vcasp ib_gm1 ib_gm2 ib_gm3 ib_gm4 vdd vss biquad
+xcore ve vt vcm x y init vcasn vcasn1 vcasp ib_gm1 ib_gm2 ib_gm3 ib_gm3b ib_gm4 ib_gm4b vdd vss biquad
 
 xdac code0 code1 code2 code3 code4 code5 code6 cal vt vcm ib_dac vdd vss trim_dac
 

@@ -20,7 +20,7 @@ ROLES = {
     "gm4": ("vcm", "y", "y"),
 }
 RCT_PORTS = ("inp", "inr", "out", "vcasn", "vcasp", "ib", "vdd", "vss")
-BIAS_OUTPUTS = ("ib_gm1", "ib_gm2", "ib_gm3", "ib_gm4", "ib_dac", "ib_buf")
+BIAS_OUTPUTS = ("ib_gm1", "ib_gm2", "ib_gm3", "ib_gm3b", "ib_gm4", "ib_gm4b", "ib_dac", "ib_buf")
 BIAS_NETS = ("vcasn", "vcasn1", "vcasp") + BIAS_OUTPUTS
 PINS = ("inp", "inr", "out")
 CAPACITOR = re.compile(r"sky130_fd_pr__cap_mim_m[34]_[12]$")

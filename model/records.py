@@ -10,9 +10,12 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import bench  # noqa: E402
 import monitor  # noqa: E402
 
-DESIGN_C1 = 50e-12
-DESIGN_C2 = 25e-12
-DESIGN_GM = 2 * math.pi * math.sqrt(DESIGN_C1 * DESIGN_C2)
+MIM_UNIT = 1.82e-12
+DESIGN_C1 = 24 * MIM_UNIT
+DESIGN_C2 = 27 * MIM_UNIT
+# gm3 and gm4 are two cells each, every cell at the same gm
+DESIGN_GM = 2 * math.pi * math.sqrt(DESIGN_C1 * DESIGN_C2 / 2)
+DESIGN_GAINS = [DESIGN_GM, DESIGN_GM, 2 * DESIGN_GM, 2 * DESIGN_GM]
 
 IMBALANCE_STEPS = [(0, 0.0), (10, 0.035), (20, -0.035), (30, 0.07), (40, -0.07), (50, 0.0), (60, None)]
 
@@ -34,7 +37,7 @@ def measured():
 
 
 def design():
-    biquad = monitor.Biquad.from_gains([DESIGN_GM] * 4, [300.0] * 4, DESIGN_C1, DESIGN_C2)
+    biquad = monitor.Biquad.from_gains(DESIGN_GAINS, [300.0] * 4, DESIGN_C1, DESIGN_C2)
     voltage = np.linspace(-0.25, 0.25, 101)
     return biquad, voltage, biquad.gm1 * voltage, "design values"
 
@@ -50,7 +53,7 @@ def cell_densities(biquad, early_voltage, mirror_ratio, devices):
 
 def main():
     parser = argparse.ArgumentParser(description="pulse records and calibration residual of the monitor model")
-    parser.add_argument("--design", action="store_true", help="equal cells at 1 Hz instead of block runs")
+    parser.add_argument("--design", action="store_true", help="design cells at 1 Hz instead of block runs")
     parser.add_argument("--trials", type=int, default=10000)
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--offset-sigma", type=float, default=UNTRIMMED_SIGMA)

@@ -268,8 +268,15 @@ def test_each_role_keeps_its_own_subcircuit(tmp_path):
     environment = {"header": "h", "netlist": "n", "defined": {"rct", "rct_matched"}}
     assert "xgm1_0 inp inr out vcasn1 vcasp ib_gm1 vdd 0 rct_matched" in \
         bench.cell_deck("gm1", cells["gm1"], "inp", environment, "/run")
-    assert "xgm3_0 inp inr out vcasn vcasp ib_gm3 vdd 0 rct\n" in \
-        bench.cell_deck("gm3", cells["gm3"], "inp", environment, "/run")
+    gm3 = bench.cell_deck("gm3", cells["gm3"], "inp", environment, "/run")
+    assert "xgm3_0 inp inr out vcasn vcasp ib_gm3 vdd 0 rct\n" in gm3
+    assert "xgm3_1 inp inr out vcasn vcasp ib_gm3b vdd 0 rct\n" in gm3
+    # the two cells of a role are measured together, so each role holds their sum
+    assert [pins["ib"] for pins in cells["gm4"]] == ["ib_gm4", "ib_gm4b"]
+    gm4 = bench.cell_deck("gm4", cells["gm4"], "inr", environment, "/run")
+    assert "xgm4_0 inp inr out vcasn vcasp ib_gm4 vdd 0 rct\n" in gm4
+    assert "xgm4_1 inp inr out vcasn vcasp ib_gm4b vdd 0 rct\n" in gm4
+    assert "xload_ib_gm4b" not in gm4 and "xload_ib_gm3 ib_gm3 ib_gm3" in gm4
     assert [(cap["w"], cap["m"]) for cap in capacitors["x"]] == [(30.0, 2)]
 
     ports = " ".join(bench.RCT_PORTS)

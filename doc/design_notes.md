@@ -59,7 +59,7 @@ The table gives 4.96 mV a cell and 7.02 mV at the output at tt (rct_offset bench
 
 **Block figures below the solver's resolution.** At the shared tolerances an operating point resolves the held output's current to about 7 fA. The offset contribution deck stepped each threshold and the input by 1 mV, about 185 fA at Gm1's 185 pA/V, so every sensitivity came out in steps of 4% and Gm read 184.74 pA/V at all three corners (against 190 and 158 pA/V from the sweep at tt and ff_hot). The steps are now +/-5 mV with a central difference, which cancels the curvature, and Gm agrees with the sweep within 2%. The rct bench's output resistance came from a +/-0.1 V dc sweep of the held output, in which the current moved by less than the sweep resolves at ss_cold (division by zero), and the held source's own ac current is resolved only to about 1.4e-14 S as well. It is now read at 0.1 mHz as the division between a 10 GOhm hold resistor and the output, and gives 2.88, 3.08 and 1.15 TOhm, an open-loop gain of 544, 657 and 179 at tt, ss_cold and ff_hot, close to the model bench's 531, 646 and 180 (runs outside CI on commit 938ef5d). The model bench reads its output conductance from the held source's ac current and keeps that 4% step at tt.
 
-**Open-loop gain of rct at ff_hot.** Once the chains of four lifted rct_matched to 474, the least open-loop gain at ff_hot became rct's (Gm3 and Gm4, 286.8 in the CI run on commit 2b8da9a). Three changes of its output branch were run with the model bench at ff_hot on the schematic cells (outside CI, on commit 2b8da9a with cells/rct.sp edited in a copy): M36 at 800/8 instead of 800/4 gave 242.7, M37 and M38 at 80/16 instead of 80/8 gave 284.7, and both gave 241.2. A longer M36 needs more gate drive from the same vcasn and pulls nr lower, so the single 75/20 M26 leaves saturation further, as in rct_matched before its chains. The same cure for rct (its M16 and M26 as chains, with the vcasn replica following) has not been tried, and the row stays open at 286.8.
+**Open-loop gain of rct at ff_hot.** Once the chains of four lifted rct_matched to 474, the least open-loop gain at ff_hot became rct's (Gm3 and Gm4, 286.8 in the CI run on commit 2b8da9a). Three changes of its output branch were run with the model bench at ff_hot on the schematic cells (outside CI, on commit 2b8da9a with cells/rct.sp edited in a copy): M36 at 800/8 instead of 800/4 gave 242.7, M37 and M38 at 80/16 instead of 80/8 gave 284.7, and both gave 241.2. A longer M36 needs more gate drive from the same vcasn and pulls nr lower, so the single 75/20 M26 leaves saturation further, as in rct_matched before its chains. The same cure for rct was the fourth attempt: M16 and M26 each became four 20/20 in series, and the vcasn replica's xr16 and xr26 four 5/20, a quarter of the width (below, under Filter noise, where the chain also lowers the noise). vcasn rises from 0.316 to 0.435 V at tt and from 0.161 to 0.288 V at ff_hot (0.586 V at ss_cold, bias bench), sp, np and nr follow it, and the model bench on the schematic cells (outside CI, with Gm3 and Gm4 as two cells each) reads 947 and 946 for Gm3 and Gm4 at ff_hot, 1212 and 1210 at tt and 1118 and 1126 at ss_cold. The least gain of the four is then Gm1's, 453.8 at ff_hot, 941 at tt and 981 at ss_cold, and the row is met.
 
 **Newton with two wide cells.** With two matched cells in one deck Newton's method failed or landed on false points with the bias collapsed. The block benches that hold them start from a short power-up transient (optran), and the model bench and the replica loop bench give every node 1 POhm to ground (1 fA at 1 V against 330 pA stacks), which clears the singular matrices that stopped them at ff_hot and ss_cold.
 
@@ -138,11 +138,33 @@ The model's margin became thin. Its f3db sat 9.5% low at tt, and leaving out the
 
 Attempt 3 is not taken. It meets the stretch row by moving the corner of what is specified as a 1 Hz low-pass to 1.6 Hz, it leaves the locked model_agreement row at 9.5% against 10% with the cause of the model's low f3db unknown, and it gives the comparator a third more noise. The route that keeps the corner scales Gm3 and Gm4 by a factor k together with C2, which leaves f0 and Q unchanged and lowers the figure by the square root of k, so ff_hot's 3.39 mV needs k of about 3.5: a stack current of about 1.1 nA a side in each of the two cells and C2 near 88 pF, about 40 more MIM units. A fourth attempt tried it on the schematic core with k = 3 (three rct instances for each of Gm3 and Gm4, their bias at 3 nA from six quarter units each, C2 at 42 units), in a copy of the cells of commit 8fea4dc, before the chains of four in rct_matched (`signoff sim` on a copy of the configuration, noise and ac benches). The input noise fell to 1.37 mV at tt and 1.82 mV at ff_hot, as the square root of k predicts (1.33 and 1.79), while f3db stayed at 0.824 and 0.764 Hz and the 50 Hz attenuation at 71.9 and 70.6 dB. With the core extracted the first cut read 9% above its schematic at ff_hot, which would leave about 1.98 mV, so k = 4 is the least safe choice. It would add six rct cells (about 0.45 mm2 at the present rct's 0.074 mm2) and 42 MIM units to the core, and about 35 nA of supply current by hand, and has not been drawn, so the row stays open with the first cut's figures.
 
+**Noise of rct per pA/V.** The kit's model gives a single long nfet more than the shot noise of its current. A mirror of one diode and one copy carries 2 q I of shot noise per device at the copy's drain in weak inversion, so 4 q I in all. At 325 pA and tt (.noise at 4 Hz, decks outside CI under build/) a 75/20 nfet mirror gave 4.44 times 2 q I, a 75/4 mirror 5.17, the same mirror with each device as four 75/20 in series 1.97, and rct's 500/12 pfet mirror 2.25. rct's own output current noise (the cell with its bias, inputs and output held at vcm, noise from 3 to 4 Hz, Gm at 3 Hz and the open-loop gain at 1 mHz) then reads as below, in units of 2 q I at 325 pA, with the vcasn replica's M16 and M26 chained in the same way at a quarter of the width.
+
+| M16 and M26 of rct | tt: noise (units), Gm (pA/V), noise per Gm (A2/Hz per A/V) | ff_hot: noise, Gm, noise per Gm | ff_hot open-loop gain |
+|---|---|---|---|
+| one 75/20 (first cut) | 6.95, 181.4, 3.99e-18 | 6.65, 137.3, 5.04e-18 | 290 |
+| four 75/20 in series | 4.77, 194.2, 2.56e-18 | 4.70, 143.9, 3.40e-18 | |
+| four 37.5/20 in series | 4.80, 200.5, 2.49e-18 | 4.75, 148.7, 3.33e-18 | |
+| four 18.75/20 in series | | 4.80, 152.7, 3.27e-18 | 961 |
+
+The chain lowers the noise per pA/V by a third at both corners. It needs more gate voltage, which lifts sp by about 0.1 V (0.145 to 0.253 V at ff_hot for the 18.75/20 chain), so M15 sees more source voltage and Gm rises by 7 to 11%, and M26 is saturated at ff_hot, which is the gain fix that rct_matched took. With the chain, M27 and M28 give 1.09 units each, each M26 chain 1.0, each M15 pair 0.2 and each M16 chain 0.17, 4.95 units in all at tt, so the output branch is now at the shot noise of its four mirror devices. rct's M16 and M26 are chains of four 20/20 (1600 um2 a chain against the first cut's 1500 um2, on the 5 nm grid), and the vcasn replica's xr16 and xr26 chains of four 5/20.
+
+**Capacitors at y and two cells each for Gm3 and Gm4.** With the chains in rct, C1 and C2 were swapped towards y and Gm4, then Gm3, doubled by more rct cells, each on its own 1 nA bias output (ib_gm3b and ib_gm4b, two quarter units each). Runs of `signoff sim` on the schematic core at the configuration's tolerances (reltol 1e-4), outside CI, on the cells of commit d4428fb edited in the worktree:
+
+| attempt | Gm3, Gm4 (rct cells) | C1, C2 (units) | noise tt, ss_cold, ff_hot (mV) | f3db tt, ss_cold, ff_hot (Hz) | 50 Hz tt, ff_hot (dB) | DC gain at ss_cold, 8 seeds (dB) | model against transistors tt, ss_cold, ff_hot (%) |
+|---|---|---|---|---|---|---|---|
+| first cut | 1, 1 | 27, 14 | -, -, 2.99 | | | | 5.96 at ff_hot |
+| 4 | 1, 2 | 14, 27 | 1.13, -, 1.63 | 0.792, -, 0.717 | 71.4, 70.7 | | |
+| 5 | 1, 2 | 12, 27 | 1.01, -, 1.45 | 0.909, -, 0.816 | 70.2, 69.6 | -0.83 to -0.09 | 9.43, 8.40, 9.36 |
+| 6 | 2, 2 | 24, 27 | 1.04, 0.95, 1.49 | 0.988, 0.979, 0.885 | 69.6, 69.0 | -0.09 to +0.05 | 7.24, 6.45, 7.07 |
+
+Attempt 5 met every row it ran, with two thin margins. x swings Gm4/Gm3 times y at DC, twice y here, and at ss_cold with y 200 mV above vcm x reaches about 1.32 V on a 1.62 V supply, and the least gain, always in the top 50 mV segment of the sweep, fell to -0.83 dB on one seed (-0.09 to -0.83 dB over the eight, against -0.07 dB in the first cut's CI run). The model also read 9.4% below the transistors at tt and ff_hot, because rct_matched puts 2.2 pF of output capacitance at 1 Hz (2.7 pF at the model's 10 Hz) on each of Gm1 and Gm2, a fifth of C1 at 12 units. Attempt 6 keeps the same w0 and Q (0.75) with Gm3 equal to Gm4, so x equals y at DC, and C1 at 24 units, and is taken. Gm3's current noise doubles, and C1/Gm3 stays, so by hand the noise rises by the square root of 4/3 over attempt 5, while the run read 3% more.
+
 ## Simulator settings
 
 **abstol.** At abstol = 1e-19 ngspice found no operating point once the bias and a transconductor shared a deck, and fell back silently to a transient operating point that left vcasp at 1.79 V and y at 0 V. The same setting made the transient time step collapse (0.6 ms of the rectification bench in five minutes). abstol = 1e-15 converges and runs the rectification bench in 43 s, and 1e-16 against 1e-15 moved Gm, V_E and the stack current by under 0.1%. The project uses 1e-15, 1 fA against a smallest measured difference of about 0.4 pA.
 
-**Operating point of the whole filter.** With the filter loop closed, Newton's method, gmin stepping and source stepping all failed or ended on the saturated solution (x and y near 0 V), and a node set taken at tt started Newton with every PMOS mirror starved at ss_cold. A node set of x, y and vout alone held at ff_hot and failed at ss_cold, and a .dc continuation on a bench-only conductance from x and y to vcm held down to 3 nS and failed at 1 nS. ngspice starts the operating point of every analysis afresh, so no continuation carries into .ac or .noise. The AC, noise and DC gain benches now start every analysis from a 2 s power-up transient of the whole circuit from 0 V with init low (optran with no Newton, gmin or source stepping), which is how the circuit itself reaches its working point. Each bench refuses a start with y more than 0.25 V from vcm and an analysis whose own gain at its lowest frequency is more than 3 dB from 0 dB. At tt, where Newton still converges, the power-up start moved f3db by 0.1% and the DC gain by 0.002 dB.
+**Operating point of the whole filter.** With the filter loop closed, Newton's method, gmin stepping and source stepping all failed or ended on the saturated solution (x and y near 0 V), and a node set taken at tt started Newton with every PMOS mirror starved at ss_cold. A node set of x, y and vout alone held at ff_hot and failed at ss_cold, and a .dc continuation on a bench-only conductance from x and y to vcm held down to 3 nS and failed at 1 nS. ngspice starts the operating point of every analysis afresh, so no continuation carries into .ac or .noise. The AC, noise and DC gain benches now start every analysis from a 2 s power-up transient of the whole circuit from 0 V with init low (optran with no Newton, gmin or source stepping), which is how the circuit itself reaches its working point. Each bench refuses a start with y more than 0.25 V from vcm (50 mV in the AC and noise benches, about five times the untrimmed offset's sigma at the output) and an analysis whose own gain at its lowest frequency is more than 3 dB from 0 dB. At tt, where Newton still converges, the power-up start moved f3db by 0.1% and the DC gain by 0.002 dB.
 
 **DC gain sweep.** Newton failed at every step of the first .dc sweep at ss_cold. A transient staircase of 4 s levels then left the ends of the range creeping by up to 0.5 mV a second, a slow mode of the integrators, so half the seeds failed its settling check. The DC gain now comes from a .dc sweep continued from the power-up start, with 1 POhm on every node. The first point, 50 mV below the range, only starts the continuation, because the power-up transient ends before the filter is at DC. Over 24 seeds the gain lies between -0.16 and +0.05 dB.
 
