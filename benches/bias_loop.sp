@@ -39,6 +39,9 @@ xbufload ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.
 * every node gets 1 POhm to ground, a femtoampere against the picoampere stacks, so that newton
 * finds no singular matrix where a follower is off in its first iterates
 .options rshunt=1e15
+* with gm3 and gm4 at two cells each, newton's first try at tt met a singular matrix that gmin stepping
+* then cleared, so every operating point goes to gmin stepping at once
+.options noopiter
 
 .control
 set num_threads=1

@@ -380,6 +380,7 @@ def model_biquad(cells, capacitance):
                 raise BenchError(f"{role} {key} is not finite")
         if values["go"] <= 0:
             raise BenchError(f"{role} has output conductance {values['go']:.3e} S, not positive")
+    # a role's cells are measured together, so two cells give their summed gm, go and capacitances
     # signal enters gm1 and gm3 on inp, gm2 and gm4 on inr
     c1 = capacitance["x"] + cells["gm1"]["c_out"] + cells["gm2"]["c_out"] + cells["gm3"]["c_inp"]
     c2 = (capacitance["y"] + cells["gm3"]["c_out"] + cells["gm4"]["c_out"]

@@ -293,3 +293,19 @@ def test_fraction_beyond_in_both_orders():
     assert monitor.fraction_beyond([-4e-3, 0.5e-3], 3e-3) == 0.5
     with pytest.raises(monitor.ModelError):
         monitor.fraction_beyond([float("nan")], 3e-3)
+
+
+def test_doubled_gm3_and_gm4_with_the_larger_capacitor_at_y():
+    # gm3 and gm4 as two cells each, c1 and c2 at 24 and 27 units, as in the biquad
+    c1, c2 = 24 * 1.82e-12, 27 * 1.82e-12
+    g = 2 * math.pi * math.sqrt(c1 * c2 / 2)
+    biquad = monitor.Biquad(g, g, 2 * g, 2 * g, c1, c2)
+    assert biquad.natural_frequency() == pytest.approx(1.0, rel=1e-12)
+    assert biquad.quality_factor() == pytest.approx(0.75, rel=1e-12)
+    # at dc x - vcm = (gm4/gm3)(y - vcm), so x follows y one to one
+    a, b = biquad.state_space()
+    x, y = np.linalg.solve(a, -b)
+    assert x / y == pytest.approx(1.0, rel=1e-12)
+    a, b = monitor.Biquad(g, g, g, 2 * g, c1, c2).state_space()
+    x, y = np.linalg.solve(a, -b)
+    assert x / y == pytest.approx(2.0, rel=1e-12)

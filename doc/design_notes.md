@@ -94,6 +94,8 @@ In every attempt M15's share stays between 2.85 and 2.95 mV a side at ff_hot, so
 
 **Replica loop margin.** Broken at the gates of the replica's M15 (xr15 and xr151) with the whole biquad as load, each loop has one dominant pole on its control node and a second near 30 Hz inside the replica, and keeps at least 86.7 deg at every corner (bias_loop bench). No change was needed.
 
+**Singular matrix in the replica loop bench.** With Gm3 and Gm4 at two rct cells each and rct's chains, the bench failed at tt on a singular-matrix warning at Gm1's tr in the operating point of its first AC run, which true gmin stepping then cleared (vcasn 0.43544 V, as in its first operating point). The bench refuses every singular-matrix line, so its operating points now skip Newton's first try from zero and start with gmin stepping (noopiter). It then reads 87.43, 87.4 and 88.12 deg at tt, ss_cold and ff_hot, the last two exactly as before the option, with vcasn at 0.435, 0.586 and 0.288 V (schematic, outside CI on commit 6f75846 with the option added).
+
 ## Filter noise
 
 **Input noise above the corner.** The first cut, with C1 and C2 at 27 and 14 MIM units (49.1 and 25.5 pF), read 2.31 (tt), 2.11 (ss_cold) and 3.10 mV (ff_hot) from 0.05 to 5 Hz on the schematic core and 2.46 and 3.39 mV at tt and ff_hot with the core extracted, against the 2 mV stretch row. The noise2 plot of the .noise run, with a summary at every frequency point, splits the figure by device (schematic core, runs outside CI on commit 0ac73ea with a copy of the noise deck that prints that plot). The squares of the groups add up to the total.
@@ -138,7 +140,7 @@ The model's margin became thin. Its f3db sat 9.5% low at tt, and leaving out the
 
 Attempt 3 is not taken. It meets the stretch row by moving the corner of what is specified as a 1 Hz low-pass to 1.6 Hz, it leaves the locked model_agreement row at 9.5% against 10% with the cause of the model's low f3db unknown, and it gives the comparator a third more noise. The route that keeps the corner scales Gm3 and Gm4 by a factor k together with C2, which leaves f0 and Q unchanged and lowers the figure by the square root of k, so ff_hot's 3.39 mV needs k of about 3.5: a stack current of about 1.1 nA a side in each of the two cells and C2 near 88 pF, about 40 more MIM units. A fourth attempt tried it on the schematic core with k = 3 (three rct instances for each of Gm3 and Gm4, their bias at 3 nA from six quarter units each, C2 at 42 units), in a copy of the cells of commit 8fea4dc, before the chains of four in rct_matched (`signoff sim` on a copy of the configuration, noise and ac benches). The input noise fell to 1.37 mV at tt and 1.82 mV at ff_hot, as the square root of k predicts (1.33 and 1.79), while f3db stayed at 0.824 and 0.764 Hz and the 50 Hz attenuation at 71.9 and 70.6 dB. With the core extracted the first cut read 9% above its schematic at ff_hot, which would leave about 1.98 mV, so k = 4 is the least safe choice. It would add six rct cells (about 0.45 mm2 at the present rct's 0.074 mm2) and 42 MIM units to the core, and about 35 nA of supply current by hand, and has not been drawn, so the row stays open with the first cut's figures.
 
-**Noise of rct per pA/V.** The kit's model gives a single long nfet more than the shot noise of its current. A mirror of one diode and one copy carries 2 q I of shot noise per device at the copy's drain in weak inversion, so 4 q I in all. At 325 pA and tt (.noise at 4 Hz, decks outside CI under build/) a 75/20 nfet mirror gave 4.44 times 2 q I, a 75/4 mirror 5.17, the same mirror with each device as four 75/20 in series 1.97, and rct's 500/12 pfet mirror 2.25. rct's own output current noise (the cell with its bias, inputs and output held at vcm, noise from 3 to 4 Hz, Gm at 3 Hz and the open-loop gain at 1 mHz) then reads as below, in units of 2 q I at 325 pA, with the vcasn replica's M16 and M26 chained in the same way at a quarter of the width.
+**Noise of rct per pA/V.** The kit's model gives a single long nfet more than the shot noise of its current. A mirror of one diode and one copy carries 2 q I of shot noise per device at the copy's drain in weak inversion, so 4 q I in all. At 325 pA and tt (.noise at 4 Hz, decks outside CI under build/) a 75/20 nfet mirror gave 4.44 times 2 q I, a 75/4 mirror 5.17, the same mirror with each device as four 75/20 in series 1.97, and rct's 500/12 pfet mirror 2.25. rct's own output current noise (the cell with its bias, inputs and output held at vcm, noise from 3 to 4 Hz, Gm at 3 Hz and the open-loop gain at 1 mHz) then reads as below, in units of 2 q I at 325 pA, with the vcasn replica's M16 and M26 chained in the same way at a quarter of the width (copies of the cells of commit d4428fb, and the chain taken on commit 6f75846).
 
 | M16 and M26 of rct | tt: noise (units), Gm (pA/V), noise per Gm (A2/Hz per A/V) | ff_hot: noise, Gm, noise per Gm | ff_hot open-loop gain |
 |---|---|---|---|
@@ -146,10 +148,11 @@ Attempt 3 is not taken. It meets the stretch row by moving the corner of what is
 | four 75/20 in series | 4.77, 194.2, 2.56e-18 | 4.70, 143.9, 3.40e-18 | |
 | four 37.5/20 in series | 4.80, 200.5, 2.49e-18 | 4.75, 148.7, 3.33e-18 | |
 | four 18.75/20 in series | | 4.80, 152.7, 3.27e-18 | 961 |
+| four 20/20 in series (taken) | 4.92, 209.3, 2.45e-18 | 4.76, 151.7, 3.27e-18 | 966 |
 
-The chain lowers the noise per pA/V by a third at both corners. It needs more gate voltage, which lifts sp by about 0.1 V (0.145 to 0.253 V at ff_hot for the 18.75/20 chain), so M15 sees more source voltage and Gm rises by 7 to 11%, and M26 is saturated at ff_hot, which is the gain fix that rct_matched took. With the chain, M27 and M28 give 1.09 units each, each M26 chain 1.0, each M15 pair 0.2 and each M16 chain 0.17, 4.95 units in all at tt, so the output branch is now at the shot noise of its four mirror devices. rct's M16 and M26 are chains of four 20/20 (1600 um2 a chain against the first cut's 1500 um2, on the 5 nm grid), and the vcasn replica's xr16 and xr26 chains of four 5/20.
+The chain lowers the noise per pA/V by a third at both corners. It needs more gate voltage, which lifts sp by about 0.1 V (0.216 to 0.314 V at tt and 0.145 to 0.250 V at ff_hot for the 20/20 chain), so M15 sees more source voltage and Gm rises by 10 to 15%, and M26 is saturated at ff_hot, which is the gain fix that rct_matched took. With the chain, M27 and M28 give 1.09 units each, each M26 chain 1.0, each M15 pair 0.2 and each M16 chain 0.17, 4.95 units in all at tt, so the output branch is now at the shot noise of its four mirror devices. rct's M16 and M26 are chains of four 20/20 (1600 um2 a chain against the first cut's 1500 um2, on the 5 nm grid), and the vcasn replica's xr16 and xr26 chains of four 5/20.
 
-**Capacitors at y and two cells each for Gm3 and Gm4.** With the chains in rct, C1 and C2 were swapped towards y and Gm4, then Gm3, doubled by more rct cells, each on its own 1 nA bias output (ib_gm3b and ib_gm4b, two quarter units each). Runs of `signoff sim` on the schematic core at the configuration's tolerances (reltol 1e-4), outside CI, on the cells of commit d4428fb edited in the worktree:
+**Capacitors at y and two cells each for Gm3 and Gm4.** With the chains in rct, C1 and C2 were swapped towards y and Gm4, then Gm3, doubled by more rct cells, each on its own 1 nA bias output (ib_gm3b and ib_gm4b, two quarter units each). Runs of `signoff sim` on the schematic core at the configuration's tolerances (reltol 1e-4), outside CI, for attempts 4 and 5 on the cells of commit d4428fb edited in a worktree and for attempt 6 on commit 6f75846 (the first cut's row is a run on d4428fb):
 
 | attempt | Gm3, Gm4 (rct cells) | C1, C2 (units) | noise tt, ss_cold, ff_hot (mV) | f3db tt, ss_cold, ff_hot (Hz) | 50 Hz tt, ff_hot (dB) | DC gain at ss_cold, 8 seeds (dB) | model against transistors tt, ss_cold, ff_hot (%) |
 |---|---|---|---|---|---|---|---|
@@ -158,7 +161,25 @@ The chain lowers the noise per pA/V by a third at both corners. It needs more ga
 | 5 | 1, 2 | 12, 27 | 1.01, -, 1.45 | 0.909, -, 0.816 | 70.2, 69.6 | -0.83 to -0.09 | 9.43, 8.40, 9.36 |
 | 6 | 2, 2 | 24, 27 | 1.04, 0.95, 1.49 | 0.988, 0.979, 0.885 | 69.6, 69.0 | -0.09 to +0.05 | 7.24, 6.45, 7.07 |
 
-Attempt 5 met every row it ran, with two thin margins. x swings Gm4/Gm3 times y at DC, twice y here, and at ss_cold with y 200 mV above vcm x reaches about 1.32 V on a 1.62 V supply, and the least gain, always in the top 50 mV segment of the sweep, fell to -0.83 dB on one seed (-0.09 to -0.83 dB over the eight, against -0.07 dB in the first cut's CI run). The model also read 9.4% below the transistors at tt and ff_hot, because rct_matched puts 2.2 pF of output capacitance at 1 Hz (2.7 pF at the model's 10 Hz) on each of Gm1 and Gm2, a fifth of C1 at 12 units. Attempt 6 keeps the same w0 and Q (0.75) with Gm3 equal to Gm4, so x equals y at DC, and C1 at 24 units, and is taken. Gm3's current noise doubles, and C1/Gm3 stays, so by hand the noise rises by the square root of 4/3 over attempt 5, while the run read 3% more.
+Attempt 5 met every row it ran, with two thin margins. At DC x moves Gm4/Gm3 times as far from vcm as y, twice here, so with y 200 mV above vcm x sits near 1.3 V, which at ss_cold is 0.3 V below the 1.62 V supply, and the least gain, always in the top 50 mV segment of the sweep, fell to -0.83 dB on one seed (-0.09 to -0.83 dB over the eight, against -0.07 dB in the first cut's CI run). The model also read 9.4% below the transistors at tt and ff_hot, because rct_matched puts 2.2 pF of output capacitance at 1 Hz (2.7 pF at the model's 10 Hz) on each of Gm1 and Gm2, a fifth of C1 at 12 units. Attempt 6 keeps the same w0 and Q (0.75) with Gm3 equal to Gm4, so x equals y at DC, and C1 at 24 units, and is taken. Gm3's current noise doubles, and C1/Gm3 stays, so by hand the noise rises by the square root of 4/3 over attempt 5, while the run read 3% more.
+
+On attempt 6 the other rows that the change reaches read as below (`signoff sim` on the schematic core at the configuration's tolerances, outside CI, commit 6f75846, with the replica loop bench's option of the Bias section). The Gm1 cell and vcasn1 are unchanged.
+
+| row | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| open-loop gain, Gm3 and Gm4 (model bench) | 1212, 1210 | 1118, 1126 | 947, 946 |
+| least open-loop gain of the four (Gm1) | 941 | 981 | 454 |
+| DC gain over eight seeds, least and greatest (dB) | -0.099, +0.063 | -0.089, +0.045 | -0.109, +0.028 |
+| filter start, y after 4 s (mV) | 0.0069 | 0.0026 | 0.0002 |
+| tracking error (mV) and supply current (uA), nominal | 1.18, 0.349 | | |
+| offset after calibration over eight seeds, worst (mV) | 1.15 | 0.90 | 0.98 |
+| offset before trim over eight seeds (mV), sample sigma | -6.0 to +6.0, 4.13 | -5.5 to +6.6, 4.08 | -8.2 to +10.1, 5.95 |
+| calibration with vcm late, offset after (mV) | 0.17 | | |
+| pulse rejection (mV) | 1.66 | 1.52 | 1.44 |
+| Gm1 systematic offset (mV) | 0.72 | 0.66 | 2.33 |
+| bias output error (%), replica loop margin (deg) | 2.03, 87.43 | 0.83, 87.4 | 3.22, 88.12 |
+
+Every row met that the schematic core can judge, except the 1 mV stretch row of the offset after calibration, which tt seed 5 misses at 1.15 mV (the row is already missed in the CI run of commit 2b8da9a, at 1.28 mV at ff_hot, where the comparator's own sigma of 0.58 mV is the largest term). The untrimmed spread is smaller on the schematic core than the CI run's 7.9, 7.8 and 9.3 mV with the core extracted, so these calibration figures say nothing about the extracted core. The supply current compares with 0.336 uA in the CI run of commit 2b8da9a (core extracted). By hand each added rct cell draws about 6.3 nA (1 nA on ib, two followers at 2.3 nA and two mirror branches at 0.33 nA), 12.7 nA for the two.
 
 ## Simulator settings
 
