@@ -12,7 +12,7 @@ ireference vdd iref 10n
 rreference vdd iref 10g
 
 * bias with each replica's sensing gates on their own node
-xbias iref vcm vcasn vcasn1 vcasp ib_gm1 ib_gm2 ib_gm3 ib_gm4 ib_dac ib_buf vdd 0 vcasn_sense vcasn1_sense bias_open
+xbias iref vcm vcasn vcasn1 vcasp ib_gm1 ib_gm2 ib_gm3 ib_gm3b ib_gm4 ib_gm4b ib_dac ib_buf vdd 0 vcasn_sense vcasn1_sense bias_open
 
 * inductors close each loop for dc, capacitors inject the ac
 lloop vcasn vcasn_sense 1e18
@@ -30,7 +30,7 @@ vhigh high 0 {vdd}
 rinit high init 1k
 rve vcm ve 5k
 rvt vcm vt 100k
-xbiquad ve vt vcm x y init vcasn vcasn1 vcasp ib_gm1 ib_gm2 ib_gm3 ib_gm4 vdd 0 biquad
+xbiquad ve vt vcm x y init vcasn vcasn1 vcasp ib_gm1 ib_gm2 ib_gm3 ib_gm3b ib_gm4 ib_gm4b vdd 0 biquad
 
 * the dac's and buffer's bias inputs
 xdacload ib_dac ib_dac 0 0 sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -39,6 +39,9 @@ xbufload ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.
 * every node gets 1 POhm to ground, a femtoampere against the picoampere stacks, so that newton
 * finds no singular matrix where a follower is off in its first iterates
 .options rshunt=1e15
+* with gm3 and gm4 at two cells each, newton's first try at tt met a singular matrix that gmin stepping
+* then cleared, so every operating point goes to gmin stepping at once
+.options noopiter
 
 .control
 set num_threads=1

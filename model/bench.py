@@ -20,7 +20,7 @@ ROLES = {
     "gm4": ("vcm", "y", "y"),
 }
 RCT_PORTS = ("inp", "inr", "out", "vcasn", "vcasp", "ib", "vdd", "vss")
-BIAS_OUTPUTS = ("ib_gm1", "ib_gm2", "ib_gm3", "ib_gm4", "ib_dac", "ib_buf")
+BIAS_OUTPUTS = ("ib_gm1", "ib_gm2", "ib_gm3", "ib_gm3b", "ib_gm4", "ib_gm4b", "ib_dac", "ib_buf")
 BIAS_NETS = ("vcasn", "vcasn1", "vcasp") + BIAS_OUTPUTS
 PINS = ("inp", "inr", "out")
 CAPACITOR = re.compile(r"sky130_fd_pr__cap_mim_m[34]_[12]$")
@@ -380,6 +380,7 @@ def model_biquad(cells, capacitance):
                 raise BenchError(f"{role} {key} is not finite")
         if values["go"] <= 0:
             raise BenchError(f"{role} has output conductance {values['go']:.3e} S, not positive")
+    # a role's cells are measured together, so two cells give their summed gm, go and capacitances
     # signal enters gm1 and gm3 on inp, gm2 and gm4 on inr
     c1 = capacitance["x"] + cells["gm1"]["c_out"] + cells["gm2"]["c_out"] + cells["gm3"]["c_inp"]
     c2 = (capacitance["y"] + cells["gm3"]["c_out"] + cells["gm4"]["c_out"]
