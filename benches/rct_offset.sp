@@ -32,7 +32,7 @@ save i(vholdx1)
 optran 0 0 0 1m 0.5 0
 
 * matched devices of one cell, by model
-set nfets = ( xsp1 xsp2 xsr1 xsr2 xm15p xm15r xm16p xm16pc xm16pd xm16pb xm16r xm16rc xm16rd xm16rb xm26p xm26pc xm26pd xm26pb xm26r xm26rc xm26rd xm26rb xm36p xm36r )
+set nfets = ( xsp1 xsp2 xsp3 xsp4 xsr1 xsr2 xsr3 xsr4 xm15p xm15r xm16p xm16pc xm16pd xm16pb xm16r xm16rc xm16rd xm16rb xm26p xm26pc xm26pd xm26pb xm26r xm26rc xm26rd xm26rb xm36p xm36r )
 set pfets = ( xm27 xm28 xm37 xm38 )
 set natives = ( xfp xfr )
 

@@ -21,7 +21,8 @@ xloadgm4 ib_gm4 ib_gm4 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.
 vpulse source 0 pulse({0.9+step} {0.9+step+amplitude} 0 1u 1u {phase-1u} {period})
 vreturn source2 source pulse(0 {-amplitude} {phase} 1u 1u {phase-1u} {period})
 rseries source2 ve 5k
-rtrim vt vcm 2meg
+* the trim dac's load on vt, one 2 meg body of the kit's resistor as in trim_dac
+xtrim vt vcm 0 sky130_fd_pr__res_xhigh_po w=0.35 l=271.1
 
 * output held at vcm, its current measured
 vhold x cmhold 0
@@ -32,6 +33,10 @@ xgm1 ve vt x vcasn1 vcasp ib_gm1 vdd 0 rct_matched
 * gm2 shares vcasn1 and loads it as in the biquad, its inputs and output held at vcm
 vhold2 output2 cmhold 0
 xgm2 vcm vcm output2 vcasn1 vcasp ib_gm2 vdd 0 rct_matched
+
+* the mean shift is a difference of sub-picoampere currents, which the shared reltol of 1e-4
+* read up to 0.37 mV low, so the deck sets its own
+.option reltol=1e-5 abstol=1e-16
 
 .include $ROOT/benches/rect_measure.inc
 .end

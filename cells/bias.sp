@@ -140,11 +140,12 @@ xc_3 vcasn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * vcasn1 replica at a quarter of the stack
 xfol1 vdd vcm top1 vss sky130_fd_pr__nfet_03v3_nvt w=25 l=0.9 ad=7.25 as=7.25 pd=50.58 ps=50.58
-* follower sink at 5 nA, a quarter of the gm1 followers
+* follower sink at 10 nA, a quarter of the gm1 followers
 xnfs1p1 top1 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnfs1p2 top1 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnfs1s1 top1 iref nfs1s_1 vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnfs1s2 nfs1s_1 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnfs1p3 top1 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnfs1p4 top1 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnfs1p5 top1 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * a quarter of rct_matched's stack, its m16 and m26 as chains of four like the cell's
 xr151 top1 vcasn1 rs1 vss sky130_fd_pr__nfet_01v8 w=3000 l=0.15 nf=30 ad=435 as=449.5 pd=3008.7 ps=3109
 xr161 rs1 rs1 r161_1 vss sky130_fd_pr__nfet_01v8 w=37.5 l=20 ad=10.9 as=10.9 pd=75.6 ps=75.6

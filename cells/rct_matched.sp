@@ -1,12 +1,18 @@
 .subckt rct_matched inp inr out vcasn vcasp ib vdd vss
 
 * follower bias
-* one diode unit on ib, two units on each sink, so each follower runs at twice ib
+* one diode unit on ib and four units on each sink, so each follower runs at four times ib
+* tp falls on a negative input step only as fast as its sink discharges m15's drain, and at twice
+* ib the lag rectified about 0.9 mV of the pulse rejection, so the sinks doubled for 0.4 mV
 xbd ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsp1 tp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsp2 tp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsp3 tp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsp4 tp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsr1 tr ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsr2 tr ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsr3 tr ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsr4 tr ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input followers
 xfp vdd inp tp vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.9 nf=4 ad=7.25 as=14.5 pd=51.16 ps=102.32

@@ -319,8 +319,8 @@ The drawn core (L rows) was reviewed at commits da8a110 and 40a9ef6 by a reviewe
    * - K1
      - After the chains of four, rect at reltol 1e-5 and abstol 1e-16 reads 1.859 mV at tt and 1.909 mV at ss_cold against 2 mV, where CI read 1.700 and 1.537, so the CI figure at ss_cold lies 0.37 mV low and the margin left is 0.09 mV; a run at reltol 5e-6, stopped before its Gm step, put ss_cold near 1.93 mV. The chains raise sp, so M15's drain-source voltage falls on the negative pulse and Gm1 rectifies more.
      - medium
-     - None yet: the row holds at the tight setting. More room between tp and sp (the followers' level shift) would restore margin.
-     - Reviewer's runs of the rect deck at both settings, outside CI on commit 023cae5; pending row tolerance.
+     - The follower sinks doubled to four units (the vcasn1 replica's sink to 10 nA), because tp lagged the negative pulse at 20 nA over M15's drain. The rect bench takes its own reltol of 1e-5 and abstol of 1e-16 on 60 ms records after a 1 s start. Not reviewed.
+     - rect bench and 300 ms records at reltol 1e-5 and abstol 1e-16 at three corners (1.504, 1.554, 1.289 against 1.463, 1.522, 1.224 mV), outside CI, doc/design_notes.md; pending row tolerance.
    * - K2
      - The tolerance row argued from rect figures of the cell before the chains.
      - low

@@ -53,7 +53,7 @@ The table gives 4.96 mV a cell and 7.02 mV at the output at tt (rct_offset bench
 
 **Shared replica.** Gm2 on the small cell's vcasn would draw about six times its current with the wide M15, and a small cell with the same wide M15 and a single 150/20 mirror ran 4% less current than the series pair on the same replica (a series pair in weak inversion is not one device of twice the length). Gm1 and Gm2 therefore share vcasn1, whose replica is a quarter of rct_matched with the same series chains (pairs at first, chains of four since the ff_hot offset work). ib_gm2 was raised from 1 nA to 10 nA, because Gm2's followers at 2 nA would sit about 78 mV away from the replica's level shift, about 0.45 dB of DC gain.
 
-**Pulse rejection of the wide cell.** Gm1's M15 has 2.9 pF of gate-drain overlap into vcasn1, and the first run read 1.95 mV at ss_cold against 2 mV. With Gm2 on vcasn1 in the rect bench as in the biquad and each run started from a power-up, it reads 1.58 (tt), 1.73 (ss_cold) and 1.03 mV (ff_hot). Three times the decoupling on vcasn1 (36 MIM units) moved tt by 0.01 mV and slowed vcasn1's start past 250 ms at ss_cold, so it stays at 12 units. A doubled follower current moved ss_cold from 1.95 to 1.66 mV in one run, at 40 nA of supply a cell, and is not taken.
+**Pulse rejection of the wide cell.** Gm1's M15 has 2.9 pF of gate-drain overlap into vcasn1, and the first run read 1.95 mV at ss_cold against 2 mV. With Gm2 on vcasn1 in the rect bench as in the biquad and each run started from a power-up, it reads 1.58 (tt), 1.73 (ss_cold) and 1.03 mV (ff_hot). Three times the decoupling on vcasn1 (36 MIM units) moved tt by 0.01 mV and slowed vcasn1's start past 250 ms at ss_cold, so it stays at 12 units. A doubled follower current moved ss_cold from 1.95 to 1.66 mV in one run, at 40 nA of supply a cell, and was not taken then. It was taken once the row was read at a tight tolerance (below).
 
 **Open-loop gain at ff_hot.** rct_matched reads A = 180 at ff_hot (model bench block runs), against 532 at tt and 678 at ss_cold. The rct bench with the output swept by +/-0.1 V and each device's current read (schematic, nominal) splits the output conductance. At tt the NMOS side carries 280 fS and the PMOS side 17 fS. At ff_hot the NMOS side carries 722 fS, of which 454 fS is M26 seen through M36 and about 270 fS leaves M36's own drain, and the PMOS side 207 fS. nr moves 6.7 mV per volt of out at both corners, so M36 cascodes as well as at tt, but M26 itself is 68 pS at ff_hot against 44 pS at tt, because vcasn1 sits at 77 mV and holds nr at 0.133 V, where the upper device of the series pair is barely saturated. Three sizes of M36 were run at ff_hot: 2000/0.5 gave 195, 4000/1 gave 242 (nr moves 4.7 mV per volt) and 2000/2 gave 134, because the narrower, longer device needs more gate drive and pulls nr lower still. None reaches 300, since the limit is set by where vcasn1 puts nr, and raising vcasn1 moves the stack current that sets Gm1 and Gm2 and their offset, which is a redesign of the replica and the cell. M36 stays at 4000/0.5 as drawn. The DC gain rows, which this project row protects, hold at ff_hot (-0.16 dB worst over eight seeds). The row stays open with its best figure.
 
@@ -83,6 +83,28 @@ Attempt 2 draws M16 and M26 each as four 150/20 devices in series, the same 1200
 Attempt 3 adds attempt 1 to attempt 2 with M36 at 1000/1, a quarter of its junctions, which cuts the mirror's leakage current further. In its operating point at ff_hot np and nr sit at 0.15 V, the mirror carries 342 pA against M26's 315 pA, and M27's and M28's share falls from 2.65 to 2.25 mV. The sigma reads 8.07 mV, the best of the three and still 0.07 mV over the budget, with the systematic offset and the gain met at every corner. It carries the port of attempt 1 and is not drawn.
 
 In every attempt M15's share stays between 2.85 and 2.95 mV a side at ff_hot, so what remains lies in M15's drain voltage (the followers' level shift) or in more area for M27 and M28. Neither has been tried.
+
+**Pulse rejection at a tight tolerance.** At reltol 1e-5 and abstol 1e-16 the rect bench read 1.86 mV at tt and 1.91 mV at ss_cold against 2 mV, where CI read 1.71 and 1.57. A 40 ms record at tt with tp, sp and vcasn1 saved (schematic cell, commit d4428fb, a copy of the rect deck outside CI) shows where the mean shift comes from. On the 0.4 V step from the positive to the negative phase the follower cuts off, and tp falls only at its sink's 20 nA over about 5.9 pF (3.4 mV/us), most of it M15's drain junction and gate-drain overlap. tp therefore lags ve for about 100 us of the 200 us phase, and its mean over a period sits 0.78 mV above its quiet level, about 0.9 mV at the input through the follower's gain of 0.86. M15 alone, with sp and vcasn1 held and its drain swept by the same 171 mV each way, gives about 0.4 mV of static curvature, and vcasn1 moves by 6 mV each way with the pulses.
+
+The attempts ran first on a shortened copy of the deck (records of 100 ms read over 60 to 100 ms, tt, reltol 1e-5, abstol 1e-16, the ideal 2 MOhm trim load). Its quiet and stepped runs started through Newton's fallback, so its figures compare with each other and not with the bench.
+
+| attempt | shift (mV) | Gm (pA/V) | tp at rest (V) |
+|---|---|---|---|
+| as drawn | 1.925 | 202.0 | 1.009 |
+| 1: four sink units on each follower, replica sink 10 nA | 1.527 | 202.4 | 0.992 |
+| 2: attempt 1 with the followers at 200/0.9 and the replica follower at 50/0.9 | 1.392 | 196.3 | 1.010 |
+
+A third run, with vcasn1 reaching both cells through an ideal 100 kOhm and 1 uF filter so that the pulses could not move it, was stopped after 11 CPU minutes with no figure. On the bench as committed attempt 2 read 1.490, 1.474 and 1.234 mV at tt, ss_cold and ff_hot, but it raised the held current of the rct bench at ff_hot from 0.194 to 0.244 pA, a systematic offset of 3.01 mV against 3 (2.40 mV as drawn). Attempt 1 alone gives 2.69 mV there and is taken. Each follower now runs at four times ib, and the vcasn1 replica's follower sink is five parallel units at 10 nA, so its level shift still matches the cells'. Gm1 and Gm2 draw 80 nA more and the replica 5 nA more, and the rect bench's own supply current rose from 158 to 249 nA at tt. The cause of the extra held current was not isolated. At the shared reltol of 1e-4 the operating point resolves 316 pA stacks to about 30 fA, so part of the 50 fA may be the solver's, and a check at a tighter setting did not finish.
+
+The bench changed with the cell. Its trim load is the kit's res_xhigh_po body of trim_dac. It sets its own reltol of 1e-5 and abstol of 1e-16, and reads two periods (20 to 60 ms) of the pulsed run and 2 to 10 ms of the quiet and stepped runs, each after a 1 s power-up. The table gives attempt 1 on the schematic cell, the bench through `signoff sim` and the reference on a copy of the same deck outside CI with the earlier measurement (300 ms records read over 100 to 300 ms after a 0.5 s power-up) at reltol 1e-5 and abstol 1e-16.
+
+| corner | bench (mV) | CPU min | reference (mV) | CPU min |
+|---|---|---|---|---|
+| tt | 1.504 | 2.7 | 1.463 | 5.3 |
+| ss_cold | 1.554 | 2.7 | 1.522 | 5.6 |
+| ff_hot | 1.289 | 2.6 | 1.224 | 6.5 |
+
+The bench reads 0.03 to 0.07 mV above the reference at every corner. Read period by period, the reference's shift varies by about 0.02 mV at tt and ss_cold and by 0.06 mV at ff_hot, where its quiet run drifts by 20 fA over 300 ms without pulses. In the reference run of attempt 2 at ff_hot the quiet current stepped by 20 fA at the breakpoint of the zero-amplitude sources at 159 ms and stayed there, which put that reference at 1.061 mV against 1.19 to 1.25 mV in its first eight periods. At this tolerance the solver therefore leaves about 0.05 mV of uncertainty in either reading.
 
 ## Bias
 
@@ -141,6 +163,8 @@ Attempt 3 is not taken. It meets the stretch row by moving the corner of what is
 ## Simulator settings
 
 **abstol.** At abstol = 1e-19 ngspice found no operating point once the bias and a transconductor shared a deck, and fell back silently to a transient operating point that left vcasp at 1.79 V and y at 0 V. The same setting made the transient time step collapse (0.6 ms of the rectification bench in five minutes). abstol = 1e-15 converges and runs the rectification bench in 43 s, and 1e-16 against 1e-15 moved Gm, V_E and the stack current by under 0.1%. The project uses 1e-15, 1 fA against a smallest measured difference of about 0.4 pA.
+
+**Start of the rectification bench.** After a 0.5 s power-up the held current at ss_cold still settles from 0.7 pA away with a time constant of about 60 ms, the same in the pulsed, quiet and stepped runs, because each starts from the same power-up. The difference of two runs read over the same window cancels most of it (the 300 ms reference of attempt 1 reads 1.54 mV over 20 to 60 ms and 1.52 mV over 100 to 300 ms). With attempt 2's cell and 60 ms records read over 20 to 60 ms in all three runs, a 1 s start in place of 0.5 s moved ss_cold from 1.524 to 1.475 mV, just over a tenth of the row's margin (0.048 mV). The bench therefore starts from a 1 s power-up, after which the quiet current read over 2 to 10 ms and over 20 to 60 ms agreed within 0.4 fA (35.4 and 35.1 fA), so its quiet and stepped runs are 10 ms long. With attempt 1, doubling the start to 2 s moved ss_cold from 1.554 to FIXME mV, against a tenth of the margin of 0.045 mV. ngspice drops the optran setting at a reset and then tries Newton's method and gmin stepping first, which at ss_cold overflowed the res_xhigh_po expressions of the trim load and failed the run, so the deck gives optran again after every reset. The runs are copies of the bench deck outside CI.
 
 **Operating point of the whole filter.** With the filter loop closed, Newton's method, gmin stepping and source stepping all failed or ended on the saturated solution (x and y near 0 V), and a node set taken at tt started Newton with every PMOS mirror starved at ss_cold. A node set of x, y and vout alone held at ff_hot and failed at ss_cold, and a .dc continuation on a bench-only conductance from x and y to vcm held down to 3 nS and failed at 1 nS. ngspice starts the operating point of every analysis afresh, so no continuation carries into .ac or .noise. The AC, noise and DC gain benches now start every analysis from a 2 s power-up transient of the whole circuit from 0 V with init low (optran with no Newton, gmin or source stepping), which is how the circuit itself reaches its working point. Each bench refuses a start with y more than 0.25 V from vcm and an analysis whose own gain at its lowest frequency is more than 3 dB from 0 dB. At tt, where Newton still converges, the power-up start moved f3db by 0.1% and the DC gain by 0.002 dB.
 
@@ -209,7 +233,7 @@ Attempt 3 is not taken. It meets the stretch row by moving the corner of what is
 
 **Antenna on init.** The init track runs 743 um on met3 across the core and reaches only the two enable inverters' gates, a met3 ratio of 4992 against the kit's 400 in Magic's antenna check. Each tgate now has an n+ diode (sky130_fd_pr__diode_pw2nd_05v5, 0.45 um square) from en to the substrate beside its pad, and the same check, run outside CI on the layout of commit 2557e58, reports no violation.
 
-**Rectification figure against the tolerance.** The pulse rejection figure is a difference of sub-picoampere mean currents, and it creeps up as the tolerances tighten. At tt it read 1.577 mV at the configuration's reltol of 1e-4, 1.699 at 5e-5, 1.680 at 2.5e-5 (abstol 2.5e-16), 1.725 at 1.25e-5 and 1.743 mV at 1e-5 (abstol 1e-16), and at the last setting 1.892 mV at ss_cold and 1.257 mV at ff_hot, against 1.725 and 1.027 in CI. The row (at most 2 mV) holds at every setting tried, but the CI figure is about 0.17 mV low. The tightest setting took 5.5 CPU minutes at tt and over a quarter of an hour at ff_hot, so the bench stays at the configuration's settings and the record of these runs (outside CI on commit 9f3875e, with copies of the rect deck) stands in signoff/pending.
+**Rectification figure against the tolerance.** The pulse rejection figure is a difference of sub-picoampere mean currents, and it creeps up as the tolerances tighten. At tt it read 1.577 mV at the configuration's reltol of 1e-4, 1.699 at 5e-5, 1.680 at 2.5e-5 (abstol 2.5e-16), 1.725 at 1.25e-5 and 1.743 mV at 1e-5 (abstol 1e-16), and at the last setting 1.892 mV at ss_cold and 1.257 mV at ff_hot, against 1.725 and 1.027 in CI. The row (at most 2 mV) holds at every setting tried, but the CI figure is about 0.17 mV low. The tightest setting took 5.5 CPU minutes at tt and over a quarter of an hour at ff_hot, so the bench stays at the configuration's settings and the record of these runs (outside CI on commit 9f3875e, with copies of the rect deck) stands in signoff/pending. The bench now sets its own tolerance on shorter records (pulse rejection at a tight tolerance, under the transconductor).
 
 **Core area.** The first drawn core measured 1120 x 1081 um (1.21 mm2). Each rct_matched took 317 x 809 um with 41% of it under working gates, each rct 230 x 511 um with 23%, because M27 and M28 stood as single 500 um fingers in a column of their own beside a block 270 um tall. The MIM array (363 x 231 um) lay above the routing channel over no device, and 0.378 mm2 of the top cell's box (31%) lay outside every instance, most of it above the two rct cells and beside the array. These are instance boxes read from the GDS with KLayout. Three compactions followed, each checked by `make layout extracted` and a run of signoff/biquad.toml outside CI, and every one passed DRC in Magic and in the KLayout deck, LVS (143 devices and 15 ports) and corner_frequency.
 
