@@ -222,12 +222,19 @@ proc biquad::draw_tgate {} {
 # dummies tie their top plate to their own bottom-plate contact, so both plates sit at vss
 # paint here only abuts the units, because paint over a unit's capm or contacts replaces them
 proc biquad::draw_capacitors {} {
-    set pattern {
-        {x y x y x x x d y}
-        {d x y x y x x y x}
-        {y x x x x x x x y}
-        {x y x x y x y x d}
-        {y d x x x y x y x}
+    # checkerboard with y on the centre unit, 27 y units on one colour and 24 x units with the four
+    # corners as dummies on the other, so both nets are point-symmetric about the centre
+    set pattern {}
+    for {set row 0} {$row < 5} {incr row} {
+        set line {}
+        for {set column 0} {$column < 11} {incr column} {
+            if {$row in {0 4} && $column in {0 10}} {
+                lappend line d
+            } else {
+                lappend line [expr {($row + $column) % 2 ? "y" : "x"}]
+            }
+        }
+        lappend pattern $line
     }
     set pitchx 32.5
     set pitchy 33.0
@@ -331,35 +338,39 @@ proc biquad::draw_biquad {} {
     cellname create biquad
     load biquad
 
-    # gm1 and gm2 side by side, gm3 over gm4 in a column beside them, pins up
+    # gm1 and gm2 side by side, then the two gm4 cells side by side with the two gm3 cells over them,
+    # every cell with its pins up
     set gap 6.0
-    foreach name {gm1 gm2 gm4 gm3} cell {rct_matched rct_matched rct rct} {
+    set names {gm1 gm2 gm4 gm4b gm3 gm3b}
+    foreach name $names cell {rct_matched rct_matched rct rct rct rct} {
         lassign [size $cell] width($name) height($name)
         set kind($name) $cell
     }
     set origin(gm1) 0.0
     set origin(gm2) [expr {$width(gm1) + $gap}]
     set origin(gm4) [expr {$origin(gm2) + $width(gm2) + $gap}]
+    set origin(gm4b) [expr {$origin(gm4) + $width(gm4) + $gap}]
     set origin(gm3) $origin(gm4)
-    set bottom(gm1) 0.0
-    set bottom(gm2) 0.0
-    set bottom(gm4) 0.0
-    set bottom(gm3) [expr {$height(gm4) + $gap}]
-    foreach name {gm1 gm2 gm4 gm3} {
+    set origin(gm3b) $origin(gm4b)
+    foreach name {gm1 gm2 gm4 gm4b} {set bottom($name) 0.0}
+    foreach name {gm3 gm3b} {set bottom($name) [expr {$height(gm4) + $gap}]}
+    foreach name $names {
         place biquad $kind($name) $name $origin($name) $bottom($name)
         load biquad
     }
-    set cells_right [expr {$origin(gm4) + $width(gm4)}]
+    set cells_right [expr {$origin(gm4b) + $width(gm4b)}]
     set cells_top [expr {max($height(gm1), $bottom(gm3) + $height(gm3))}]
     set connections {
         gm1 {ib ib_gm1 vcasn vcasn1 vcasp vcasp inp ve inr vt out x}
         gm2 {ib ib_gm2 vcasn vcasn1 vcasp vcasp inp vcm inr y out x}
         gm3 {ib ib_gm3 vcasn vcasn vcasp vcasp inp x inr vcm out y}
+        gm3b {ib ib_gm3b vcasn vcasn vcasp vcasp inp x inr vcm out y}
         gm4 {ib ib_gm4 vcasn vcasn vcasp vcasp inp vcm inr y out y}
+        gm4b {ib ib_gm4b vcasn vcasn vcasp vcasp inp vcm inr y out y}
     }
 
     # routing channel above the cells, one met3 track a net, vss lowest for the array's bottom plates
-    set order {vss ve vt vdd ib_gm4 ib_gm3 ib_gm2 ib_gm1 vcasp vcasn1 vcasn init y x vcm}
+    set order {vss ve vt vdd ib_gm4b ib_gm4 ib_gm3b ib_gm3 ib_gm2 ib_gm1 vcasp vcasn1 vcasn init y x vcm}
     set base [expr {$cells_top + 3.0}]
     set index 0
     foreach net $order {
@@ -369,7 +380,8 @@ proc biquad::draw_biquad {} {
     }
     set channel_top [expr {$base + 2.0 * ($index - 1)}]
 
-    # pin drops on met2, and for gm4 risers on met4 over gm3, which has no met3 or met4 of its own
+    # pin drops on met2, and for the gm4 cells risers on met4 over the gm3 cells, which have no met3
+    # or met4 of their own
     foreach {name map} $connections {
 
         # vdd 4 um in from the right end, clear of an out pin at the end
@@ -385,7 +397,7 @@ proc biquad::draw_biquad {} {
             lassign $point x y
             set x [expr {$x + $origin($name)}]
             set y [expr {$y + $bottom($name)}]
-            if {$name eq "gm4"} {
+            if {$name in {gm4 gm4b}} {
                 riser $net $x $y $track($net)
             } else {
                 drop $net $x $y $track($net)
@@ -445,9 +457,10 @@ proc biquad::draw_biquad {} {
     set strap [expr {$cells_right + 3.0}]
     set right [expr {$strap + 2.0}]
     set left -2.0
-    foreach name {gm1 gm2} {
+    foreach name {gm1 gm2 gm4} {
         rect metal1 [expr {$origin($name) + $width($name)}] 0 [expr {$origin($name) + $width($name) + $gap}] 3.0
     }
+    rect metal1 [expr {$origin(gm3) + $width(gm3)}] $bottom(gm3) $origin(gm3b) [expr {$bottom(gm3) + 3.0}]
     rect metal1 $cells_right 0 $right 3.0
     rect metal1 $cells_right $bottom(gm3) [expr {$strap + 0.4}] [expr {$bottom(gm3) + 3.0}]
     via via1 metal1 metal2 $strap 1.5 0.8
@@ -455,10 +468,13 @@ proc biquad::draw_biquad {} {
     drop vss $strap 1.5 $track(vss)
     lappend reach(vss) $strap
 
-    # tracks, ve and vt from the left edge, the rest to the right edge
+    # tracks, ve, vt and init from the left edge, the rest to the right edge
+    # init leaves on the left because its track to the right edge would be 900 um of met3 to four
+    # small gates, beyond what the switches' antenna diodes allow
+    set west {ve vt init}
     foreach net $order {
         set xs [lsort -real $reach($net)]
-        if {$net in {ve vt}} {
+        if {$net in $west} {
             rect metal3 $left [expr {$track($net) - 0.4}] [expr {[lindex $xs end] + 0.4}] [expr {$track($net) + 0.4}]
         } else {
             rect metal3 [expr {[lindex $xs 0] - 0.4}] [expr {$track($net) - 0.4}] $right [expr {$track($net) + 0.4}]
@@ -467,11 +483,11 @@ proc biquad::draw_biquad {} {
 
     # ports on the edges, in the order of the subcircuit
     set index 1
-    foreach net {ve vt vcm x y init vcasn vcasn1 vcasp ib_gm1 ib_gm2 ib_gm3 ib_gm4 vdd vss} {
+    foreach net {ve vt vcm x y init vcasn vcasn1 vcasp ib_gm1 ib_gm2 ib_gm3 ib_gm3b ib_gm4 ib_gm4b vdd vss} {
         if {$net eq "vss"} {
             box [um [expr {$right - 1.0}]] [um 0] [um $right] [um 3.0]
             label vss e metal1
-        } elseif {$net in {ve vt}} {
+        } elseif {$net in $west} {
             box [um $left] [um [expr {$track($net) - 0.4}]] [um [expr {$left + 0.8}]] [um [expr {$track($net) + 0.4}]]
             label $net w metal3
         } else {

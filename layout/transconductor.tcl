@@ -1,5 +1,3 @@
-# rct: 179.90 x 411.34 um
-# rct_matched: 317.42 x 808.58 um
 
 namespace eval transconductor {
     variable shapes {}
@@ -532,25 +530,37 @@ proc transconductor::finish {order} {
     if {$checking} {drc on}
 }
 
+# sink units alternating p and r, mirrored about the diode, so both sides share its centroid
+proc transconductor::sink_order {units} {
+    set half [expr {$units / 2}]
+    set order {}
+    for {set k 1} {$k <= $half} {incr k} {
+        lappend order sp$k {vss tp} sr$k {vss tr}
+    }
+    lappend order bd {vss ib}
+    for {set k [expr {$half + 1}]} {$k <= $units} {incr k} {
+        lappend order sr$k {tr vss} sp$k {tp vss}
+    }
+    return $order
+}
+
 # follower sinks and followers inside the p ring, then the pmos cascodes inside the n ring,
 # the same in both cells
-proc transconductor::follower_rows {xrow y right} {
+proc transconductor::follower_rows {xrow y right units} {
     variable nfet
     variable pfet
     variable native
-    set right [expr {max($right, [row rowc $xrow $y 1.2 [list \
-        [list dc0 $nfet 4 8 1 {vss vss}] {tap p} \
-        [list sp1 $nfet 4 8 1 {vss tp}] {tap p} \
-        [list sr1 $nfet 4 8 1 {vss tr}] {tap p} \
-        [list bd $nfet 4 8 1 {vss ib}] {tap p} \
-        [list sr2 $nfet 4 8 1 {tr vss}] {tap p} \
-        [list sp2 $nfet 4 8 1 {tp vss}] {tap p} \
-        [list dc1 $nfet 4 8 1 {vss vss}] 2.0 \
+    set specs [list [list dc0 $nfet 4 8 1 {vss vss}] {tap p}]
+    foreach {name nets} [sink_order $units] {
+        lappend specs [list $name $nfet 4 8 1 $nets] {tap p}
+    }
+    lappend specs [list dc1 $nfet 4 8 1 {vss vss}] 2.0 \
         [list df0 $native 25 0.9 1 {vss vss}] {tap p 25} \
         [list fpa $native 25 0.9 2 {vdd tp vdd}] {tap p 25} \
         [list fr $native 25 0.9 4 {vdd tr vdd tr vdd}] {tap p 25} \
         [list fpb $native 25 0.9 2 {vdd tp vdd}] {tap p 25} \
-        [list df1 $native 25 0.9 1 {vss vss}]]])}]
+        [list df1 $native 25 0.9 1 {vss vss}]
+    set right [expr {max($right, [row rowc $xrow $y 1.2 $specs])}]
     set rowc_top [row_top {dc0 df0}]
     set pring_y1 [expr {$rowc_top + 1.1}]
     set ch3 [channel ch3 [expr {$pring_y1 + 0.4}] {ib inp inr vdd} {vdd vcasp pgate out}]
@@ -574,6 +584,7 @@ proc draw_rct {} {
         set nfet sky130_fd_pr__nfet_01v8
         set pfet sky130_fd_pr__pfet_01v8
         set native sky130_fd_pr__nfet_03v3_nvt
+        set sinks 2
 
         # trunks and pins, left to right
         set xvdd 1.0
@@ -581,16 +592,20 @@ proc draw_rct {} {
         set ringx0 10.5
         set xrow 16.0
 
-        # mirror diodes and copies
+        # series mirrors in four rows of 20/20 units, one chain position a row with the bottom units
+        # lowest, and each mirror once in every column, so the four share one centroid
         set y 4.5
-        set right [row rowa $xrow $y 1.2 [list \
-            [list da0 $nfet 75 20 1 {vss vss}] {tap p} \
-            [list m16r $nfet 75 20 1 {vss sr}] {tap p} \
-            [list m16p $nfet 75 20 1 {vss sp}] {tap p} \
-            [list m26p $nfet 75 20 1 {np vss}] {tap p} \
-            [list m26r $nfet 75 20 1 {nr vss}] {tap p} \
-            [list da1 $nfet 75 20 1 {vss vss}] {tap p}]]
-        set rowa_top [row_top {da0 m16r m16p m26p m26r da1}]
+        set right [mirror_row rowm1 $xrow $y {m16pb m26rb m26pb m16rb} 20]
+        set lows {m16p_low m16r_low m26p_low m26r_low}
+        set middles {m16p_2 m16r_2 m26p_2 m26r_2}
+        set highs {m16p_1 m16r_1 m26p_1 m26r_1}
+        set cm1 [channel cm1 [expr {[row_top [members rowm1]] + 0.4}] [concat $lows sp sr] [concat vss $lows sp sr]]
+        set right [expr {max($right, [mirror_row rowm2 $xrow [expr {$cm1 + 0.4}] {m26pd m16rd m16pd m26rd} 20])}]
+        set cm2 [channel cm2 [expr {[row_top [members rowm2]] + 0.4}] $middles $middles]
+        set right [expr {max($right, [mirror_row rowm3 $xrow [expr {$cm2 + 0.4}] {m26rc m16pc m16rc m26pc} 20])}]
+        set cm3 [channel cm3 [expr {[row_top [members rowm3]] + 0.4}] [concat vss $highs sp sr] [concat vss $highs]]
+        set right [expr {max($right, [mirror_row rowm4 $xrow [expr {$cm3 + 0.4}] {m16r m26p m26r m16p} 20])}]
+        set rowa_top [row_top [members rowm4]]
         set ch1 [channel ch1 [expr {$rowa_top + 0.4}] {sp sr np nr} {vss sp sr np nr}]
 
         # input stacks and output cascodes, with tap columns after the fourth and eighth stack unit
@@ -622,7 +637,7 @@ proc draw_rct {} {
         set ch2 [channel ch2 [expr {$rowb_top + 0.4}] {tp tr pgate out vcasn} {tp tr vss}]
 
         # follower sinks and followers, pmos cascodes
-        lassign [follower_rows $xrow [expr {$ch2 + 0.4}] $right] right pring_y1 ch3 nring_y0
+        lassign [follower_rows $xrow [expr {$ch2 + 0.4}] $right $sinks] right pring_y1 ch3 nring_y0
         set rowd_top [row_top {dd0}]
 
         # pmos mirror above the cascodes, m27 and m28 as eight 62.5/12 units each in two
@@ -646,13 +661,11 @@ proc draw_rct {} {
         set ypin [expr {$yrail_vdd - 0.6}]
 
         # gates
-        strap g16r sr top m16r
-        tie g16r top m16r 1
-        strap g16p sp top {m16p m26p}
-        tie g16p top m16p 1
-        strap g26r sr top m26r
-        riser g26r top [lindex [unit m26r gates] 0] ch1
-        foreach dummy {da0 da1 db2 db3 dc0 dc1 df0 df1} {
+        mirror_gates rowm1 top cm1 lower bottom
+        mirror_gates rowm2 bottom cm1 upper bottom
+        mirror_gates rowm3 top cm3 lower top
+        mirror_gates rowm4 top ch1 lower bottom
+        foreach dummy {db2 db3 dc0 dc1 df0 df1} {
             strap g$dummy vss bottom $dummy
             tie g$dummy bottom $dummy 0
         }
@@ -664,7 +677,7 @@ proc draw_rct {} {
         riser g15 top [strap_bar g15] ch2
         strap g36 vcasn top $cascode
         riser g36 top [lindex [unit [lindex $cascode 0] gates] 0] ch2
-        strap gsink ib top {sp1 sr1 bd sr2 sp2}
+        strap gsink ib top [list sp1 bd sp$sinks]
         tie gsink top bd 1
         strap gfpa inp top fpa
         riser gfpa top [lindex [unit fpa gates] 0] ch3
@@ -700,13 +713,25 @@ proc draw_rct {} {
         }
 
         # sources and drains
-        foreach name [members rowa] {
-            strips $name ch1
+        foreach name [members rowm1] {
+            strips $name cm1
             set k 0
             foreach net [unit $name nets] {
                 if {$net eq "vss"} {strip_rail $name $k 2.0}
                 incr k
             }
+        }
+        foreach name [members rowm2] {
+            strips $name cm1
+            strips $name cm2
+        }
+        foreach name [members rowm3] {
+            strips $name cm2
+            strips $name cm3
+        }
+        foreach name [members rowm4] {
+            strips $name cm3
+            strips $name ch1
         }
         foreach name [members rowb] {
             strips $name ch1
@@ -723,11 +748,22 @@ proc draw_rct {} {
         foreach name [members rowp1] {strips $name ch4}
         foreach name [members rowp2] {strips $name cp2}
 
-        # links between channel halves
+        # links between channel halves, the chain nodes of each channel beside np and nr
         set x [expr {$ringx0 + 1.3}]
-        foreach net {sp sr np nr} {
-            link $net $x [list [list ch1 lower] [list ch1 upper]]
+        foreach net {sp sr} {
+            link $net $x {{cm1 lower} {cm1 upper} {cm3 lower} {ch1 lower} {ch1 upper}}
             set x [expr {$x + 0.6}]
+        }
+        foreach net {np nr} {
+            link $net $x {{ch1 lower} {ch1 upper}}
+            set x [expr {$x + 0.6}]
+        }
+        foreach channel {cm1 cm2 cm3} nets [list $lows $middles $highs] {
+            set x [expr {$ringx0 + 2.5}]
+            foreach net $nets {
+                link $net $x [list [list $channel lower] [list $channel upper]]
+                set x [expr {$x + 0.6}]
+            }
         }
         set x [expr {$ringx0 + 1.3}]
         foreach net {tp tr} {
@@ -745,7 +781,7 @@ proc draw_rct {} {
 
         # ring ties on the left side
         set xtie [expr {$ringx0 + 0.3}]
-        foreach point {{ch1 upper vss} {ch2 upper vss}} {
+        foreach point {{cm1 upper vss} {cm3 lower vss} {cm3 upper vss} {ch1 upper vss} {ch2 upper vss}} {
             lassign $point channel half net
             set yt [track_y $channel $half $net]
             mcon vss $xtie $yt
@@ -784,7 +820,7 @@ proc draw_rct {} {
 }
 
 # one row of the series mirrors, mirrored about its centre
-proc transconductor::mirror_row {rowname x y order} {
+proc transconductor::mirror_row {rowname x y order {w 75}} {
     set nets {}
     foreach {mirror top} {m16p sp m16r sr m26p np m26r nr} {
         dict set nets $mirror [list $top ${mirror}_1]
@@ -793,15 +829,16 @@ proc transconductor::mirror_row {rowname x y order} {
         dict set nets ${mirror}b [list ${mirror}_low vss]
     }
     set nfet sky130_fd_pr__nfet_01v8
-    set specs [list [list ${rowname}_d0 $nfet 75 20 1 {vss vss}]]
+    set specs [list [list ${rowname}_d0 $nfet $w 20 1 {vss vss}]]
+    set half [expr {[llength $order] / 2}]
     set position 0
     foreach device $order {
         lassign [dict get $nets $device] drain source
-        set strips [expr {$position < 4 ? [list $source $drain] : [list $drain $source]}]
-        lappend specs {tap p} [list ${device}_$rowname $nfet 75 20 1 $strips]
+        set strips [expr {$position < $half ? [list $source $drain] : [list $drain $source]}]
+        lappend specs {tap p} [list ${device}_$rowname $nfet $w 20 1 $strips]
         incr position
     }
-    lappend specs {tap p} [list ${rowname}_d1 $nfet 75 20 1 {vss vss}] {tap p}
+    lappend specs {tap p} [list ${rowname}_d1 $nfet $w 20 1 {vss vss}] {tap p}
     return [row $rowname $x $y 1.2 $specs]
 }
 
@@ -826,6 +863,7 @@ proc draw_rct_matched {} {
         set nfet sky130_fd_pr__nfet_01v8
         set pfet sky130_fd_pr__pfet_01v8
         set native sky130_fd_pr__nfet_03v3_nvt
+        set sinks 4
         set lows {}
         foreach mirror {m16p m16r m26p m26r} {
             lappend lows ${mirror}_1 ${mirror}_2 ${mirror}_low
@@ -906,7 +944,7 @@ proc draw_rct_matched {} {
         set ch2 [channel ch2 [expr {$rowb_top + 0.4}] {tp tr pgate out vcasn} {tp tr vss}]
 
         # follower sinks and followers, pmos cascodes
-        lassign [follower_rows $xrow [expr {$ch2 + 0.4}] $right] right pring_y1 ch3 nring_y0
+        lassign [follower_rows $xrow [expr {$ch2 + 0.4}] $right $sinks] right pring_y1 ch3 nring_y0
         set rowd_top [row_top [members rowd]]
 
         # pmos mirror, eight rows of ten 30/20 fingers in a checkerboard
@@ -959,7 +997,7 @@ proc draw_rct_matched {} {
         riser g15 top [strap_bar g15] ch2
         strap g36 vcasn top $cascode
         riser g36 top [expr {([unit [lindex $cascode 0] dright] + [unit [lindex $cascode 1] dleft]) / 2.0}] ch2
-        strap gsink ib top {sp1 sr1 bd sr2 sp2}
+        strap gsink ib top [list sp1 bd sp$sinks]
         tie gsink top bd 1
         strap gfpa inp top fpa
         riser gfpa top [lindex [unit fpa gates] 0] ch3
