@@ -5,8 +5,8 @@
 * whose replica follows that cell; both feed x, and a pulse on vcasn1 is common to both stacks of each
 xgm1 ve vt x vcasn1 vcasp ib_gm1 vdd vss rct_matched
 xgm2 vcm y x vcasn1 vcasp ib_gm2 vdd vss rct_matched
-* gm3 and gm4 are two cells each, which keeps x equal to y at dc and q near 0.75 with the larger capacitor at y
-* with gm4 alone doubled x swung twice y and the dc gain at ss_cold fell to -0.83 dB over eight seeds
+* the larger capacitor sits at y, where the current noise of gm3 and gm4 enters, and gm4 is two cells to hold q near 0.7
+* gm3 is two cells as well so that x follows y one to one at dc, because x at twice y's swing cost 0.8 dB of dc gain at ss_cold
 xgm3 x vcm y vcasn vcasp ib_gm3 vdd vss rct
 xgm3b x vcm y vcasn vcasp ib_gm3b vdd vss rct
 xgm4 vcm y y vcasn vcasp ib_gm4 vdd vss rct

@@ -161,7 +161,7 @@ The chain lowers the noise per pA/V by a third at both corners. It needs more ga
 | 5 | 1, 2 | 12, 27 | 1.01, -, 1.45 | 0.909, -, 0.816 | 70.2, 69.6 | -0.83 to -0.09 | 9.43, 8.40, 9.36 |
 | 6 | 2, 2 | 24, 27 | 1.04, 0.95, 1.49 | 0.988, 0.979, 0.885 | 69.6, 69.0 | -0.09 to +0.05 | 7.24, 6.45, 7.07 |
 
-Attempt 5 met every row it ran, with two thin margins. At DC x moves Gm4/Gm3 times as far from vcm as y, twice here, so with y 200 mV above vcm x sits near 1.3 V, which at ss_cold is 0.3 V below the 1.62 V supply, and the least gain, always in the top 50 mV segment of the sweep, fell to -0.83 dB on one seed (-0.09 to -0.83 dB over the eight, against -0.07 dB in the first cut's CI run). The model also read 9.4% below the transistors at tt and ff_hot, because rct_matched puts 2.2 pF of output capacitance at 1 Hz (2.7 pF at the model's 10 Hz) on each of Gm1 and Gm2, a fifth of C1 at 12 units. Attempt 6 keeps the same w0 and Q (0.75) with Gm3 equal to Gm4, so x equals y at DC, and C1 at 24 units, and is taken. Gm3's current noise doubles, and C1/Gm3 stays, so by hand the noise rises by the square root of 4/3 over attempt 5, while the run read 3% more.
+Attempt 5 met every row it ran, with two thin margins. At DC x moves Gm4/Gm3 times as far from vcm as y, twice here, so with y 200 mV above vcm x sits near 1.3 V, which at ss_cold is 0.3 V below the 1.62 V supply, and the least gain, always in the top 50 mV segment of the sweep, fell to -0.83 dB on one seed (-0.09 to -0.83 dB over the eight, against -0.07 dB in the first cut's CI run). The model also read 9.4% below the transistors at tt and ff_hot, because rct_matched puts 2.2 pF of output capacitance at 1 Hz (2.7 pF at the model's 10 Hz) on each of Gm1 and Gm2, a fifth of C1 at 12 units. Attempt 6 doubles Gm3 as well and C1 with it, to 24 units, which keeps w0, and with Gm3 equal to Gm4 x equals y at DC. Its Q reads 0.710, 0.707 and 0.746 in the model bench at tt, ss_cold and ff_hot (0.669, 0.669 and 0.701 in attempt 5). It is taken. Gm3's current noise doubles, and C1/Gm3 stays, so by hand the noise rises by the square root of 4/3 over attempt 5, while the run read 3% more.
 
 On attempt 6 the other rows that the change reaches read as below (`signoff sim` on the schematic core at the configuration's tolerances, outside CI, commit 6f75846, with the replica loop bench's option of the Bias section). The Gm1 cell and vcasn1 are unchanged.
 
@@ -179,7 +179,7 @@ On attempt 6 the other rows that the change reaches read as below (`signoff sim`
 | Gm1 systematic offset (mV) | 0.72 | 0.66 | 2.33 |
 | bias output error (%), replica loop margin (deg) | 2.03, 87.43 | 0.83, 87.4 | 3.22, 88.12 |
 
-Every row met that the schematic core can judge, except the 1 mV stretch row of the offset after calibration, which tt seed 5 misses at 1.15 mV (the row is already missed in the CI run of commit 2b8da9a, at 1.28 mV at ff_hot, where the comparator's own sigma of 0.58 mV is the largest term). The untrimmed spread is smaller on the schematic core than the CI run's 7.9, 7.8 and 9.3 mV with the core extracted, so these calibration figures say nothing about the extracted core. The supply current compares with 0.336 uA in the CI run of commit 2b8da9a (core extracted). By hand each added rct cell draws about 6.3 nA (1 nA on ib, two followers at 2.3 nA and two mirror branches at 0.33 nA), 12.7 nA for the two.
+Every row met that the schematic core can judge, except the 1 mV stretch row of the offset after calibration, which tt seed 5 misses at 1.15 mV (the row is already missed in the CI run of commit 2b8da9a, at 1.28 mV at ff_hot, where the comparator's own sigma of 0.58 mV is the largest term). The untrimmed spread is smaller on the schematic core than the CI run's 7.9, 7.8 and 9.3 mV with the core extracted, so these calibration figures say nothing about the extracted core. The Gm1 cell's offset deck (rct_offset) at ff_hot reads 8.61 mV against 8.49 mV for commit d4428fb in the same setting, with every device's share 1.3% higher because its Gm reads 161.3 against 163.4 pA/V. The bias that Gm1 sees is the same in both (vcasn1 0.14101 V and ib_gm1 10.263 nA, bias bench), and so is the model bench's Gm1 (161.23 pA/V), so the move comes from the deck's own power-up start and not from the cell or its bias. The supply current compares with 0.336 uA in the CI run of commit 2b8da9a (core extracted). By hand each added rct cell draws about 6.3 nA (1 nA on ib, two followers at 2.3 nA and two mirror branches at 0.33 nA), 12.7 nA for the two.
 
 ## Simulator settings
 
