@@ -179,7 +179,7 @@ On attempt 6 the other rows that the change reaches read as below (`signoff sim`
 | Gm1 systematic offset (mV) | 0.72 | 0.66 | 2.33 |
 | bias output error (%), replica loop margin (deg) | 2.03, 87.43 | 0.83, 87.4 | 3.22, 88.12 |
 
-Every row met that the schematic core can judge, except the 1 mV stretch row of the offset after calibration, which tt seed 5 misses at 1.15 mV (the row is already missed in the CI run of commit 2b8da9a, at 1.28 mV at ff_hot, where the comparator's own sigma of 0.58 mV is the largest term). The untrimmed spread is smaller on the schematic core than the CI run's 7.9, 7.8 and 9.3 mV with the core extracted, so these calibration figures say nothing about the extracted core. The Gm1 cell's offset deck (rct_offset) at ff_hot reads 8.61 mV against 8.49 mV for commit d4428fb in the same setting, with every device's share 1.3% higher because its Gm reads 161.3 against 163.4 pA/V. The bias that Gm1 sees is the same in both (vcasn1 0.14101 V and ib_gm1 10.263 nA, bias bench), and so is the model bench's Gm1 (161.23 pA/V), so the move comes from the deck's own power-up start and not from the cell or its bias. The supply current compares with 0.336 uA in the CI run of commit 2b8da9a (core extracted). By hand each added rct cell draws about 6.3 nA (1 nA on ib, two followers at 2.3 nA and two mirror branches at 0.33 nA), 12.7 nA for the two.
+Every row met that the schematic core can judge, except the 1 mV stretch row of the offset after calibration, which tt seed 5 misses at 1.15 mV (the row is already missed in the CI run of commit 2b8da9a, at 1.28 mV at ff_hot, where the comparator's own sigma of 0.58 mV is the largest term). The untrimmed spread is smaller on the schematic core than the CI run's 7.9, 7.8 and 9.3 mV with the core extracted, so these calibration figures say nothing about the extracted core. The Gm1 cell's offset deck (rct_offset) at ff_hot reads 8.61 mV against 8.49 mV for commit d4428fb in the same setting, with every device's share 1.3% higher because its Gm reads 161.3 against 163.4 pA/V. The bias that Gm1 sees is the same in both (vcasn1 0.14101 V and ib_gm1 10.263 nA, bias bench), and so is the model bench's Gm1 (161.23 pA/V), so the move is not in the cell or its bias. The deck starts every operating point from its own short power-up, and where in that start the move arises was not traced. The supply current compares with 0.336 uA in the CI run of commit 2b8da9a (core extracted). By hand each added rct cell draws about 6.3 nA (1 nA on ib, two followers at 2.3 nA and two mirror branches at 0.33 nA), 12.7 nA for the two.
 
 ## Simulator settings
 
