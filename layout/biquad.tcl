@@ -429,8 +429,12 @@ proc biquad::draw_biquad {} {
     rect metal3 [expr {$sheet - 0.4}] [expr {$array_y - 3.0}] [expr {$sheet + 0.4}] [expr {$track(vss) + 0.4}]
     lappend reach(vss) $sheet
 
-    # init switches above the channel, over the array's x and y joins
-    set switch_y [expr {$channel_top + 0.4 + 1.5 - [dict get $switch bottom]}]
+    # init switches under the channel, over the array's x and y joins, in the strip that the taller
+    # column of rct cells leaves above gm1 and gm2
+    set switch_y [expr {$track(vss) - 0.4 - 1.5 - [dict get $switch top]}]
+    if {$switch_y + [dict get $switch bottom] < max($height(gm1), $height(gm2)) + 1.5} {
+        error "no room for the init switches above gm1 and gm2"
+    }
     foreach {name node x step} [list initx x [expr {$array_x + 1.0 - [dict get $switch left]}] 1.0 \
             inity y [expr {$array_x + $array_width - 1.0 - [dict get $switch right]}] -1.0] {
 
@@ -442,10 +446,15 @@ proc biquad::draw_biquad {} {
             error "no room for switch $name over the capacitor array"
         }
         place biquad tgate $name $x $switch_y
+        # a rises on met4, because a met2 drop from it would cross the switch's enb route
         foreach {pad net} [list a $node b vcm en init vdd vdd] {
             set px [expr {$x + [dict get $switch $pad]}]
             set py [expr {$switch_y + ($pad eq "vdd" ? 4.465 : 1.8)}]
-            drop $net $px $py $track($net)
+            if {$pad eq "a"} {
+                riser $net $px $py $track($net)
+            } else {
+                drop $net $px $py $track($net)
+            }
             lappend reach($net) $px
         }
         set px [expr {$x + [dict get $switch vss]}]
