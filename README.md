@@ -101,9 +101,13 @@ The crossings of the ranges (ff at 1.62 V and 60 C, and process against passives
 
 ## Layout
 
-The biquad core is drawn by layout/biquad.tcl and layout/transconductor.tcl from the PDK's device generators in Magic (`make layout`, which writes build/layout/biquad.gds). Every matched pair of Gm1 and Gm2 is interdigitated with dummies at the row ends, Gm1 and Gm2 sit side by side in one orientation, and C1 and C2 are one common-centroid array of 41 MIM units inside a ring of dummy units tied to vss. Gm3 stands over Gm4 in a column beside Gm2, and the MIM array lies over Gm1 and Gm2 below the routing channel, where its vss bottom plates form one met3 sheet between x and y and the cells' own wiring. Each side of a stack or cascode row has the same number of units, so the picoampere nodes sp and sr, np and nr carry equal junction areas, which at 60 C leak a few picoamperes a strip. Every unit of the PMOS mirrors has its source on the same side. ve and vt enter on their own tracks and reach only Gm1's pins, and each init switch's enable has a 1.6 um square antenna diode. The core measures 0.735 mm2 (biquad.area_um2 7.353e5 in the CI run on commit 2b8da9a), down from 1.21 mm2 before the compaction recorded in doc/design_notes.md, and met5 over it must stay empty or at vss (doc/datasheet.md). That is still over the 0.3 mm2 budget of the architecture, because the gates alone take 0.264 mm2, and the row stays open in signoff/pending.
+The biquad core is drawn by layout/biquad.tcl and layout/transconductor.tcl from the PDK's device generators in Magic (`make layout`, which writes build/layout/biquad.gds). Gm1 and Gm2 sit side by side, and the four rct cells stand in two columns beside them, the two Gm4 cells side by side in the lower row and the two Gm3 cells over them, every cell in one orientation with its pins up. The Gm4 cells reach the routing channel on met4 risers over the Gm3 cells, which have no met3 or met4 of their own. Every matched pair is interdigitated or common-centroid with dummies at the row ends. In rct the chains of M16 and M26 lie in four rows of 20/20 units, one chain position a row, with each of the four mirrors once in every row and every column, so the mirrors share one centroid, and rct_matched's chains keep their four rows of 75/20 units. Each chain device's units have strips of their own, and the follower sinks alternate p and r about the diode unit (four units a side in rct_matched, two in rct). Each side of a stack, mirror or cascode row has the same number of units, so the picoampere nodes (sp and sr, np and nr, tp and tr and the chain nodes) carry equal junction areas, which at 60 C leak a few picoamperes a strip. Every unit of the PMOS mirrors has its source on the same side.
 
-`make extracted` runs `signoff extract` on the core and merges Magic's parallel fingers back into the schematic's 104 devices (tools/merge_fingers.py), keeping every wire capacitance. Both configurations simulate that netlist. signoff/biquad.toml holds the core's own checks: DRC in the KLayout deck and in Magic, LVS, capacitance extraction, corner_frequency with the core extracted and the other blocks as schematics, and the layout fault. In the CI run on commit 2b8da9a f3db reads 0.817, 0.815 and 0.705 Hz at tt, ss_cold and ff_hot. On commit 2557e58, before the compaction and the chains of four in rct_matched, it read 0.769, 0.777 and 0.680 Hz, against 0.824, 0.821 and 0.762 Hz on the schematic core of commit cc799f6. Magic adds about 79 fF from each MIM unit's top plate to its bottom plate, so C1 and C2 extract 5.5% and 6.6% high, and at ff_hot the extracted junctions leak more, because Magic gives each finger the whole of both strips beside it (doc/design_notes.md). Magic's antenna check reports no violation, but it counts any loose diffusion as a tie-down, so the init track's ratio (4360 on met3 after the compaction) was checked by hand against the kit's table, which the 5.12 um2 of diode on that net lifts to about 4650 (doc/design_review.rst, L16).
+C1 (24 units at x) and C2 (27 units at y) form one MIM array of 5 x 11 units inside a ring of 36 dummy units tied to vss. It is a checkerboard with y on the centre unit and on its colour and x on the other colour, whose four corners are dummies, so both capacitors are point-symmetric about the array's centre. The array (428 x 231 um) lies over Gm1 and Gm2 below the routing channel, where its vss bottom plates form one met3 sheet between x and y and the cells' own wiring. ve and vt enter on their own tracks and reach only Gm1's pins. The init switches sit under the channel, in the strip that the taller column of rct cells leaves above Gm1 and Gm2, and each switch's enable has a 1.6 um square antenna diode. init leaves the core on the left, so its met3 track is 528 um long, a side-area ratio of 3355 against the 4650 that the kit's table allows with the 5.12 um2 of diode on the net (by hand from the GDS, because Magic's antenna check counts any loose diffusion as a tie-down). Met5 over the core must stay empty or at vss (doc/datasheet.md).
+
+The core measures 1030 x 927 um, 0.955 mm2 (biquad.area_um2 9.5522e5 in a run of signoff/biquad.toml outside CI on commit 36bcb90), against 0.735 mm2 for the core with one cell each for Gm3 and Gm4 (CI run on commit 2b8da9a). That is over the 0.3 mm2 budget of the architecture, because the gates alone take 0.319 mm2, and the row stays open in signoff/pending. The compaction is recorded in doc/design_notes.md.
+
+`make extracted` runs `signoff extract` on the core and merges Magic's parallel fingers back into 186 devices (tools/merge_fingers.py), keeping every wire capacitance. Both configurations simulate that netlist. signoff/biquad.toml holds the core's own checks: DRC in the KLayout deck and in Magic, LVS (206 devices and 147 nets), capacitance extraction, corner_frequency and attenuation_50hz with the core extracted and the other blocks as schematics, and the layout fault. In the run on commit 36bcb90 it ended SIGNOFF PASS, with f3db at 0.926, 0.924 and 0.801 Hz and the 50 Hz attenuation at 72.7, 72.5 and 72.4 dB at tt, ss_cold and ff_hot. With the same extracted core the models configuration's noise bench reads 1.10, 1.00 and 1.60 mV from 0.05 to 5 Hz at the three corners (`signoff sim signoff/residual_monitor.toml noise ac --samples 0`, outside CI, no mismatch), and its ac bench gives the figures above. Magic adds about 79 fF from each MIM unit's top plate to its bottom plate, so C1 and C2 extract high, and at ff_hot the extracted junctions leak more, because Magic gives each finger the whole of both strips beside it (doc/design_notes.md).
 
 ## Planted faults
 

@@ -328,3 +328,14 @@ Gm3 stands over Gm4 in a column beside Gm2. Gm4's pins reach the channel on met4
 The MIM array then moved below the channel, over the pmos mirrors of Gm1 and Gm2 and about 130 um from Gm1's ve trunk. Its bottom plates form one vss sheet on met3 between x and y on met4 and the cells' met1 and met2, and no other met3 or met4 lies under it. Its x and y joins rise on met4 to their tracks, a met3 strap takes the sheet to a new vss track at the bottom of the channel, and the init switches sit above the channel. On this layout the ac bench (`signoff sim signoff/residual_monitor.toml ac`, outside CI) reads 75.9, 75.8 and 75.3 dB at 50 Hz against 76.4, 76.3 and 76.0 dB before. The calibration bench at ff_hot over the eight seeds (`signoff sim signoff/residual_monitor.toml cal --corner ff_hot`, outside CI on commit ac19334) leaves at most 1.22 mV after the search against 1.29 mV in the last CI run, with -6.6 to +22.1 mV before trim (sigma 8.0 mV), final codes 47 to 114 and none at a rail, so the moved array and cells add no junction imbalance on the picoampere nodes.
 
 The core holds 0.264 mm2 of working gates and 0.060 mm2 of dummy gates, 36% and 8% of its 0.726 mm2. To fit 0.3 mm2 with the MIM array over the devices, 88% of the core would have to lie under working gates. M15's 0.15 um fingers fill only 31% of their own row at a 0.48 um pitch, and every diffusion needs a tap within 15 um, so a gate density of about 60% (about 0.44 mm2) is as far as a tighter drawing of these sizes can go. The rct_matched cell itself was not redrawn.
+
+**Core for the doubled Gm3 and Gm4.** Gm3 and Gm4 became two rct cells each, rct's M16 and M26 chains of four 20/20 devices, C1 and C2 24 and 27 units, and rct_matched's follower sinks four units a side. rct now holds its chains in four rows of four 20/20 units between dummies, one chain position a row (the bottom devices lowest, the top devices next to the input stacks), so each channel between two rows carries only the chain nodes that the two rows share and the gate tracks, and the cell grew from 411 to 443 um in height. Rows of eight would have widened rct from 180 to about 250 um. Two rows of rct cells stand 892 um tall beside Gm1 and Gm2 (828 um), and every run below passed DRC in Magic and in the KLayout deck, LVS, extraction, corner_frequency, attenuation_50hz and the layout fault (signoff/biquad.toml, outside CI).
+
+| attempt | commit | area (mm2) | f3db tt, ss_cold, ff_hot (Hz) | 50 Hz (dB) |
+|---|---|---|---|---|
+| the two Gm4 cells side by side under the two Gm3 cells, beside Gm2, switches above the channel | 76a79a8 | 0.967 | 0.926, 0.921, 0.801 | 72.7, 72.6, 72.4 |
+| init switches under the channel, in the strip above Gm1 and Gm2 | 36bcb90 | 0.955 | 0.926, 0.924, 0.801 | 72.7, 72.5, 72.4 |
+
+Under the channel the met2 drop from each switch's a pad first rose across the switch's own enb route on met2, which LVS reported as x and y shorted to enb, so a now rises to its track on met4. Four rct cells in one row over Gm1 and Gm2 were estimated at 740 x 1320 um (about 0.98 mm2) and not drawn. The channel's 2 um track pitch (about 0.01 mm2 at 1.4 um) and the 6 um gaps between cells (about 0.004 mm2 at 2 um) were left as they are, because closer tracks raise the coupling from init to y (design review, L13). The strip of 67 x 651 um above Gm1 and Gm2 holds only the switches, and it goes away only if rct falls by 32 um in height, which these sizes do not allow. The gates take 0.319 mm2 (105,348 um2 in each rct_matched and 27,020 um2 in each rct, from the cells' w and l), a third of the core.
+
+In the second layout every pair of picoampere nodes of each cell (sp and sr, np and nr, tp and tr, and the chain nodes of M16 and M26) carries the same junction area in the merged netlist, and the drawn areas of the chain units (5.8 um2 and 40.58 um on each side) and the sink units (1.16 um2 and 8.58 um) equal what the cells give. The init track now leaves the core on the left, 528 um of met3 (perimeter 1057 um, 845 um2 of side area at 0.8 um) to four gates of 0.063 um2, a ratio of 3355, because on the right it would have run about 900 um and reached about 5700 against the 4650 that the 5.12 um2 of diode allows (the met3 ANTENNADIFFSIDEAREARATIO of the kit's technology LEF, by hand from the GDS). With this core extracted, the models configuration's noise bench reads 1.10, 1.00 and 1.60 mV at tt, ss_cold and ff_hot, against 1.04, 0.95 and 1.49 mV on the schematic core (Filter noise), and its ac bench 0.926, 0.924 and 0.801 Hz and 72.7, 72.5 and 72.4 dB (`signoff sim signoff/residual_monitor.toml noise ac --corner tt,ss_cold,ff_hot --samples 0`, configuration tolerances, outside CI on commit 36bcb90). The cover of the MIM array's vss sheet over Gm1's and Gm2's M27 and M28 (design review, L20) was not measured again.
