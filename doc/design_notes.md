@@ -94,9 +94,11 @@ The attempts ran first on a shortened copy of the deck (records of 100 ms read o
 | 1: four sink units on each follower, replica sink 10 nA | 1.527 | 202.4 | 0.992 |
 | 2: attempt 1 with the followers at 200/0.9 and the replica follower at 50/0.9 | 1.392 | 196.3 | 1.010 |
 
-A third run, with vcasn1 reaching both cells through an ideal 100 kOhm and 1 uF filter so that the pulses could not move it, was stopped after 11 CPU minutes with no figure. On the bench as committed attempt 2 read 1.490, 1.474 and 1.234 mV at tt, ss_cold and ff_hot, but it raised the held current of the rct bench at ff_hot from 0.194 to 0.244 pA, a systematic offset of 3.01 mV against 3 (2.40 mV as drawn). Attempt 1 alone gives 2.69 mV there and is taken. Each follower now runs at four times ib, and the vcasn1 replica's follower sink is five parallel units at 10 nA, so its level shift still matches the cells'. Gm1 and Gm2 draw 80 nA more and the replica 5 nA more, and the rect bench's own supply current rose from 158 to 249 nA at tt. The cause of the extra held current was not isolated. At the shared reltol of 1e-4 the operating point resolves 316 pA stacks to about 30 fA, so part of the 50 fA may be the solver's, and a check at a tighter setting did not finish.
+A third run, with vcasn1 reaching both cells through an ideal 100 kOhm and 1 uF filter so that the pulses could not move it, was stopped after 11 minutes with no figure. On earlier versions of the bench below (two-period records after a 0.5 s or 1 s start) attempt 2 read 1.490, 1.474 and 1.234 mV at tt, ss_cold and ff_hot, but it raised the held current of the rct bench at ff_hot from 0.194 to 0.244 pA, a systematic offset of 3.01 mV against 3 (2.40 mV as drawn). Attempt 1 alone gives 2.69 mV there and is taken. The cause of the extra held current was not isolated. At the shared reltol of 1e-4 the operating point resolves 316 pA stacks to about 30 fA, so part of the 50 fA may be the solver's, but a check at reltol 1e-6 stopped with its time step too small and one at 1e-5 was stopped unfinished. Each follower now runs at four times ib, and the vcasn1 replica's follower sink is five parallel units at 10 nA, so its level shift still matches the cells'. Gm1 and Gm2 draw 80 nA more and the replica 5 nA more. The rect bench's own supply current rose from 158 to 249 nA at tt, and the track bench with the schematic core reads 0.427 uA against the 0.5 uA row (0.336 uA with the drawn core before the change), with a tracking error of 1.11 mV.
 
-The bench changed with the cell. Its trim load is the kit's res_xhigh_po body of trim_dac. It sets its own reltol of 1e-5 and abstol of 1e-16, and reads two periods (20 to 60 ms) of the pulsed run and 2 to 10 ms of the quiet and stepped runs, each after a 1 s power-up. The table gives attempt 1 on the schematic cell, the bench through `signoff sim` and the reference on a copy of the same deck outside CI with the earlier measurement (300 ms records read over 100 to 300 ms after a 0.5 s power-up) at reltol 1e-5 and abstol 1e-16.
+With attempt 1 the rct bench reads a systematic offset of 0.68, 0.78 and 2.69 mV, an open-loop gain of 911, 899 and 464 and a Gm of 201.0, 222.5 and 163.1 pA/V at tt, ss_cold and ff_hot (2.40 mV and 469 at ff_hot as drawn). The rct_offset bench reads 8.67 mV at ff_hot, against 8.49 mV as drawn and 8.43 mV with attempt 2, whose wider followers cut their own share from 0.88 to 0.60 mV. The eight sink units of a cell add 0.31 mV in quadrature, and M15's and M27's shares rose by about 2%. A third attempt, the followers at 100/1.8 for half their share and a lower tp, found no model bin for the replica's 25/1.8 native follower and gave no figure. These are runs of `signoff sim` outside CI on copies of the project (the rct and rct_offset benches at ff_hot for both attempts, the rct bench at tt and ss_cold for attempt 1). The model bench was not run, since its Gm1 comes from the extracted core, which does not have the change.
+
+The bench changed with the cell. Its trim load is the kit's res_xhigh_po body of trim_dac. It sets its own reltol of 1e-5 and abstol of 1e-16, and reads two periods (20 to 60 ms) of the pulsed run and 2 to 10 ms of the quiet and stepped runs, each after a 1 s power-up. The table gives attempt 1 on the schematic cell (the cells and bench of commit b4fce92), the bench through `signoff sim` and the reference on a copy of the same deck outside CI with the earlier measurement (300 ms records read over 100 to 300 ms after a 0.5 s power-up) at reltol 1e-5 and abstol 1e-16.
 
 | corner | bench (mV) | CPU min | reference (mV) | CPU min |
 |---|---|---|---|---|
@@ -104,7 +106,7 @@ The bench changed with the cell. Its trim load is the kit's res_xhigh_po body of
 | ss_cold | 1.554 | 2.7 | 1.522 | 5.6 |
 | ff_hot | 1.289 | 2.6 | 1.224 | 6.5 |
 
-The bench reads 0.03 to 0.07 mV above the reference at every corner. Read period by period, the reference's shift varies by about 0.02 mV at tt and ss_cold and by 0.06 mV at ff_hot, where its quiet run drifts by 20 fA over 300 ms without pulses. In the reference run of attempt 2 at ff_hot the quiet current stepped by 20 fA at the breakpoint of the zero-amplitude sources at 159 ms and stayed there, which put that reference at 1.061 mV against 1.19 to 1.25 mV in its first eight periods. At this tolerance the solver therefore leaves about 0.05 mV of uncertainty in either reading.
+The bench reads 0.03 to 0.07 mV above the reference at every corner. Read period by period, the reference's shift varies by about 0.02 mV at tt and ss_cold and by 0.06 mV at ff_hot, where its quiet run drifts by 20 fA over 300 ms without pulses. In the reference run of attempt 2 at ff_hot the quiet current stepped by 20 fA at the breakpoint of the zero-amplitude sources at 159 ms and stayed there, which put that reference at 1.061 mV against 1.19 to 1.25 mV in its first eight periods. At this tolerance the solver therefore leaves about 0.05 mV of uncertainty in either reading, and up to 0.09 mV at ss_cold (below, start of the rectification bench).
 
 ## Bias
 
@@ -164,7 +166,7 @@ Attempt 3 is not taken. It meets the stretch row by moving the corner of what is
 
 **abstol.** At abstol = 1e-19 ngspice found no operating point once the bias and a transconductor shared a deck, and fell back silently to a transient operating point that left vcasp at 1.79 V and y at 0 V. The same setting made the transient time step collapse (0.6 ms of the rectification bench in five minutes). abstol = 1e-15 converges and runs the rectification bench in 43 s, and 1e-16 against 1e-15 moved Gm, V_E and the stack current by under 0.1%. The project uses 1e-15, 1 fA against a smallest measured difference of about 0.4 pA.
 
-**Start of the rectification bench.** After a 0.5 s power-up the held current at ss_cold still settles from 0.7 pA away with a time constant of about 60 ms, the same in the pulsed, quiet and stepped runs, because each starts from the same power-up. The difference of two runs read over the same window cancels most of it (the 300 ms reference of attempt 1 reads 1.54 mV over 20 to 60 ms and 1.52 mV over 100 to 300 ms). With attempt 2's cell and 60 ms records read over 20 to 60 ms in all three runs, a 1 s start in place of 0.5 s moved ss_cold from 1.524 to 1.475 mV, just over a tenth of the row's margin (0.048 mV). The bench therefore starts from a 1 s power-up, after which the quiet current read over 2 to 10 ms and over 20 to 60 ms agreed within 0.4 fA (35.4 and 35.1 fA), so its quiet and stepped runs are 10 ms long. With attempt 1, doubling the start to 2 s moved ss_cold from 1.554 to FIXME mV, against a tenth of the margin of 0.045 mV. ngspice drops the optran setting at a reset and then tries Newton's method and gmin stepping first, which at ss_cold overflowed the res_xhigh_po expressions of the trim load and failed the run, so the deck gives optran again after every reset. The runs are copies of the bench deck outside CI.
+**Start of the rectification bench.** After a 0.5 s power-up the held current at ss_cold still settles from 0.7 pA away with a time constant of about 60 ms, the same in the pulsed, quiet and stepped runs, because each starts from the same power-up. The difference of two runs read over the same window cancels most of it (the 300 ms reference of attempt 1 reads 1.54 mV over 20 to 60 ms and 1.52 mV over 100 to 300 ms). With attempt 2's cell and 60 ms records read over 20 to 60 ms in all three runs, a 1 s start in place of 0.5 s moved ss_cold from 1.524 to 1.475 mV, just over a tenth of the row's margin (0.048 mV). The bench therefore starts from a 1 s power-up, after which the quiet current read over 2 to 10 ms and over 20 to 60 ms agreed within 0.4 fA (35.4 and 35.1 fA), so its quiet and stepped runs are 10 ms long. With attempt 1, doubling the start to 2 s moved ss_cold from 1.554 to 1.464 mV, twice a tenth of the margin (0.045 mV), so the start is not shown to be long enough. The move lies in the quiet run alone, whose current went from 14.1 to 35.0 fA while the pulsed run's moved by 2.4 fA. With the quiet and stepped runs read over the same 20 to 60 ms as the pulsed run, the two starts gave 1.542 and 1.479 mV. In a 60 ms quiet record after the 1 s start the held current stayed at 14.1 fA for 40 ms and then stepped to 21.2 fA at a breakpoint of the zero-amplitude pulse sources, as the reference at ff_hot did, so the rest state of the quiet run appears to be fixed only to about 20 fA (0.09 mV at ss_cold) at this tolerance. Which start gives the closer figure is not known, and a 2 s start costs 5.3 CPU minutes a corner against the bench's budget of about 4, so the bench keeps 1 s and the row keeps its 0.45 mV of margin over either figure. ngspice drops the optran setting at a reset and then tries Newton's method and gmin stepping first, which at ss_cold overflowed the res_xhigh_po expressions of the trim load and failed the run, so the deck gives optran again after every reset. The runs are copies of the bench deck outside CI.
 
 **Operating point of the whole filter.** With the filter loop closed, Newton's method, gmin stepping and source stepping all failed or ended on the saturated solution (x and y near 0 V), and a node set taken at tt started Newton with every PMOS mirror starved at ss_cold. A node set of x, y and vout alone held at ff_hot and failed at ss_cold, and a .dc continuation on a bench-only conductance from x and y to vcm held down to 3 nS and failed at 1 nS. ngspice starts the operating point of every analysis afresh, so no continuation carries into .ac or .noise. The AC, noise and DC gain benches now start every analysis from a 2 s power-up transient of the whole circuit from 0 V with init low (optran with no Newton, gmin or source stepping), which is how the circuit itself reaches its working point. Each bench refuses a start with y more than 0.25 V from vcm and an analysis whose own gain at its lowest frequency is more than 3 dB from 0 dB. At tt, where Newton still converges, the power-up start moved f3db by 0.1% and the DC gain by 0.002 dB.
 
