@@ -106,7 +106,7 @@ The bench changed with the cell. Its trim load is the kit's res_xhigh_po body of
 | ss_cold | 1.554 | 2.7 | 1.522 | 5.6 |
 | ff_hot | 1.289 | 2.6 | 1.224 | 6.5 |
 
-The bench reads 0.03 to 0.07 mV above the reference at every corner. Read period by period, the reference's shift varies by about 0.02 mV at tt and ss_cold and by 0.06 mV at ff_hot, where its quiet run drifts by 20 fA over 300 ms without pulses. In the reference run of attempt 2 at ff_hot the quiet current stepped by 20 fA at the breakpoint of the zero-amplitude sources at 159 ms and stayed there, which put that reference at 1.061 mV against 1.19 to 1.25 mV in its first eight periods. At this tolerance the solver therefore leaves about 0.05 mV of uncertainty in either reading, and up to 0.09 mV at ss_cold (below, start of the rectification bench).
+The bench reads 0.03 to 0.07 mV above the reference at every corner. Read period by period, the reference's shift varies by about 0.02 mV at tt and ss_cold and by 0.06 mV at ff_hot, where its quiet run drifts by 20 fA over 300 ms without pulses. In the reference run of attempt 2 at ff_hot the quiet current stepped by 20 fA at the breakpoint of the zero-amplitude sources at 159 ms and stayed there, which put that reference at 1.061 mV against 1.19 to 1.25 mV in its first eight periods. At this tolerance the solver therefore leaves about 0.05 mV of uncertainty in either reading, and up to 0.09 mV at ss_cold (below, start of the rectification bench). At tt the bench with its reltol halved to 5e-6 read 1.494 mV (3.3 CPU minutes) and with its abstol halved to 5e-17 1.509 mV (5.7 CPU minutes), against 1.504 mV, on copies of the deck outside CI.
 
 ## Bias
 
