@@ -96,7 +96,7 @@ The attempts ran first on a shortened copy of the deck (records of 100 ms read o
 
 A third run, with vcasn1 reaching both cells through an ideal 100 kOhm and 1 uF filter so that the pulses could not move it, was stopped after 11 minutes with no figure. On earlier versions of the bench below (two-period records after a 0.5 s or 1 s start) attempt 2 read 1.490, 1.474 and 1.234 mV at tt, ss_cold and ff_hot, but it raised the held current of the rct bench at ff_hot from 0.194 to 0.244 pA, a systematic offset of 3.01 mV against 3 (2.40 mV as drawn). Attempt 1 alone gives 2.69 mV there and is taken. The cause of the extra held current was not isolated. At the shared reltol of 1e-4 the operating point resolves 316 pA stacks to about 30 fA, so part of the 50 fA may be the solver's, but a check at reltol 1e-6 stopped with its time step too small and one at 1e-5 was stopped unfinished. Each follower now runs at four times ib, and the vcasn1 replica's follower sink is five parallel units at 10 nA, so its level shift still matches the cells'. Gm1 and Gm2 draw 80 nA more and the replica 5 nA more. The rect bench's own supply current rose from 158 to 249 nA at tt, and the track bench with the schematic core reads 0.427 uA against the 0.5 uA row (0.336 uA with the drawn core before the change), with a tracking error of 1.11 mV.
 
-With attempt 1 the rct bench reads a systematic offset of 0.68, 0.78 and 2.69 mV, an open-loop gain of 911, 899 and 464 and a Gm of 201.0, 222.5 and 163.1 pA/V at tt, ss_cold and ff_hot (2.40 mV and 469 at ff_hot as drawn). The rct_offset bench reads 8.67 mV at ff_hot, against 8.49 mV as drawn and 8.43 mV with attempt 2, whose wider followers cut their own share from 0.88 to 0.60 mV. The eight sink units of a cell add 0.31 mV in quadrature, and M15's and M27's shares rose by about 2%. A third attempt, the followers at 100/1.8 for half their share and a lower tp, found no model bin for the replica's 25/1.8 native follower and gave no figure. These are runs of `signoff sim` outside CI on copies of the project (the rct and rct_offset benches at ff_hot for both attempts, the rct bench at tt and ss_cold for attempt 1). The model bench was not run, since its Gm1 comes from the extracted core, which does not have the change.
+With attempt 1 the rct bench reads a systematic offset of 0.68, 0.78 and 2.69 mV, an open-loop gain of 911, 899 and 464 and a Gm of 201.0, 222.5 and 163.1 pA/V at tt, ss_cold and ff_hot (2.40 mV and 469 at ff_hot as drawn). The rct_offset bench reads 6.62, 6.64 and 8.67 mV at tt, ss_cold and ff_hot, against 6.84, 6.71 and 8.49 mV as drawn and 8.43 mV at ff_hot with attempt 2, whose wider followers cut their own share from 0.88 to 0.60 mV. The eight sink units of a cell add 0.31 mV in quadrature, and M15's and M27's shares rose by about 2%. A third attempt, the followers at 100/1.8 for half their share and a lower tp, found no model bin for the replica's 25/1.8 native follower and gave no figure. These are runs of `signoff sim` outside CI on copies of the project (the rct and rct_offset benches at ff_hot for both attempts, both at tt and ss_cold for attempt 1). The model bench was not run, since its Gm1 comes from the extracted core, which does not have the change.
 
 The bench changed with the cell. Its trim load is the kit's res_xhigh_po body of trim_dac. It sets its own reltol of 1e-5 and abstol of 1e-16, and reads two periods (20 to 60 ms) of the pulsed run and 2 to 10 ms of the quiet and stepped runs, each after a 1 s power-up. The table gives attempt 1 on the schematic cell (the cells and bench of commit b4fce92), the bench through `signoff sim` and the reference on a copy of the same deck outside CI with the earlier measurement (300 ms records read over 100 to 300 ms after a 0.5 s power-up) at reltol 1e-5 and abstol 1e-16.
 
