@@ -340,4 +340,4 @@ The core holds 0.264 mm2 of working gates and 0.060 mm2 of dummy gates, 36% and 
 
 Under the channel the met2 drop from each switch's a pad first rose across the switch's own enb route on met2, which LVS reported as x and y shorted to enb, so a now rises to its track on met4. Four rct cells in one row over Gm1 and Gm2 were estimated at 740 x 1320 um (about 0.98 mm2) and not drawn. The channel's 2 um track pitch (about 0.01 mm2 at 1.4 um) and the 6 um gaps between cells (about 0.004 mm2 at 2 um) were left as they are, because closer tracks raise the coupling from init to y (design review, L13). The strip of 67 x 651 um above Gm1 and Gm2 holds only the switches, and it goes away only if rct falls by 32 um in height, which these sizes do not allow. The gates take 0.319 mm2 (105,348 um2 in each rct_matched and 27,020 um2 in each rct, from the cells' w and l), a third of the core.
 
-In the second layout every pair of picoampere nodes of each cell (sp and sr, np and nr, tp and tr, and the chain nodes of M16 and M26) carries the same junction area in the merged netlist, and the drawn areas of the chain units (5.8 um2 and 40.58 um on each side) and the sink units (1.16 um2 and 8.58 um) equal what the cells give. The init track now leaves the core on the left, 528 um of met3 (perimeter 1057 um, 845 um2 of side area at 0.8 um) to four gates of 0.063 um2, a ratio of 3355, because on the right it would have run about 900 um and reached about 5700 against the 4650 that the 5.12 um2 of diode allows (the met3 ANTENNADIFFSIDEAREARATIO of the kit's technology LEF, by hand from the GDS). With this core extracted, the models configuration's noise bench reads 1.10, 1.00 and 1.60 mV at tt, ss_cold and ff_hot, against 1.04, 0.95 and 1.49 mV on the schematic core (Filter noise), and its ac bench 0.926, 0.924 and 0.801 Hz and 72.7, 72.5 and 72.4 dB (`signoff sim signoff/residual_monitor.toml noise ac --corner tt,ss_cold,ff_hot --samples 0`, configuration tolerances, outside CI on commit 36bcb90). The cover of the MIM array's vss sheet over Gm1's and Gm2's M27 and M28 (design review, L20) was not measured again.
+In the second layout every pair of picoampere nodes of each cell (sp and sr, np and nr, tp and tr, and the chain nodes of M16 and M26) carries the same junction area in the merged netlist, and the drawn areas of the chain units (5.8 um2 and 40.58 um on each side) and the sink units (1.16 um2 and 8.58 um) equal what the cells give. The init track now leaves the core on the left, 528 um of met3 (perimeter 1057 um, 845 um2 of side area at 0.8 um) to four gates of 0.063 um2, a ratio of 3355, because on the right it would have run about 900 um and reached about 5700 against the 4650 that the 5.12 um2 of diode allows (the met3 ANTENNADIFFSIDEAREARATIO of the kit's technology LEF, by hand from the GDS). With this core extracted, the models configuration's noise bench reads 1.10, 1.00 and 1.60 mV at tt, ss_cold and ff_hot, against 1.04, 0.95 and 1.49 mV on the schematic core (Filter noise), and its ac bench 0.926, 0.924 and 0.801 Hz and 72.7, 72.5 and 72.4 dB (`signoff sim signoff/residual_monitor.toml noise ac --corner tt,ss_cold,ff_hot --samples 0`, configuration tolerances, outside CI on commit 36bcb90). In the extracted netlist of that commit init couples 8.9 fF to y, against 35 fF before (design review, L13), because it now runs beside y only over Gm2, x couples 146 fF to y, and ve couples 27.6 fF to vt and nothing to x or y. The cover of the MIM array's vss sheet over Gm1's and Gm2's M27 and M28 (design review, L20) was not measured again.
