@@ -53,13 +53,13 @@ The table gives 4.96 mV a cell and 7.02 mV at the output at tt (rct_offset bench
 
 **Shared replica.** Gm2 on the small cell's vcasn would draw about six times its current with the wide M15, and a small cell with the same wide M15 and a single 150/20 mirror ran 4% less current than the series pair on the same replica (a series pair in weak inversion is not one device of twice the length). Gm1 and Gm2 therefore share vcasn1, whose replica is a quarter of rct_matched with the same series chains (pairs at first, chains of four since the ff_hot offset work). ib_gm2 was raised from 1 nA to 10 nA, because Gm2's followers at 2 nA would sit about 78 mV away from the replica's level shift, about 0.45 dB of DC gain.
 
-**Pulse rejection of the wide cell.** Gm1's M15 has 2.9 pF of gate-drain overlap into vcasn1, and the first run read 1.95 mV at ss_cold against 2 mV. With Gm2 on vcasn1 in the rect bench as in the biquad and each run started from a power-up, it reads 1.58 (tt), 1.73 (ss_cold) and 1.03 mV (ff_hot). Three times the decoupling on vcasn1 (36 MIM units) moved tt by 0.01 mV and slowed vcasn1's start past 250 ms at ss_cold, so it stays at 12 units. A doubled follower current moved ss_cold from 1.95 to 1.66 mV in one run, at 40 nA of supply a cell, and is not taken.
+**Pulse rejection of the wide cell.** Gm1's M15 has 2.9 pF of gate-drain overlap into vcasn1, and the first run read 1.95 mV at ss_cold against 2 mV. With Gm2 on vcasn1 in the rect bench as in the biquad and each run started from a power-up, it reads 1.58 (tt), 1.73 (ss_cold) and 1.03 mV (ff_hot). Three times the decoupling on vcasn1 (36 MIM units) moved tt by 0.01 mV and slowed vcasn1's start past 250 ms at ss_cold, so it stays at 12 units. A doubled follower current moved ss_cold from 1.95 to 1.66 mV in one run, at 40 nA of supply a cell, and was not taken then. It was taken once the row was read at a tight tolerance (below).
 
 **Open-loop gain at ff_hot.** rct_matched reads A = 180 at ff_hot (model bench block runs), against 532 at tt and 678 at ss_cold. The rct bench with the output swept by +/-0.1 V and each device's current read (schematic, nominal) splits the output conductance. At tt the NMOS side carries 280 fS and the PMOS side 17 fS. At ff_hot the NMOS side carries 722 fS, of which 454 fS is M26 seen through M36 and about 270 fS leaves M36's own drain, and the PMOS side 207 fS. nr moves 6.7 mV per volt of out at both corners, so M36 cascodes as well as at tt, but M26 itself is 68 pS at ff_hot against 44 pS at tt, because vcasn1 sits at 77 mV and holds nr at 0.133 V, where the upper device of the series pair is barely saturated. Three sizes of M36 were run at ff_hot: 2000/0.5 gave 195, 4000/1 gave 242 (nr moves 4.7 mV per volt) and 2000/2 gave 134, because the narrower, longer device needs more gate drive and pulls nr lower still. None reaches 300, since the limit is set by where vcasn1 puts nr, and raising vcasn1 moves the stack current that sets Gm1 and Gm2 and their offset, which is a redesign of the replica and the cell. M36 stays at 4000/0.5 as drawn. The DC gain rows, which this project row protects, hold at ff_hot (-0.16 dB worst over eight seeds). The row stays open with its best figure.
 
 **Block figures below the solver's resolution.** At the shared tolerances an operating point resolves the held output's current to about 7 fA. The offset contribution deck stepped each threshold and the input by 1 mV, about 185 fA at Gm1's 185 pA/V, so every sensitivity came out in steps of 4% and Gm read 184.74 pA/V at all three corners (against 190 and 158 pA/V from the sweep at tt and ff_hot). The steps are now +/-5 mV with a central difference, which cancels the curvature, and Gm agrees with the sweep within 2%. The rct bench's output resistance came from a +/-0.1 V dc sweep of the held output, in which the current moved by less than the sweep resolves at ss_cold (division by zero), and the held source's own ac current is resolved only to about 1.4e-14 S as well. It is now read at 0.1 mHz as the division between a 10 GOhm hold resistor and the output, and gives 2.88, 3.08 and 1.15 TOhm, an open-loop gain of 544, 657 and 179 at tt, ss_cold and ff_hot, close to the model bench's 531, 646 and 180 (runs outside CI on commit 938ef5d). The model bench reads its output conductance from the held source's ac current and keeps that 4% step at tt.
 
-**Open-loop gain of rct at ff_hot.** Once the chains of four lifted rct_matched to 474, the least open-loop gain at ff_hot became rct's (Gm3 and Gm4, 286.8 in the CI run on commit 2b8da9a). Three changes of its output branch were run with the model bench at ff_hot on the schematic cells (outside CI, on commit 2b8da9a with cells/rct.sp edited in a copy): M36 at 800/8 instead of 800/4 gave 242.7, M37 and M38 at 80/16 instead of 80/8 gave 284.7, and both gave 241.2. A longer M36 needs more gate drive from the same vcasn and pulls nr lower, so the single 75/20 M26 leaves saturation further, as in rct_matched before its chains. The same cure for rct (its M16 and M26 as chains, with the vcasn replica following) has not been tried, and the row stays open at 286.8.
+**Open-loop gain of rct at ff_hot.** Once the chains of four lifted rct_matched to 474, the least open-loop gain at ff_hot became rct's (Gm3 and Gm4, 286.8 in the CI run on commit 2b8da9a). Three changes of its output branch were run with the model bench at ff_hot on the schematic cells (outside CI, on commit 2b8da9a with cells/rct.sp edited in a copy): M36 at 800/8 instead of 800/4 gave 242.7, M37 and M38 at 80/16 instead of 80/8 gave 284.7, and both gave 241.2. A longer M36 needs more gate drive from the same vcasn and pulls nr lower, so the single 75/20 M26 leaves saturation further, as in rct_matched before its chains. The same cure for rct was the fourth attempt: M16 and M26 each became four 20/20 in series, and the vcasn replica's xr16 and xr26 four 5/20, a quarter of the width (below, under Filter noise, where the chain also lowers the noise). vcasn rises from 0.316 to 0.435 V at tt and from 0.161 to 0.288 V at ff_hot (0.586 V at ss_cold, bias bench), sp, np and nr follow it, and the model bench on the schematic cells (outside CI, with Gm3 and Gm4 as two cells each) reads 947 and 946 for Gm3 and Gm4 at ff_hot, 1212 and 1210 at tt and 1118 and 1126 at ss_cold. The least gain of the four is then Gm1's, 453.8 at ff_hot, 941 at tt and 981 at ss_cold, and the row is met.
 
 **Newton with two wide cells.** With two matched cells in one deck Newton's method failed or landed on false points with the bias collapsed. The block benches that hold them start from a short power-up transient (optran), and the model bench and the replica loop bench give every node 1 POhm to ground (1 fA at 1 V against 330 pA stacks), which clears the singular matrices that stopped them at ff_hot and ss_cold.
 
@@ -84,6 +84,30 @@ Attempt 3 adds attempt 1 to attempt 2 with M36 at 1000/1, a quarter of its junct
 
 In every attempt M15's share stays between 2.85 and 2.95 mV a side at ff_hot, so what remains lies in M15's drain voltage (the followers' level shift) or in more area for M27 and M28. Neither has been tried.
 
+**Pulse rejection at a tight tolerance.** At reltol 1e-5 and abstol 1e-16 the rect bench read 1.86 mV at tt and 1.91 mV at ss_cold against 2 mV, where CI read 1.71 and 1.57. A 40 ms record at tt with tp, sp and vcasn1 saved (schematic cell, commit d4428fb, a copy of the rect deck outside CI) shows where the mean shift comes from. On the 0.4 V step from the positive to the negative phase the follower cuts off, and tp falls only at its sink's 20 nA over about 5.9 pF (3.4 mV/us), most of it M15's drain junction and gate-drain overlap. tp therefore lags ve for about 100 us of the 200 us phase, and its mean over a period sits 0.78 mV above its quiet level, about 0.9 mV at the input through the follower's gain of 0.86. M15 alone, with sp and vcasn1 held and its drain swept by the same 171 mV each way, gives about 0.4 mV of static curvature, and vcasn1 moves by 6 mV each way with the pulses.
+
+The attempts ran first on a shortened copy of the deck (records of 100 ms read over 60 to 100 ms, tt, reltol 1e-5, abstol 1e-16, the ideal 2 MOhm trim load). Its quiet and stepped runs started through Newton's fallback, so its figures compare with each other and not with the bench.
+
+| attempt | shift (mV) | Gm (pA/V) | tp at rest (V) |
+|---|---|---|---|
+| as drawn | 1.925 | 202.0 | 1.009 |
+| 1: four sink units on each follower, replica sink 10 nA | 1.527 | 202.4 | 0.992 |
+| 2: attempt 1 with the followers at 200/0.9 and the replica follower at 50/0.9 | 1.392 | 196.3 | 1.010 |
+
+A third run, with vcasn1 reaching both cells through an ideal 100 kOhm and 1 uF filter so that the pulses could not move it, was stopped after 11 minutes with no figure. On earlier versions of the bench below (two-period records after a 0.5 s or 1 s start) attempt 2 read 1.490, 1.474 and 1.234 mV at tt, ss_cold and ff_hot, but it raised the held current of the rct bench at ff_hot from 0.194 to 0.244 pA, a systematic offset of 3.01 mV against 3 (2.40 mV as drawn). Attempt 1 alone gives 2.69 mV there and is taken. The cause of the extra held current was not isolated. At the shared reltol of 1e-4 the operating point resolves 316 pA stacks to about 30 fA, so part of the 50 fA may be the solver's, but a check at reltol 1e-6 stopped with its time step too small and one at 1e-5 was stopped unfinished. Each follower now runs at four times ib, and the vcasn1 replica's follower sink is five parallel units at 10 nA, so its level shift still matches the cells'. Gm1 and Gm2 draw 80 nA more and the replica 5 nA more. The rect bench's own supply current rose from 158 to 249 nA at tt, and the track bench with the schematic core reads 0.427 uA against the 0.5 uA row (0.336 uA with the drawn core before the change), with a tracking error of 1.11 mV.
+
+With attempt 1 the rct bench reads a systematic offset of 0.68, 0.78 and 2.69 mV, an open-loop gain of 911, 899 and 464 and a Gm of 201.0, 222.5 and 163.1 pA/V at tt, ss_cold and ff_hot (2.40 mV and 469 at ff_hot as drawn). The rct_offset bench reads 6.62, 6.64 and 8.67 mV at tt, ss_cold and ff_hot, against 6.84, 6.71 and 8.49 mV as drawn and 8.43 mV at ff_hot with attempt 2, whose wider followers cut their own share from 0.88 to 0.60 mV. The eight sink units of a cell add 0.31 mV in quadrature, and M15's and M27's shares rose by about 2%. A third attempt, the followers at 100/1.8 for half their share and a lower tp, found no model bin for the replica's 25/1.8 native follower and gave no figure. These are runs of `signoff sim` outside CI on copies of the project (the rct and rct_offset benches at ff_hot for both attempts, both at tt and ss_cold for attempt 1). The model bench was not run, since its Gm1 comes from the extracted core, which does not have the change.
+
+The bench changed with the cell. Its trim load is the kit's res_xhigh_po body of trim_dac. It sets its own reltol of 1e-5 and abstol of 1e-16, and reads two periods (20 to 60 ms) of the pulsed run and 2 to 10 ms of the quiet and stepped runs, each after a 1 s power-up. The table gives attempt 1 on the schematic cell (the cells and bench of commit b4fce92), the bench through `signoff sim` and the reference on a copy of the same deck outside CI with the earlier measurement (300 ms records read over 100 to 300 ms after a 0.5 s power-up) at reltol 1e-5 and abstol 1e-16.
+
+| corner | bench (mV) | CPU min | reference (mV) | CPU min |
+|---|---|---|---|---|
+| tt | 1.504 | 2.7 | 1.463 | 5.3 |
+| ss_cold | 1.554 | 2.7 | 1.522 | 5.6 |
+| ff_hot | 1.289 | 2.6 | 1.224 | 6.5 |
+
+The bench reads 0.03 to 0.07 mV above the reference at every corner. Read period by period, the reference's shift varies by about 0.02 mV at tt and ss_cold and by 0.06 mV at ff_hot, where its quiet run drifts by 20 fA over 300 ms without pulses. In the reference run of attempt 2 at ff_hot the quiet current stepped by 20 fA at the breakpoint of the zero-amplitude sources at 159 ms and stayed there, which put that reference at 1.061 mV against 1.19 to 1.25 mV in its first eight periods. At this tolerance the solver therefore leaves about 0.05 mV of uncertainty in either reading, and up to 0.09 mV at ss_cold (below, start of the rectification bench). At tt the bench with its reltol halved to 5e-6 read 1.494 mV (3.3 CPU minutes) and with its abstol halved to 5e-17 1.509 mV (5.7 CPU minutes), against 1.504 mV, on copies of the deck outside CI.
+
 ## Bias
 
 **Fatal model error at ss.** The pfet_01v8 bin at W = 0.42 um, L = 20 um stops ngspice at the ss corner with a negative Pclm. The vcasp generator uses ten W = 1 um, L = 20 um devices in series instead.
@@ -93,6 +117,8 @@ In every attempt M15's share stays between 2.85 and 2.95 mV a side at ff_hot, so
 **High output currents.** The 1 nA outputs read 30.5% high and the 10 nA outputs 6.8% high at tt. Each 1 nA output was a series pair of units, and the pair carried 0.61 of a unit instead of half, because the upper device's subthreshold slope factor (about 2.2, from the run) is well above its body-effect factor (1.25). The NMOS copies of the reference sat at 0.95 V against the reference diode's 0.40 V, which gave +5.3% through drain-induced barrier lowering. The 1 nA outputs are now two parallel units each on a quarter-unit PMOS reference (0.5 nA a unit), and every NMOS copy has a cascode on vcm that holds its drain within 11 mV of the diode's. Every output is within 3.2% of its target at the three corners (bias bench).
 
 **Replica loop margin.** Broken at the gates of the replica's M15 (xr15 and xr151) with the whole biquad as load, each loop has one dominant pole on its control node and a second near 30 Hz inside the replica, and keeps at least 86.7 deg at every corner (bias_loop bench). No change was needed.
+
+**Singular matrix in the replica loop bench.** With Gm3 and Gm4 at two rct cells each and rct's chains, the bench failed at tt on a singular-matrix warning at Gm1's tr in the operating point of its first AC run, which true gmin stepping then cleared (vcasn 0.43544 V, as in its first operating point). The bench refuses every singular-matrix line, so its operating points now skip Newton's first try from zero and start with gmin stepping (noopiter). It then reads 87.43, 87.4 and 88.12 deg at tt, ss_cold and ff_hot, the last two exactly as before the option, with vcasn at 0.435, 0.586 and 0.288 V (schematic, outside CI on commit 6f75846 with the option added).
 
 ## Filter noise
 
@@ -138,11 +164,54 @@ The model's margin became thin. Its f3db sat 9.5% low at tt, and leaving out the
 
 Attempt 3 is not taken. It meets the stretch row by moving the corner of what is specified as a 1 Hz low-pass to 1.6 Hz, it leaves the locked model_agreement row at 9.5% against 10% with the cause of the model's low f3db unknown, and it gives the comparator a third more noise. The route that keeps the corner scales Gm3 and Gm4 by a factor k together with C2, which leaves f0 and Q unchanged and lowers the figure by the square root of k, so ff_hot's 3.39 mV needs k of about 3.5: a stack current of about 1.1 nA a side in each of the two cells and C2 near 88 pF, about 40 more MIM units. A fourth attempt tried it on the schematic core with k = 3 (three rct instances for each of Gm3 and Gm4, their bias at 3 nA from six quarter units each, C2 at 42 units), in a copy of the cells of commit 8fea4dc, before the chains of four in rct_matched (`signoff sim` on a copy of the configuration, noise and ac benches). The input noise fell to 1.37 mV at tt and 1.82 mV at ff_hot, as the square root of k predicts (1.33 and 1.79), while f3db stayed at 0.824 and 0.764 Hz and the 50 Hz attenuation at 71.9 and 70.6 dB. With the core extracted the first cut read 9% above its schematic at ff_hot, which would leave about 1.98 mV, so k = 4 is the least safe choice. It would add six rct cells (about 0.45 mm2 at the present rct's 0.074 mm2) and 42 MIM units to the core, and about 35 nA of supply current by hand, and has not been drawn, so the row stays open with the first cut's figures.
 
+**Noise of rct per pA/V.** The kit's model gives a single long nfet more than the shot noise of its current. A mirror of one diode and one copy carries 2 q I of shot noise per device at the copy's drain in weak inversion, so 4 q I in all. At 325 pA and tt (.noise at 4 Hz, decks outside CI under build/) a 75/20 nfet mirror gave 4.44 times 2 q I, a 75/4 mirror 5.17, the same mirror with each device as four 75/20 in series 1.97, and rct's 500/12 pfet mirror 2.25. rct's own output current noise (the cell with its bias, inputs and output held at vcm, noise from 3 to 4 Hz, Gm at 3 Hz and the open-loop gain at 1 mHz) then reads as below, in units of 2 q I at 325 pA, with the vcasn replica's M16 and M26 chained in the same way at a quarter of the width (copies of the cells of commit d4428fb, and the chain taken on commit 6f75846).
+
+| M16 and M26 of rct | tt: noise (units), Gm (pA/V), noise per Gm (A2/Hz per A/V) | ff_hot: noise, Gm, noise per Gm | ff_hot open-loop gain |
+|---|---|---|---|
+| one 75/20 (first cut) | 6.95, 181.4, 3.99e-18 | 6.65, 137.3, 5.04e-18 | 290 |
+| four 75/20 in series | 4.77, 194.2, 2.56e-18 | 4.70, 143.9, 3.40e-18 | |
+| four 37.5/20 in series | 4.80, 200.5, 2.49e-18 | 4.75, 148.7, 3.33e-18 | |
+| four 18.75/20 in series | | 4.80, 152.7, 3.27e-18 | 961 |
+| four 20/20 in series (taken) | 4.92, 209.3, 2.45e-18 | 4.76, 151.7, 3.27e-18 | 966 |
+
+The chain lowers the noise per pA/V by a third at both corners. It needs more gate voltage, which lifts sp by about 0.1 V (0.216 to 0.314 V at tt and 0.145 to 0.250 V at ff_hot for the 20/20 chain), so M15 sees more source voltage and Gm rises by 10 to 15%, and M26 is saturated at ff_hot, which is the gain fix that rct_matched took. With the chain, M27 and M28 give 1.09 units each, each M26 chain 1.0, each M15 pair 0.2 and each M16 chain 0.17, 4.95 units in all at tt, so the output branch is now at the shot noise of its four mirror devices. rct's M16 and M26 are chains of four 20/20 (1600 um2 a chain against the first cut's 1500 um2, on the 5 nm grid), and the vcasn replica's xr16 and xr26 chains of four 5/20.
+
+**Capacitors at y and two cells each for Gm3 and Gm4.** With the chains in rct, C1 and C2 were swapped towards y and Gm4, then Gm3, doubled by more rct cells, each on its own 1 nA bias output (ib_gm3b and ib_gm4b, two quarter units each). Runs of `signoff sim` on the schematic core at the configuration's tolerances (reltol 1e-4), outside CI, for attempts 4 and 5 on the cells of commit d4428fb edited in a worktree and for attempt 6 on commit 6f75846 (the first cut's row is a run on d4428fb):
+
+| attempt | Gm3, Gm4 (rct cells) | C1, C2 (units) | noise tt, ss_cold, ff_hot (mV) | f3db tt, ss_cold, ff_hot (Hz) | 50 Hz tt, ff_hot (dB) | DC gain at ss_cold, 8 seeds (dB) | model against transistors tt, ss_cold, ff_hot (%) |
+|---|---|---|---|---|---|---|---|
+| first cut | 1, 1 | 27, 14 | -, -, 2.99 | | | | 5.96 at ff_hot |
+| 4 | 1, 2 | 14, 27 | 1.13, -, 1.63 | 0.792, -, 0.717 | 71.4, 70.7 | | |
+| 5 | 1, 2 | 12, 27 | 1.01, -, 1.45 | 0.909, -, 0.816 | 70.2, 69.6 | -0.83 to -0.09 | 9.43, 8.40, 9.36 |
+| 6 | 2, 2 | 24, 27 | 1.04, 0.95, 1.49 | 0.988, 0.979, 0.885 | 69.6, 69.0 | -0.09 to +0.05 | 7.24, 6.45, 7.07 |
+
+Attempt 5 met every row it ran, with two thin margins. At DC x moves Gm4/Gm3 times as far from vcm as y, twice here, so with y 200 mV above vcm x sits near 1.3 V, which at ss_cold is 0.3 V below the 1.62 V supply, and the least gain, always in the top 50 mV segment of the sweep, fell to -0.83 dB on one seed (-0.09 to -0.83 dB over the eight, against -0.07 dB in the first cut's CI run). The model also read 9.4% below the transistors at tt and ff_hot, because rct_matched puts 2.2 pF of output capacitance at 1 Hz (2.7 pF at the model's 10 Hz) on each of Gm1 and Gm2, a fifth of C1 at 12 units. Attempt 6 doubles Gm3 as well and C1 with it, to 24 units, which keeps w0, and with Gm3 equal to Gm4 x equals y at DC. Its Q reads 0.710, 0.707 and 0.746 in the model bench at tt, ss_cold and ff_hot (0.669, 0.669 and 0.701 in attempt 5). It is taken. Gm3's current noise doubles, and C1/Gm3 stays, so by hand the noise rises by the square root of 4/3 over attempt 5, while the run read 3% more.
+
+On attempt 6 the other rows that the change reaches read as below (`signoff sim` on the schematic core at the configuration's tolerances, outside CI, commit 6f75846, with the replica loop bench's option of the Bias section). The Gm1 cell and vcasn1 are unchanged.
+
+| row | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| open-loop gain, Gm3 and Gm4 (model bench) | 1212, 1210 | 1118, 1126 | 947, 946 |
+| least open-loop gain of the four (Gm1) | 941 | 981 | 454 |
+| DC gain over eight seeds, least and greatest (dB) | -0.099, +0.063 | -0.089, +0.045 | -0.109, +0.028 |
+| filter start, y after 4 s (mV) | 0.0069 | 0.0026 | 0.0002 |
+| tracking error (mV) and supply current (uA), nominal | 1.18, 0.349 | | |
+| offset after calibration over eight seeds, worst (mV) | 1.15 | 0.90 | 0.98 |
+| offset before trim over eight seeds (mV), sample sigma | -6.0 to +6.0, 4.13 | -5.5 to +6.6, 4.08 | -8.2 to +10.1, 5.95 |
+| calibration with vcm late, offset after (mV) | 0.17 | | |
+| pulse rejection (mV) | 1.66 | 1.52 | 1.44 |
+| Gm1 systematic offset (mV) | 0.72 | 0.66 | 2.33 |
+| bias output error (%), replica loop margin (deg) | 2.03, 87.43 | 0.83, 87.4 | 3.22, 88.12 |
+
+Every row met that the schematic core can judge, except the 1 mV stretch row of the offset after calibration, which tt seed 5 misses at 1.15 mV (the row is already missed in the CI run of commit 2b8da9a, at 1.28 mV at ff_hot, where the comparator's own sigma of 0.58 mV is the largest term). The untrimmed spread is smaller on the schematic core than the CI run's 7.9, 7.8 and 9.3 mV with the core extracted, so these calibration figures say nothing about the extracted core. The Gm1 cell's offset deck (rct_offset) at ff_hot reads 8.61 mV against 8.49 mV for commit d4428fb in the same setting, with every device's share 1.3% higher because its Gm reads 161.3 against 163.4 pA/V. The bias that Gm1 sees is the same in both (vcasn1 0.14101 V and ib_gm1 10.263 nA, bias bench), and so is the model bench's Gm1 (161.23 pA/V), so the move is not in the cell or its bias. The deck starts every operating point from its own short power-up, and where in that start the move arises was not traced. The supply current compares with 0.336 uA in the CI run of commit 2b8da9a (core extracted). By hand each added rct cell draws about 6.3 nA (1 nA on ib, two followers at 2.3 nA and two mirror branches at 0.33 nA), 12.7 nA for the two.
+
 ## Simulator settings
 
 **abstol.** At abstol = 1e-19 ngspice found no operating point once the bias and a transconductor shared a deck, and fell back silently to a transient operating point that left vcasp at 1.79 V and y at 0 V. The same setting made the transient time step collapse (0.6 ms of the rectification bench in five minutes). abstol = 1e-15 converges and runs the rectification bench in 43 s, and 1e-16 against 1e-15 moved Gm, V_E and the stack current by under 0.1%. The project uses 1e-15, 1 fA against a smallest measured difference of about 0.4 pA.
 
-**Operating point of the whole filter.** With the filter loop closed, Newton's method, gmin stepping and source stepping all failed or ended on the saturated solution (x and y near 0 V), and a node set taken at tt started Newton with every PMOS mirror starved at ss_cold. A node set of x, y and vout alone held at ff_hot and failed at ss_cold, and a .dc continuation on a bench-only conductance from x and y to vcm held down to 3 nS and failed at 1 nS. ngspice starts the operating point of every analysis afresh, so no continuation carries into .ac or .noise. The AC, noise and DC gain benches now start every analysis from a 2 s power-up transient of the whole circuit from 0 V with init low (optran with no Newton, gmin or source stepping), which is how the circuit itself reaches its working point. Each bench refuses a start with y more than 0.25 V from vcm and an analysis whose own gain at its lowest frequency is more than 3 dB from 0 dB. At tt, where Newton still converges, the power-up start moved f3db by 0.1% and the DC gain by 0.002 dB.
+**Start of the rectification bench.** After a 0.5 s power-up the held current at ss_cold still settles from 0.7 pA away with a time constant of about 60 ms, the same in the pulsed, quiet and stepped runs, because each starts from the same power-up. The difference of two runs read over the same window cancels most of it (the 300 ms reference of attempt 1 reads 1.54 mV over 20 to 60 ms and 1.52 mV over 100 to 300 ms). With attempt 2's cell and 60 ms records read over 20 to 60 ms in all three runs, a 1 s start in place of 0.5 s moved ss_cold from 1.524 to 1.475 mV, just over a tenth of the row's margin (0.048 mV). The bench therefore starts from a 1 s power-up, after which the quiet current read over 2 to 10 ms and over 20 to 60 ms agreed within 0.4 fA (35.4 and 35.1 fA), so its quiet and stepped runs are 10 ms long. With attempt 1, doubling the start to 2 s moved ss_cold from 1.554 to 1.464 mV, twice a tenth of the margin (0.045 mV), so the start is not shown to be long enough. The move lies in the quiet run alone, whose current went from 14.1 to 35.0 fA while the pulsed run's moved by 2.4 fA. With the quiet and stepped runs read over the same 20 to 60 ms as the pulsed run, the two starts gave 1.542 and 1.479 mV. In a 60 ms quiet record after the 1 s start the held current stayed at 14.1 fA for 40 ms and then stepped to 21.2 fA at a breakpoint of the zero-amplitude pulse sources, as the reference at ff_hot did, so the rest state of the quiet run appears to be fixed only to about 20 fA (0.09 mV at ss_cold) at this tolerance. Which start gives the closer figure is not known, and a 2 s start costs 5.3 CPU minutes a corner against the bench's budget of about 4, so the bench keeps 1 s and the row keeps its 0.45 mV of margin over either figure. ngspice drops the optran setting at a reset and then tries Newton's method and gmin stepping first, which at ss_cold overflowed the res_xhigh_po expressions of the trim load and failed the run, so the deck gives optran again after every reset. The runs are copies of the bench deck outside CI.
+
+**Operating point of the whole filter.** With the filter loop closed, Newton's method, gmin stepping and source stepping all failed or ended on the saturated solution (x and y near 0 V), and a node set taken at tt started Newton with every PMOS mirror starved at ss_cold. A node set of x, y and vout alone held at ff_hot and failed at ss_cold, and a .dc continuation on a bench-only conductance from x and y to vcm held down to 3 nS and failed at 1 nS. ngspice starts the operating point of every analysis afresh, so no continuation carries into .ac or .noise. The AC, noise and DC gain benches now start every analysis from a 2 s power-up transient of the whole circuit from 0 V with init low (optran with no Newton, gmin or source stepping), which is how the circuit itself reaches its working point. Each bench refuses a start with y more than 0.25 V from vcm (50 mV in the AC and noise benches, about five times the untrimmed offset's sigma at the output) and an analysis whose own gain at its lowest frequency is more than 3 dB from 0 dB. At tt, where Newton still converges, the power-up start moved f3db by 0.1% and the DC gain by 0.002 dB.
 
 **DC gain sweep.** Newton failed at every step of the first .dc sweep at ss_cold. A transient staircase of 4 s levels then left the ends of the range creeping by up to 0.5 mV a second, a slow mode of the integrators, so half the seeds failed its settling check. The DC gain now comes from a .dc sweep continued from the power-up start, with 1 POhm on every node. The first point, 50 mV below the range, only starts the continuation, because the power-up transient ends before the filter is at DC. Over 24 seeds the gain lies between -0.16 and +0.05 dB.
 
@@ -243,7 +312,7 @@ On the same commit the tracking bench at tt reads 1.33 mV of tracking error and 
 
 **Antenna on init.** The init track runs 743 um on met3 across the core and reaches only the two enable inverters' gates, a met3 ratio of 4992 against the kit's 400 in Magic's antenna check. Each tgate now has an n+ diode (sky130_fd_pr__diode_pw2nd_05v5, 0.45 um square) from en to the substrate beside its pad, and the same check, run outside CI on the layout of commit 2557e58, reports no violation.
 
-**Rectification figure against the tolerance.** The pulse rejection figure is a difference of sub-picoampere mean currents, and it creeps up as the tolerances tighten. At tt it read 1.577 mV at the configuration's reltol of 1e-4, 1.699 at 5e-5, 1.680 at 2.5e-5 (abstol 2.5e-16), 1.725 at 1.25e-5 and 1.743 mV at 1e-5 (abstol 1e-16), and at the last setting 1.892 mV at ss_cold and 1.257 mV at ff_hot, against 1.725 and 1.027 in CI. The row (at most 2 mV) holds at every setting tried, but the CI figure is about 0.17 mV low. The tightest setting took 5.5 CPU minutes at tt and over a quarter of an hour at ff_hot, so the bench stays at the configuration's settings and the record of these runs (outside CI on commit 9f3875e, with copies of the rect deck) stands in signoff/pending.
+**Rectification figure against the tolerance.** The pulse rejection figure is a difference of sub-picoampere mean currents, and it creeps up as the tolerances tighten. At tt it read 1.577 mV at the configuration's reltol of 1e-4, 1.699 at 5e-5, 1.680 at 2.5e-5 (abstol 2.5e-16), 1.725 at 1.25e-5 and 1.743 mV at 1e-5 (abstol 1e-16), and at the last setting 1.892 mV at ss_cold and 1.257 mV at ff_hot, against 1.725 and 1.027 in CI. The row (at most 2 mV) holds at every setting tried, but the CI figure is about 0.17 mV low. The tightest setting took 5.5 CPU minutes at tt and over a quarter of an hour at ff_hot, so the bench stays at the configuration's settings and the record of these runs (outside CI on commit 9f3875e, with copies of the rect deck) stands in signoff/pending. The bench now sets its own tolerance on shorter records (pulse rejection at a tight tolerance, under the transconductor).
 
 **Core area.** The first drawn core measured 1120 x 1081 um (1.21 mm2). Each rct_matched took 317 x 809 um with 41% of it under working gates, each rct 230 x 511 um with 23%, because M27 and M28 stood as single 500 um fingers in a column of their own beside a block 270 um tall. The MIM array (363 x 231 um) lay above the routing channel over no device, and 0.378 mm2 of the top cell's box (31%) lay outside every instance, most of it above the two rct cells and beside the array. These are instance boxes read from the GDS with KLayout. Three compactions followed, each checked by `make layout extracted` and a run of signoff/biquad.toml outside CI, and every one passed DRC in Magic and in the KLayout deck, LVS (143 devices and 15 ports) and corner_frequency.
 
@@ -261,3 +330,14 @@ Gm3 stands over Gm4 in a column beside Gm2. Gm4's pins reach the channel on met4
 The MIM array then moved below the channel, over the pmos mirrors of Gm1 and Gm2 and about 130 um from Gm1's ve trunk. Its bottom plates form one vss sheet on met3 between x and y on met4 and the cells' met1 and met2, and no other met3 or met4 lies under it. Its x and y joins rise on met4 to their tracks, a met3 strap takes the sheet to a new vss track at the bottom of the channel, and the init switches sit above the channel. On this layout the ac bench (`signoff sim signoff/residual_monitor.toml ac`, outside CI) reads 75.9, 75.8 and 75.3 dB at 50 Hz against 76.4, 76.3 and 76.0 dB before. The calibration bench at ff_hot over the eight seeds (`signoff sim signoff/residual_monitor.toml cal --corner ff_hot`, outside CI on commit ac19334) leaves at most 1.22 mV after the search against 1.29 mV in the last CI run, with -6.6 to +22.1 mV before trim (sigma 8.0 mV), final codes 47 to 114 and none at a rail, so the moved array and cells add no junction imbalance on the picoampere nodes.
 
 The core holds 0.264 mm2 of working gates and 0.060 mm2 of dummy gates, 36% and 8% of its 0.726 mm2. To fit 0.3 mm2 with the MIM array over the devices, 88% of the core would have to lie under working gates. M15's 0.15 um fingers fill only 31% of their own row at a 0.48 um pitch, and every diffusion needs a tap within 15 um, so a gate density of about 60% (about 0.44 mm2) is as far as a tighter drawing of these sizes can go. The rct_matched cell itself was not redrawn.
+
+**Core for the doubled Gm3 and Gm4.** Gm3 and Gm4 became two rct cells each, rct's M16 and M26 chains of four 20/20 devices, C1 and C2 24 and 27 units, and rct_matched's follower sinks four units a side. rct now holds its chains in four rows of four 20/20 units between dummies, one chain position a row (the bottom devices lowest, the top devices next to the input stacks), so each channel between two rows carries only the chain nodes that the two rows share and the gate tracks, and the cell grew from 411 to 443 um in height. Rows of eight would have widened rct from 180 to about 250 um. Two rows of rct cells stand 892 um tall beside Gm1 and Gm2 (828 um), and every run below passed DRC in Magic and in the KLayout deck, LVS, extraction, corner_frequency, attenuation_50hz and the layout fault (signoff/biquad.toml, outside CI).
+
+| attempt | commit | area (mm2) | f3db tt, ss_cold, ff_hot (Hz) | 50 Hz (dB) |
+|---|---|---|---|---|
+| the two Gm4 cells side by side under the two Gm3 cells, beside Gm2, switches above the channel | 76a79a8 | 0.967 | 0.926, 0.921, 0.801 | 72.7, 72.6, 72.4 |
+| init switches under the channel, in the strip above Gm1 and Gm2 | 36bcb90 | 0.955 | 0.926, 0.924, 0.801 | 72.7, 72.5, 72.4 |
+
+Under the channel the met2 drop from each switch's a pad first rose across the switch's own enb route on met2, which LVS reported as x and y shorted to enb, so a now rises to its track on met4. Four rct cells in one row over Gm1 and Gm2 were estimated at 740 x 1320 um (about 0.98 mm2) and not drawn. The channel's 2 um track pitch (about 0.01 mm2 at 1.4 um) and the 6 um gaps between cells (about 0.004 mm2 at 2 um) were left as they are, because closer tracks raise the coupling from init to y (design review, L13). The strip of 67 x 651 um above Gm1 and Gm2 holds only the switches, and it goes away only if rct falls by 32 um in height, which these sizes do not allow. The gates take 0.319 mm2 (105,348 um2 in each rct_matched and 27,020 um2 in each rct, from the cells' w and l), a third of the core.
+
+In the second layout every pair of picoampere nodes of each cell (sp and sr, np and nr, tp and tr, and the chain nodes of M16 and M26) carries the same junction area in the merged netlist, and the drawn areas of the chain units (5.8 um2 and 40.58 um on each side) and the sink units (1.16 um2 and 8.58 um) equal what the cells give. The init track now leaves the core on the left, 528 um of met3 (perimeter 1057 um, 845 um2 of side area at 0.8 um) to four gates of 0.063 um2, a ratio of 3355, because on the right it would have run about 900 um and reached about 5700 against the 4650 that the 5.12 um2 of diode allows (the met3 ANTENNADIFFSIDEAREARATIO of the kit's technology LEF, by hand from the GDS). With this core extracted, the models configuration's noise bench reads 1.10, 1.00 and 1.60 mV at tt, ss_cold and ff_hot, against 1.04, 0.95 and 1.49 mV on the schematic core (Filter noise), and its ac bench 0.926, 0.924 and 0.801 Hz and 72.7, 72.5 and 72.4 dB (`signoff sim signoff/residual_monitor.toml noise ac --corner tt,ss_cold,ff_hot --samples 0`, configuration tolerances, outside CI on commit 36bcb90). In the extracted netlist of that commit init couples 8.9 fF to y, against 35 fF before (design review, L13), because it now runs beside y only over Gm2, x couples 146 fF to y, and ve couples 27.6 fF to vt and nothing to x or y. The cover of the MIM array's vss sheet over Gm1's and Gm2's M27 and M28 (design review, L20) was not measured again.
