@@ -209,7 +209,7 @@ Every row met that the schematic core can judge, except the 1 mV stretch row of 
 
 **abstol.** At abstol = 1e-19 ngspice found no operating point once the bias and a transconductor shared a deck, and fell back silently to a transient operating point that left vcasp at 1.79 V and y at 0 V. The same setting made the transient time step collapse (0.6 ms of the rectification bench in five minutes). abstol = 1e-15 converges and runs the rectification bench in 43 s, and 1e-16 against 1e-15 moved Gm, V_E and the stack current by under 0.1%. The project uses 1e-15, 1 fA against a smallest measured difference of about 0.4 pA.
 
-**Start of the rectification bench.** After a 0.5 s power-up the held current at ss_cold still settles from 0.7 pA away with a time constant of about 60 ms, the same in the pulsed, quiet and stepped runs, because each starts from the same power-up. The difference of two runs read over the same window cancels most of it (the 300 ms reference of attempt 1 reads 1.54 mV over 20 to 60 ms and 1.52 mV over 100 to 300 ms). With attempt 2's cell and 60 ms records read over 20 to 60 ms in all three runs, a 1 s start in place of 0.5 s moved ss_cold from 1.524 to 1.475 mV, just over a tenth of the row's margin (0.048 mV). The bench therefore starts from a 1 s power-up, after which the quiet current read over 2 to 10 ms and over 20 to 60 ms agreed within 0.4 fA (35.4 and 35.1 fA), so its quiet and stepped runs are 10 ms long. With attempt 1, doubling the start to 2 s moved ss_cold from 1.554 to 1.464 mV, twice a tenth of the margin (0.045 mV), so the start is not shown to be long enough. The move lies in the quiet run alone, whose current went from 14.1 to 35.0 fA while the pulsed run's moved by 2.4 fA. With the quiet and stepped runs read over the same 20 to 60 ms as the pulsed run, the two starts gave 1.542 and 1.479 mV. In a 60 ms quiet record after the 1 s start the held current stayed at 14.1 fA for 40 ms and then stepped to 21.2 fA at a breakpoint of the zero-amplitude pulse sources, as the reference at ff_hot did, so the rest state of the quiet run appears to be fixed only to about 20 fA (0.09 mV at ss_cold) at this tolerance. The start's own step limit moves the quiet current as much as its length: with 10 ms steps in place of 1 ms, a 2 s start gave 1.552 mV (quiet 14.0 fA, 4.1 CPU minutes) and a 4 s start 1.526 mV (20.8 fA, 7.6 CPU minutes) at ss_cold, on the merged circuits of commit f4e2b03 (quiet and stepped runs over 20 to 60 ms). Over the five starts tried ss_cold reads 1.479 to 1.554 mV with no trend in the length, so the spread is the resolution of the quiet run and not an unsettled start. The bench takes the 2 s start at 10 ms steps, whose doubling moved the figure by 0.026 mV, under a tenth of the margin, at about 4 CPU minutes a corner. ngspice drops the optran setting at a reset and then tries Newton's method and gmin stepping first, which at ss_cold overflowed the res_xhigh_po expressions of the trim load and failed the run, so the deck gives optran again after every reset. The runs are copies of the bench deck outside CI.
+**Start of the rectification bench.** After a 0.5 s power-up the held current at ss_cold still settles from 0.7 pA away with a time constant of about 60 ms, the same in the pulsed, quiet and stepped runs, because each starts from the same power-up. The difference of two runs read over the same window cancels most of it (the 300 ms reference of attempt 1 reads 1.54 mV over 20 to 60 ms and 1.52 mV over 100 to 300 ms). With attempt 2's cell and 60 ms records read over 20 to 60 ms in all three runs, a 1 s start in place of 0.5 s moved ss_cold from 1.524 to 1.475 mV, just over a tenth of the row's margin (0.048 mV). The bench therefore starts from a 1 s power-up, after which the quiet current read over 2 to 10 ms and over 20 to 60 ms agreed within 0.4 fA (35.4 and 35.1 fA), so its quiet and stepped runs are 10 ms long. With attempt 1, doubling the start to 2 s moved ss_cold from 1.554 to 1.464 mV, twice a tenth of the margin (0.045 mV), so the start is not shown to be long enough. The move lies in the quiet run alone, whose current went from 14.1 to 35.0 fA while the pulsed run's moved by 2.4 fA. With the quiet and stepped runs read over the same 20 to 60 ms as the pulsed run, the two starts gave 1.542 and 1.479 mV. In a 60 ms quiet record after the 1 s start the held current stayed at 14.1 fA for 40 ms and then stepped to 21.2 fA at a breakpoint of the zero-amplitude pulse sources, as the reference at ff_hot did, so the rest state of the quiet run appears to be fixed only to about 20 fA (0.09 mV at ss_cold) at this tolerance. The start's own step limit moves the quiet current as much as its length: with 10 ms steps in place of 1 ms, a 2 s start gave 1.552 mV (quiet 14.0 fA, 4.1 CPU minutes) and a 4 s start 1.526 mV (20.8 fA, 7.6 CPU minutes) at ss_cold, on the circuits of commit c0bf917 (quiet and stepped runs over 20 to 60 ms). Over the five starts tried ss_cold reads 1.479 to 1.554 mV with no trend in the length, so the spread is the resolution of the quiet run and not an unsettled start. The bench takes the 2 s start at 10 ms steps, whose doubling moved the figure by 0.026 mV, under a tenth of the margin, at about 4 CPU minutes a corner. ngspice drops the optran setting at a reset and then tries Newton's method and gmin stepping first, which at ss_cold overflowed the res_xhigh_po expressions of the trim load and failed the run, so the deck gives optran again after every reset. The runs are copies of the bench deck outside CI.
 
 **Operating point of the whole filter.** With the filter loop closed, Newton's method, gmin stepping and source stepping all failed or ended on the saturated solution (x and y near 0 V), and a node set taken at tt started Newton with every PMOS mirror starved at ss_cold. A node set of x, y and vout alone held at ff_hot and failed at ss_cold, and a .dc continuation on a bench-only conductance from x and y to vcm held down to 3 nS and failed at 1 nS. ngspice starts the operating point of every analysis afresh, so no continuation carries into .ac or .noise. The AC, noise and DC gain benches now start every analysis from a 2 s power-up transient of the whole circuit from 0 V with init low (optran with no Newton, gmin or source stepping), which is how the circuit itself reaches its working point. Each bench refuses a start with y more than 0.25 V from vcm (50 mV in the AC and noise benches, about five times the untrimmed offset's sigma at the output) and an analysis whose own gain at its lowest frequency is more than 3 dB from 0 dB. At tt, where Newton still converges, the power-up start moved f3db by 0.1% and the DC gain by 0.002 dB.
 
