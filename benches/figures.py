@@ -95,10 +95,12 @@ def tracking(time, waves, start, period, periods, done):
     }
 
 
-def last_outside(time, signal, band, skip=None):
+def last_outside(time, signal, band, skip=None, until=None):
     outside = np.abs(signal - signal[-1]) > band
     if skip is not None:
         outside &= (time < skip[0]) | (time > skip[1])
+    if until is not None:
+        outside &= time < until
     return time[outside].max() if outside.any() else time[0]
 
 
@@ -116,8 +118,10 @@ def power_sequence(time, waves, vdd, band=1e-3, arrival=0.55, kick=0.1):
     first_strobe = crossing(time, waves["cmp_clk"], half, rising=True, after=release)
     vcm_arrival = crossing(time, waves["vcm"], arrival, rising=True)
     vcm_settled = last_outside(time, waves["vcm"], band)
-    # init's falling edge kicks vcasn by about 1 mV for 25 ms, which is no start-up
-    bias_settled = max(last_outside(time, waves[node], band, skip=(init_fall, init_fall + kick)) for node in BIAS_NODES)
+    # init's falling edge kicks vcasn by about 1 mV for 25 ms, and each strobe kicks ib_buf through the
+    # buffer by about as much, so neither counts as start-up
+    bias_settled = max(last_outside(time, waves[node], band, skip=(init_fall, init_fall + kick), until=first_strobe)
+                       for node in BIAS_NODES)
     strobe_error = max(window_peak(time, waves[node] - waves[node][-1], first_strobe - 20e-3, first_strobe - 1e-3)
                        for node in BIAS_NODES)
     return {

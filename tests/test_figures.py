@@ -152,9 +152,21 @@ def test_power_sequence_bias_moving_at_the_first_strobe():
     time, waves = late_record(bump=("ib_dac", 8.3, 8.6))
     result = figures.power_sequence(time, waves, 1.8)
     assert result["bias_error_strobe_mv"] == pytest.approx(3.0, abs=1e-3)
-    assert result["bias_settled_s"] == pytest.approx(8.6, abs=2e-3)
-    assert result["bias_before_strobe_s"] == pytest.approx(-0.1, abs=2e-3)
-    assert result["reset_after_bias_s"] == pytest.approx(1.2 - 8.6, abs=2e-3)
+    assert result["bias_settled_s"] == pytest.approx(8.5, abs=2e-3)
+    assert result["bias_before_strobe_s"] == pytest.approx(0.0, abs=2e-3)
+    assert result["reset_after_bias_s"] == pytest.approx(1.2 - 8.5, abs=2e-3)
+
+
+def test_power_sequence_ignores_kicks_after_the_first_strobe():
+    time, waves = late_record(bump=("ib_buf", 12.0, 12.01))
+    assert figures.power_sequence(time, waves, 1.8)["bias_settled_s"] == pytest.approx(0.899, abs=2e-4)
+
+
+def test_power_sequence_bias_settling_after_the_release():
+    time, waves = late_record(settles={"ib_gm1": 1.45})
+    result = figures.power_sequence(time, waves, 1.8)
+    assert result["bias_settled_s"] == pytest.approx(1.449, abs=2e-4)
+    assert result["reset_after_bias_s"] == pytest.approx(1.2 - 1.449, abs=2e-4)
 
 
 def test_power_sequence_refuses_a_missing_vcm_or_init():
