@@ -65,7 +65,7 @@ rreference refsupply iref 10g
 vbiasload biasload 0 0.9
 vcmcircuit cm_circuit_source 0 0.9
 rcmcircuit cm_circuit_source vcm_circuit 10k
-xbias iref vcm_circuit vcasn vcasn1 vcasp biasload biasload biasload biasload ib_bias biasload vdd_circuit 0 bias
+xbias iref vcm_circuit vcasn vcasn1 vcasp biasload biasload biasload biasload biasload biasload ib_bias biasload vdd_circuit 0 bias
 vibdac ib_bias ib_circuit 0
 cvtcircuit vt_circuit 0 50f
 xdaccircuit code0 code1 code2 code3 code4 code5 code6 cal vt_circuit vcm_circuit ib_circuit vdd_circuit 0 trim_dac
