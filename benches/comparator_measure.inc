@@ -1,9 +1,9 @@
 * threshold ramps both ways, decisions read as the controller reads cmp
-* the deck defines vout, inn, out, vdd_comparator and vmeter, and the parameters period, start,
-* ramp_center, ramp_span, ramp_step and ramp_time
+* the deck defines vout, inn, out, vdd_comparator, vmeter and xcomparator with its drain nodes dp
+* and dn, and the parameters period, start, ramp_center, ramp_span, ramp_step and ramp_time
 .control
 set num_threads=1
-save vout inn out vdd_comparator vmeter#branch
+save vout inn out vdd_comparator vmeter#branch xcomparator.dp xcomparator.dn
 let first_edge = period/2
 let stop = start + 2*ramp_time
 
@@ -31,6 +31,15 @@ let idd_hold_pa = (i_hold - v_hold/1.8meg)*1e12
 let idd_reset_pa = (i_reset - v_hold/1.8meg)*1e12
 echo "idd_hold_pa = $&idd_hold_pa"
 echo "idd_reset_pa = $&idd_reset_pa"
+
+* highest excursion of the drain nodes above the supply, which forward biases the precharge drains
+let dp_over = vecmax(v(xcomparator.dp) - v(vdd_comparator))
+let dn_over = vecmax(v(xcomparator.dn) - v(vdd_comparator))
+let dp_overshoot_mv = 1000*dp_over
+if dn_over > dp_over
+  let dp_overshoot_mv = 1000*dn_over
+end
+echo "dp_overshoot_mv = $&dp_overshoot_mv"
 
 * each decision is read 5 us before its strobe ends, as the controller reads cmp, and the
 * difference 5 us before the strobe rises. The latch can flip while it resets, so the first

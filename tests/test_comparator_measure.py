@@ -5,7 +5,7 @@ import conftest
 # each threshold lies between the two ramp levels that bracket it, 0.2 mV apart
 LEVEL_MV = 0.2
 FIGURES = ("reset_flips", "thr_up_mv", "thr_down_mv", "thr_mv", "thr_magnitude_mv", "thr_up_magnitude_mv",
-           "thr_down_magnitude_mv", "thr_split_mv", "thr_split_magnitude_mv")
+           "thr_down_magnitude_mv", "thr_split_mv", "thr_split_magnitude_mv", "dp_overshoot_mv")
 
 
 def run_case(tmp_path, parameters, remove=None):
@@ -40,6 +40,18 @@ def test_negative_threshold_prints_magnitudes(tmp_path):
     assert figures["thr_split_mv"] == pytest.approx(0.4, abs=LEVEL_MV / 2 + 0.01)
 
 
+def test_drain_overshoot_takes_the_higher_node(tmp_path):
+    figures = run_case(tmp_path, {"dp_peak": "0.3", "dn_peak": "0.1"})
+    assert figures["dp_overshoot_mv"] == pytest.approx(300, abs=1)
+    figures = run_case(tmp_path, {"dp_peak": "0.1", "dn_peak": "0.45"})
+    assert figures["dp_overshoot_mv"] == pytest.approx(450, abs=1)
+
+
+def test_drain_below_the_supply_reads_zero(tmp_path):
+    figures = run_case(tmp_path, {"dp_peak": "-0.2", "dn_peak": "-0.35"})
+    assert figures["dp_overshoot_mv"] == pytest.approx(0, abs=1)
+
+
 def test_output_lost_in_reset_is_counted(tmp_path):
     figures = run_case(tmp_path, {"return_to_zero": "1"})
     assert figures["reset_flips"] >= 10
@@ -53,3 +65,8 @@ def test_threshold_beyond_the_ramp_fails(tmp_path):
 def test_missing_output_fails(tmp_path):
     with pytest.raises(RuntimeError):
         run_case(tmp_path, {}, remove="bout")
+
+
+def test_missing_drain_node_fails(tmp_path):
+    with pytest.raises(RuntimeError):
+        run_case(tmp_path, {}, remove="bdn")

@@ -1,6 +1,7 @@
 comparator measurement on an edge-triggered comparator of known threshold and hysteresis
 * at each rising clock edge the decision is vout - inn above threshold, moved by half the hysteresis
 * away from the held decision; return_to_zero 1 pulls the output low while the clock is low
+* dp and dn rise above the supply by dp_peak and dn_peak while the clock is high
 
 .param ramp_center=0.9 ramp_span=3m ramp_step=0.2m period=1m
 .param ramp_time={2*ramp_span/ramp_step*period}
@@ -12,6 +13,7 @@ comparator measurement on an edge-triggered comparator of known threshold and hy
 .csparam ramp_span={ramp_span}
 .csparam ramp_step={ramp_step}
 .param threshold=0 hysteresis=0 return_to_zero=0
+.param dp_peak=0.3 dn_peak=0.1
 
 vsupply vdd 0 1.8
 vmeter vdd vdd_comparator 0
@@ -29,6 +31,12 @@ abridgein [compare clk] [compare_digital clk_digital] bridgein
 aflop compare_digital clk_digital NULL NULL held_digital NULL flop
 abridgeout [held_digital] [held] bridgeout
 bout out 0 v = v(held)*(1 - {return_to_zero} + {return_to_zero}*v(clk)/1.8)
+xcomparator clk vdd_comparator drains
+.subckt drains clk supply
+bdp dp 0 v = v(supply) + {dp_peak}*v(clk)/1.8
+bdn dn 0 v = v(supply) + {dn_peak}*v(clk)/1.8
+.ends
+
 .model bridgein adc_bridge(in_low=0.9 in_high=0.9)
 .model flop d_dff(clk_delay=10n)
 .model bridgeout dac_bridge(out_low=0 out_high=1.8 t_rise=1u t_fall=1u)
