@@ -222,6 +222,23 @@ With attempt 4 the calibration bench (`signoff sim signoff/residual_monitor.toml
 
 On the same commit the tracking bench at tt reads 1.33 mV of tracking error and 0.336 uA of supply current, and the ac bench 0.814 Hz and 76.1 dB (nominal, core extracted, outside CI), against 1.32 mV, 0.336 uA, 0.817 Hz and 76.1 dB in the CI run on commit 2b8da9a. With the deck's reltol halved to 5e-6 the nominal thresholds moved by at most 0.003 mV at tt and ff_hot and no period changed (copies of the threshold deck, commit f26876d).
 
+**Drain nodes above the supply at each strobe.** When the strobe rose, dp and dn went 740, 780 and 687 mV above vdd at tt, ss_cold and ff_hot within about 15 ns and came down only after about 200 ns, forward biasing the p+ drains of the precharge pfets into their n-well at every strobe. The pair is in weak inversion during reset, with the tail floated up to 0.62 V at tt. When the tail device pulls the tail down, the channels of the 1024 um2 pair fill, and the drains' share of that charge is drawn from dp and dn, which the precharge has just released, until the junctions clamp them. At 10 ns the tail has fallen by only 90 mV at tt while dp is already 0.66 V above vdd. Because the charge follows the channel's area and the swing of its gate-source voltage, neither a 256/4 pair of the same area nor a stronger tail was tried, and a run with each pair device split into four 64/4 in series (a coarse non-quasi-static model) still gave +0.67 V at tt.
+
+The attempts held the precharge of all four latch nodes after the strobe rose, until the channel had filled, and returned it with the strobe when it fell. A 1/0.5 pfet and a stack of nfets discharged a MIM capacitor (lateb), and an inverter of 2/0.5 and 1/0.5 devices sharpened the edge for the precharge gates. The excursion is the figure dp_overshoot_mv of the threshold bench, the highest of v(dp) and v(dn) less the supply over the whole run.
+
+| attempt | precharge release | tail | latch nmos | dp, dn above vdd (mV) | threshold sigma at tt, seeds 1 and 2 (mV) | nominal threshold (mV) |
+|---|---|---|---|---|---|---|
+| 1, commit 38fb754 | with the strobe | 0.42/4 | 4/1 | 740.3, 779.6, 687.4 | 0.141, 0.167 | -0.058, -0.016, +0.011 |
+| 2 | two 0.42/20 nfets in series, 0.8 pF | 0.42/4 | 4/1 | 15.2 (tt) | not run | not run |
+| 3, commit e41d02a | four 0.42/4 nfets in series, 0.8 pF | 0.42/4 | 4/1 | 15.3, 14.7, 16.1 | 0.292, 0.209 | -0.058, -0.016, +0.011 |
+| 4 | earlier release, 0.2 pF | 0.42/4 | 4/1 | 710 (tt) | not run | not run |
+| 5 | four 0.42/4 nfets in series, 3.2 pF | four 0.42/4 in series | 4/1 | 3.9 (tt) | 0.284, 0.300 | +0.342 (tt) |
+| 6 | as attempt 3 | 0.42/4 | 16/4 | 15.3, 14.7, 16.1 | 0.170, 0.123 | +0.042, -0.016, +0.011 |
+
+Figures are at tt, ss_cold and ff_hot from the threshold bench (benches/comparator.sp) with the comparator and buffer as schematics at the bench's reltol of 1e-5 (`signoff sim signoff/residual_monitor.toml comparator`, nominal, and `--corner tt --samples 8` with and without `--seed 2`, outside CI). Attempt 1's sigma is the earlier record on commit f26876d, whose comparator is the same. Attempts 2 and 4 ran on 2.6 ms copies of the tt deck, which hold the first two strobes, and attempts 5 and 6 on edits of commit e41d02a. Attempt 2 stopped at ss_cold in the kit's parameter check (Pclm negative in the bin of the 0.42/20 nfet). Attempt 4 let go at 80 ns at tt, while the tail was still falling, and dp rose to the junction as before. Attempt 3 released the precharge at 0.27, 0.42 and 0.19 us, with the tail settled near 0.19 V, left every nominal threshold within 0.0001 mV and the input kick where it was (-205 mV at the rising strobe and +358 mV at the falling one, on both inputs, in the 2.6 ms copy at tt), and held its output through every reset, but its sigma at tt rose to 0.292 mV over the first eight seeds, against the 0.25 mV budget (ss_cold and ff_hot not run with mismatch). With the late release the pair begins to integrate at the full tail current of about 7 uA (by hand), in moderate inversion, instead of while its current builds up near weak inversion, so its gain before regeneration falls and the latch nmos pair's 2.6 mV weighs more, which attempt 6 bears out. Attempt 5 quartered the tail current to restore that gain, but it moved the nominal threshold to +0.34 mV and the sigma rose further. Attempt 6 kept the release of attempt 3 and drew the latch nmos pair at 16/4, about 0.65 mV for the pair by the kit's sigma. The sigma at tt returned to 0.170 and 0.123 mV, with no reset flip, but ss_cold read 0.253 mV over the first eight seeds and 0.174 mV over the second draw (`--seed 2`), so the 0.25 mV budget was missed at ss_cold. ff_hot read 0.203 and 0.224 mV, against 0.124 and 0.175 mV on commit f26876d. Every one of its 48 seeds held its output through reset and kept dp and dn within 16.4 mV of the supply.
+
+The cell stays as on commit 38fb754, and the excursion is accepted. The comparator strobes only during calibration, seven times after each power-on, and each excursion lasts about 200 ns, so the forward-biased drains conduct for about 1.4 us in all. The charge they pass into the n-well at vdd is part of the pair's channel charge, about 1.1 pC a device at tt by the inputs' 205 mV step on their 5.4 pF. The threshold bench still prints dp_overshoot_mv (740.3, 779.6 and 687.4 mV at tt, ss_cold and ff_hot on commit 38fb754 with the measurement added, nominal), which no row limits. A release late enough to remove the excursion lowers the pair's gain before regeneration, and a latch nmos pair larger than 16/4 was not tried.
+
 ## Layout
 
 **One MIM unit extracted.** Magic refuses a cell placed exactly on a copy of itself, and every unit was first generated at the same spot. Each device is now generated at its own place.
