@@ -2,19 +2,21 @@ residual monitor: start of the closed filter from x = y = 0 V with init low
 .include $ROOT/cells/biquad.sp
 .include $ROOT/cells/residual_monitor.sp
 
-* supply and references
-vsupply vdd 0 {vdd}
-vcmsource cmsource 0 0.9
+* supply and references up in 1 ms from 0 V
+* an operating point from the held state fails at ss_cold behind the comparator's 1 MOhm branches, and
+* the transient fallback's start then crawls, so every node starts at 0 V as in the cal bench
+vsupply vdd 0 pwl(0 0 1m {vdd})
+vcmsource cmsource 0 pwl(0 0 1m 0.9)
 rcmsource cmsource vcm 10k
-ireference vdd iref 10n
+ireference vdd iref pwl(0 0 1m 10n)
 rreference vdd iref 10g
 
 * input through the electrode's series resistance
-vinput source 0 0.9
+vinput source 0 pwl(0 0 1m 0.9)
 rseries source ve 5k
 
 * static controls through the drive resistance of a logic cell
-vhigh high 0 {vdd}
+vhigh high 0 pwl(0 0 1m {vdd})
 vlow low 0 0
 rcode6 high code6 1k
 rcode5 low code5 1k
@@ -37,7 +39,7 @@ cnext vout 0 5p
 .control
 set num_threads=1
 save v(xmonitor.x) v(xmonitor.y)
-tran 10m 8 0 10m
+tran 10m 8 0 10m uic
 let first = v(xmonitor.y)[0]
 if first > 0.05
   echo "error: y starts at $&first V, not held near 0 V"

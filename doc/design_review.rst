@@ -7,6 +7,8 @@ The first cut was then read again as netlists and benches, with a clean-clone CI
 
 The drawn core (L rows) was reviewed at commits da8a110 and 40a9ef6 by a reviewer with no part in drawing it, for matching, coupling from ve, leakage paths on the picoampere nodes and antennas, from the layout scripts, the GDS, Magic's extraction and its antenna check, and short runs on the schematic cells with drawn values typed in. L8 to L15 hold its findings together with the first CI run on the drawn core. The balanced unit rows, the antenna diodes and the corrected rct areas that followed were checked by LVS, DRC, the operating point at ff_hot and the clean-clone CI run on commit 2557e58, not by a second review. The compacted core (commits 25dbf9c to ac19334) was reviewed again by a reviewer with no part in it, from the scripts, the GDS, Magic's extraction and KLayout connectivity, with no simulation (L16 to L22); the larger diodes and the mirror orientation that followed were checked by DRC and LVS. The chains of four in rct_matched and its replica (commit d211594) were reviewed by a further reviewer with no part in them, by operating points at both extreme corners with the inputs at vcm +/- 230 mV, the block benches and rect at a tight tolerance (K1 to K6). The planted faults and the benches they exposed are the F rows. The B rows came from putting the transconductor's block benches under rows of their own and from the DC gain bench's start.
 
+The landed circuit was then read as a whole, with a clean-clone CI run on commit 5e4e30c and short runs, for margin at a converged tolerance and the two stretch rows (W1 to W14). The repairs that followed (Gm1's follower sinks and the rect deck's own tolerance, Gm3 and Gm4 as two rct cells each with chains of four and the larger capacitor at y, the comparator's 64/16 pair behind 1.0 MOhm branches, the redrawn core, and the bench and datasheet items) were reviewed by a reviewer with no part in them, by reading, operating points at ss_cold and ff_hot with the inputs at vcm +/- 240 mV, and short runs of the benches on the merged tree and the redrawn core (M1 to M9). That review read the layout scripts of commit b9f7fa1 and found no layout fault. It did not read commits ef45eec, 49eb605, e41d02a and 31ae083 (the rect start and the comparator's drain-node attempts), and it did not check antenna ratios or the vss sheet's cover over M27 and M28.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 28 8 30 28
@@ -386,6 +388,121 @@ The drawn core (L rows) was reviewed at commits da8a110 and 40a9ef6 by a reviewe
      - low
      - The bench keeps its 2 s start, which agrees with the ac bench's gain at 1 mHz; the simulator's cause is not found.
      - Runs outside CI with copies of the dc deck; pending row dc_start.
+   * - W1
+     - pulse_rejection held only by the solver's error: at reltol 1e-5 and abstol 1e-16 rect read 1.86 (tt) and 1.91 mV (ss_cold) against 2 mV, where CI read 1.54 to 1.71 (K1).
+     - high
+     - Gm1's follower sinks doubled (four 4/8 units a side, 40 nA a follower), so tp falls with ve on the negative phase; the vcasn1 replica's sink follows at 10 nA. The rect deck sets its own reltol 1e-5 and abstol 1e-16 on 60 ms and 10 ms records after a 2 s power-up at 10 ms steps. A 300 ms record at the tight setting reads 1.46, 1.52 and 1.22 mV (runs outside CI on commit b4fce92), and the deck 1.50, 1.55 and 1.29 mV on the same cell.
+     - rect at three corners in CI (@RECT@); both figures in doc/design_notes.md (Pulse rejection at a tight tolerance). Closed.
+   * - W2
+     - Noise stretch row missed (2.31, 2.12, 3.24 mV with the core extracted), set by the y-node current of Gm3 and Gm4.
+     - medium
+     - C1 24 and C2 27 MIM units, Gm3 and Gm4 as two rct cells each with bias outputs of their own, and rct's M16 and M26 as chains of four 20/20, which carry about 1.0 times the shot noise of their current against 2.2 for one 75/20.
+     - noise, ac, dc and model_agreement at three corners with the core extracted, in CI (@NOISE@). Closed.
+   * - W3
+     - offset_after_cal_1mv missed (worst 1.28 mV), the comparator's 0.58 mV sigma the largest term.
+     - medium
+     - Comparator pair 64/16 (0.14 to 0.16 mV over sixteen seeds), its input branches at 1.0 MOhm so that the larger kick lands on equal impedances.
+     - offset_after_cal_1mv over 24 seeds in CI (@CAL1MV@). Closed.
+   * - W4
+     - The 10,000-seed calibration record was made on older circuits and parameters.
+     - medium
+     - Rerun (``make records``) on the final filter at each corner's DAC step, with the comparator's and the untrimmed sigma of the runs above.
+     - datasheet table; 0.04% beyond 3 mV at ff_hot against 0.01% stays open (pending calibration_yield), 0.05 to 0.09% beyond 1 mV against 1%.
+   * - W5
+     - transconductor_gain 287 (rct) and transconductor_offset_sigma 8.49 mV at ff_hot pending with routes untried.
+     - medium
+     - rct's chains of four lift sp, so its M26 saturates (gain 946 at ff_hot). Three new attempts on the sigma (sinks doubled, followers at 200/0.9, followers at 100/1.8 without a model bin) leave 8.67 mV.
+     - transconductor_gain met in CI (@GAIN@); transconductor_offset_sigma pending (@SIGMA@).
+   * - W6
+     - The benches' optran starts were not in the halving record, and ac and noise accepted y within 0.25 V of vcm.
+     - low
+     - tools/halving.py doubles each optran start (bench includes written out); the ac and noise start checks are 50 mV.
+     - ``make halving`` (doc/tolerance_halving.md, commit 282878d). @HALVING@
+   * - W7
+     - cal_vcm_late did not hold its own premise.
+     - low
+     - Project rows reset_after_vcm and reset_after_bias (at least 0 s).
+     - The two rows in CI. Closed.
+   * - W8
+     - Halving, crossings and model records made on older circuits.
+     - low
+     - Rerun on the final circuits.
+     - doc/tolerance_halving.md, doc/crossings.md and the datasheet's model record name commit 282878d (records f4e2b03, the same filter). @RECORDS@
+   * - W9
+     - attenuation_50hz not held in the analog configuration.
+     - low
+     - The locked copy of signoff/biquad.limits.toml holds it.
+     - signoff/biquad.toml in CI (@ATTEN@). Closed.
+   * - W10
+     - comparator_threshold judged only the mean of the two thresholds.
+     - low
+     - Rows comparator_threshold_up, _down (at most 0.5 mV) and _split (at most 0.4 mV), measured by benches/comparator_measure.inc with its own tests (tests/test_comparator_measure.py).
+     - comparator bench at three corners in CI. Closed.
+   * - W11
+     - buffer_ac's next stage followed the capacitance corner (4.45 pF at ff_hot).
+     - low
+     - An off-chip 5 pF on both the loop and the step output.
+     - buffer_phase_margin in CI (@PM@). Closed.
+   * - W12
+     - The power-up rule named vcm and not iref.
+     - low
+     - The datasheet requires iref settled before rst_n; cal_vcm_late takes iref_start.
+     - Late-iref runs in the datasheet (commit d4428fb, tt, nominal and seed 3): iref 4 s after rst_n leaves every code unchanged, 5 s costs two codes. Closed.
+   * - W13
+     - vcm's pin properties were missing.
+     - low
+     - The datasheet gives vcm's current (17.0 to 17.7 nA, dac bench), the 5.6 kOhm allowed for 0.1 mV and that vcm must not rise before vdd.
+     - doc/datasheet.md. Closed.
+   * - W14
+     - rect stood in an ideal 2 MOhm for the trim load.
+     - low
+     - The kit's res_xhigh_po body as in trim_dac; optran is given again after each reset, because the fallback's Newton and gmin steps overflow that model at ss_cold.
+     - rect at three corners in CI. Closed.
+   * - M1
+     - reset_after_bias failed at ff_hot: the comparator's kick at each strobe moves ib_buf by 1.0 to 1.4 mV after the release, which counted as the bias not yet settled.
+     - high
+     - The bias is read for settling only up to the first strobe; tests for a kick after it and for a bias still settling after the release.
+     - tests/test_figures.py; reset_after_bias at three corners in CI. Closed.
+   * - M2
+     - comparator_threshold and _down read "not measured" at tt and ff_hot, because figures under about 1/32 of the limit look to signoff like a missing unit prefix.
+     - high
+     - as_printed for the comparator's magnitudes, cal's and cal_vcm_late's offset_after_mv and track's error_mv, whose answers can be a few microvolts (M3). No limit moves.
+     - comparator bench at three corners; cal, cal_vcm_late and track in CI. Closed.
+   * - M3
+     - The same for offset_after_cal_vcm_late at ff_hot on the redrawn core, and in waiting for any nominal residual under 0.09 mV.
+     - high
+     - As M2.
+     - As M2. Closed.
+   * - M4
+     - benches/dac.sp instantiated bias without the two new outputs, so dac_dnl could not run.
+     - high
+     - ib_gm3b and ib_gm4b tied to the bench's load as the other unused outputs are.
+     - dac at three corners (DNL 0.007 to 0.064 LSB, a run outside CI on the tree of commit a298947, and CI). Closed.
+   * - M5
+     - Gm1's systematic offset at ff_hot read 2.92 mV at the shared reltol 1e-4 against 3 mV, and 2.78 mV at reltol 1e-5.
+     - medium
+     - The rct bench sets its own reltol 1e-5 and abstol 1e-16 (4.2 CPU minutes at ff_hot).
+     - transconductor_systematic_offset in CI (@SYS@); the halving record's rct lines. Closed.
+   * - M6
+     - The 64/16 pair drives dp and dn 0.69 to 0.78 V above vdd for about 200 ns at every strobe, forward-biasing the precharge drains.
+     - low
+     - Accepted: about 1 pC, seven strobes a power-on. A later precharge release held the nodes within 16 mV but raised the sigma to 0.25 to 0.29 mV, because the pair then integrates at full tail current (six attempts, doc/design_notes.md). The bench prints dp_overshoot_mv.
+     - comparator bench (dp_overshoot_mv, no row). Open, accepted.
+   * - M7
+     - The datasheet said every testbench takes the electrode's return at the vcm pin; cal and track take it at the ideal source, 0.17 mV from vcm.
+     - low
+     - The datasheet states where the benches take the return and that the offset rows read vout against ve.
+     - doc/datasheet.md. Closed.
+   * - M8
+     - The Miller faults' recorded margins came from the buffer bench before its 5 pF load.
+     - low
+     - Renewed from the CI run.
+     - [[fault]] miller_side_half in CI; miller_capacitor_half a listed miss (@MILLER@).
+   * - M9
+     - The pending noise row contradicted the redrawn core's figures.
+     - low
+     - Removed once the extracted runs met the row.
+     - signoff/pending. Closed.
 
 Crossings
 ---------
