@@ -28,10 +28,6 @@ vout held vcm 0
 rheld held out 1
 x1 inp inr out vcasn1 vcasp ib_gm1 vdd 0 rct_matched
 
-* the systematic offset is a held current of a few hundred femtoamperes against 316 pA stacks, which the
-* shared reltol of 1e-4 read 0.14 mV high at ff_hot, so the deck sets its own
-.option reltol=1e-5 abstol=1e-16
-
 .control
 set num_threads=1
 * newton alone can land on a false point with the bias collapsed, so the first point ends a short power-up
