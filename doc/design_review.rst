@@ -392,17 +392,17 @@ The landed circuit was then read as a whole, with a clean-clone CI run on commit
      - pulse_rejection held only by the solver's error: at reltol 1e-5 and abstol 1e-16 rect read 1.86 (tt) and 1.91 mV (ss_cold) against 2 mV, where CI read 1.54 to 1.71 (K1).
      - high
      - Gm1's follower sinks doubled (four 4/8 units a side, 40 nA a follower), so tp falls with ve on the negative phase; the vcasn1 replica's sink follows at 10 nA. The rect deck sets its own reltol 1e-5 and abstol 1e-16 on 60 ms and 10 ms records after a 2 s power-up at 10 ms steps. A 300 ms record at the tight setting reads 1.46, 1.52 and 1.22 mV (runs outside CI on commit b4fce92), and the deck 1.50, 1.55 and 1.29 mV on the same cell.
-     - rect at three corners in CI (@RECT@); both figures in doc/design_notes.md (Pulse rejection at a tight tolerance). Closed.
+     - rect at three corners in CI (1.47, 1.54 and 1.28 mV in the CI run on commit f736a45); both figures in doc/design_notes.md (Pulse rejection at a tight tolerance). Closed.
    * - W2
      - Noise stretch row missed (2.31, 2.12, 3.24 mV with the core extracted), set by the y-node current of Gm3 and Gm4.
      - medium
      - C1 24 and C2 27 MIM units, Gm3 and Gm4 as two rct cells each with bias outputs of their own, and rct's M16 and M26 as chains of four 20/20, which carry about 1.0 times the shot noise of their current against 2.2 for one 75/20.
-     - noise, ac, dc and model_agreement at three corners with the core extracted, in CI (@NOISE@). Closed.
+     - noise, ac, dc and model_agreement at three corners with the core extracted, in CI (1.10, 1.00 and 1.60 mV; f3db 0.926, 0.924 and 0.801 Hz; 72.4 to 72.7 dB at 50 Hz; DC gain -0.09 to +0.06 dB over 24 seeds; model agreement 3.7 to 6.8%; CI run on commit f736a45). Closed.
    * - W3
      - offset_after_cal_1mv missed (worst 1.28 mV), the comparator's 0.58 mV sigma the largest term.
      - medium
      - Comparator pair 64/16 (0.14 to 0.16 mV over sixteen seeds), its input branches at 1.0 MOhm so that the larger kick lands on equal impedances.
-     - offset_after_cal_1mv over 24 seeds in CI (@CAL1MV@). Closed.
+     - offset_after_cal_1mv over 24 seeds in CI (worst 0.42 mV over the 24 seeds, CI run on commit f736a45). Closed.
    * - W4
      - The 10,000-seed calibration record was made on older circuits and parameters.
      - medium
@@ -412,7 +412,7 @@ The landed circuit was then read as a whole, with a clean-clone CI run on commit
      - transconductor_gain 287 (rct) and transconductor_offset_sigma 8.49 mV at ff_hot pending with routes untried.
      - medium
      - rct's chains of four lift sp, so its M26 saturates (gain 946 at ff_hot). Three new attempts on the sigma (sinks doubled, followers at 200/0.9, followers at 100/1.8 without a model bin) leave 8.67 mV.
-     - transconductor_gain met in CI (@GAIN@); transconductor_offset_sigma pending (@SIGMA@).
+     - transconductor_gain met in CI (least 478, Gm2 at ff_hot); transconductor_offset_sigma pending (8.71 mV at ff_hot in the CI run on commit f736a45, after three recorded attempts).
    * - W6
      - The benches' optran starts were not in the halving record, and ac and noise accepted y within 0.25 V of vcm.
      - low
@@ -432,7 +432,7 @@ The landed circuit was then read as a whole, with a clean-clone CI run on commit
      - attenuation_50hz not held in the analog configuration.
      - low
      - The locked copy of signoff/biquad.limits.toml holds it.
-     - signoff/biquad.toml in CI (@ATTEN@). Closed.
+     - signoff/biquad.toml in CI (72.4 to 72.7 dB). Closed.
    * - W10
      - comparator_threshold judged only the mean of the two thresholds.
      - low
@@ -442,7 +442,7 @@ The landed circuit was then read as a whole, with a clean-clone CI run on commit
      - buffer_ac's next stage followed the capacitance corner (4.45 pF at ff_hot).
      - low
      - An off-chip 5 pF on both the loop and the step output.
-     - buffer_phase_margin in CI (@PM@). Closed.
+     - buffer_phase_margin in CI (67.0 to 69.4 deg). Closed.
    * - W12
      - The power-up rule named vcm and not iref.
      - low
@@ -481,8 +481,8 @@ The landed circuit was then read as a whole, with a clean-clone CI run on commit
    * - M5
      - Gm1's systematic offset at ff_hot read 2.92 mV at the shared reltol 1e-4 against 3 mV, and 2.78 mV at reltol 1e-5.
      - medium
-     - The rct bench sets its own reltol 1e-5 and abstol 1e-16 (4.2 CPU minutes at ff_hot).
-     - transconductor_systematic_offset in CI (@SYS@); the halving record's rct lines. Closed.
+     - None in the cell. The shared setting reads 0.14 mV above the tight figure, so the row errs on the safe side. The bench at its own reltol 1e-5 and abstol 1e-16 (2.78 mV, 4.2 CPU minutes at ff_hot) was tried and not kept, because it added 8 CPU minutes to CI, which the whole-circuit runs of the doubled Gm3 and Gm4 had already brought near its budget.
+     - transconductor_systematic_offset in CI (2.92 mV at ff_hot). Open, accepted.
    * - M6
      - The 64/16 pair drives dp and dn 0.69 to 0.78 V above vdd for about 200 ns at every strobe, forward-biasing the precharge drains.
      - low
@@ -497,7 +497,7 @@ The landed circuit was then read as a whole, with a clean-clone CI run on commit
      - The Miller faults' recorded margins came from the buffer bench before its 5 pF load.
      - low
      - Renewed from the CI run.
-     - [[fault]] miller_side_half in CI; miller_capacitor_half a listed miss (@MILLER@).
+     - [[fault]] miller_side_half in CI; miller_capacitor_half a listed miss (46.7, 49.2 and 43.2 deg with miller_side_half, 58.2, 60.1 and 55.6 deg with miller_capacitor_half, CI run on commit f736a45).
    * - M9
      - The pending noise row contradicted the redrawn core's figures.
      - low
@@ -585,6 +585,8 @@ Each block's shortest bench was run once, nominal and on the schematic, at the c
 
 CPU time of CI
 --------------
+
+The latest clean-clone run of .ci/run, on commit f736a45 (Gm1's doubled follower sinks, Gm3 and Gm4 as two rct cells each, the comparator's 64/16 pair, the redrawn core, the rect deck at its own tolerance), took 24 min 36 s of wall time and 129.4 CPU minutes on 8 cores with nothing else running (user 7678 s and system 84 s, /usr/bin/time over .ci/run with an empty HOME), with pytest 186 passed, SIGNOFF OPEN on residual_monitor and SIGNOFF PASS on biquad. The calibration runs now take about 1.9 CPU minutes each at tt, against 35 to 48 s before the doubled Gm3 and Gm4, and the 27 of them are the largest share. The run before it, on commit 282878d, failed: the filter start bench at ss_cold had not finished after its 20 minutes (doc/design_notes.md, filter start behind the comparator's 1 MOhm branches), and that run took 42 min 30 s and 165.8 CPU minutes while the halving record ran beside it. On a 2-core machine 129 CPU minutes come to roughly 65 to 75 minutes of wall time, inside CI's 120, and the longest single run (rct_offset at ff_hot, about 6 CPU minutes) stays inside its 30-minute limit.
 
 The latest clean-clone run of .ci/run, on commit 2b8da9a (the compacted core, the chains of four in rct_matched with their drawn areas, the block benches under rows and the cal_vcm_late bench), took 18 min 19 s of wall time and 77.0 CPU minutes on 8 cores while a reviewer's simulations ran beside it, with pytest 171 passed, SIGNOFF OPEN on residual_monitor and SIGNOFF PASS on biquad. The run before it, on commit 023cae5, took 17 min 16 s and 72.8 CPU minutes. A run on commit 06310bc, which changes only documents and pending reasons after 2b8da9a, printed the same figures in 15 min 42 s and 72.7 CPU minutes. The rct_offset bench, new in CI, took 3 to 4 minutes a corner in runs outside CI. The clean-clone run of .ci/run on commit 2557e58, with an empty HOME and the drawn core in both configurations, took 9 min 16 s of wall time on 8 cores and 49.6 CPU minutes (user and system time of .ci/run and its children, /usr/bin/time), ending SIGNOFF OPEN on residual_monitor and SIGNOFF PASS on biquad with pytest 153 passed. A second clean-clone run on commit 5589a7a (the same circuits and geometry, two more tests) gave the same figures and took 12 min 25 s and 65.4 CPU minutes. A third, on commit 11a3c88 (the halving tool changed), gave the same figures again in 13 min 13 s and 57.7 CPU minutes, with pytest 159 passed. Its calibration runs took 35 to 48 s of ngspice analysis time each (18.9 minutes over 27 runs), and a run of signoff/biquad.toml with its layout fault outside CI took 5.9 CPU minutes. The table below comes from two earlier clean-clone runs on the schematic core, on commit cc799f6 (149.9 CPU minutes) and commit a3e10c8 (126.5 CPU minutes), whose calibration runs took 1.8 to 2.9 CPU minutes each. The circuits and settings of those runs differ from the present ones only by the drawn core, so most of the threefold difference lies between the machines, or the load on them, of those sessions and of this one. Cutting the DC gain bench's power-up start from 2 s to 1 s saved nothing and moved its figures, so it was not taken. The run logs give ngspice's own analysis time for the transient benches only, so the other figures come from single runs of ``signoff sim`` with /usr/bin/time on the earlier machine.
 

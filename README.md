@@ -1,6 +1,6 @@
 # giant-tau: residual-voltage monitor on SKY130
 
-giant-tau is an analog IP for an implantable neurostimulator. It takes the voltage of a stimulation electrode (ve) and returns its DC residual (vout) with the biphasic pulse train removed. The filter is a 1 Hz second-order Gm-C low-pass built from four reverse cascode transconductors (RCT), the topology of "Design of a Gm-C filter applied to neurostimulators using a new transconductor topology" (2015, chapter 3.2): a telescopic cascode stack is driven at the node that is normally its output, so its input impedance turns volts into picoamperes. At power-on a successive-approximation controller trims the first transconductor's offset through a 7-bit current-steering DAC and a StrongARM comparator. The IP runs from 1.62 V to 1.98 V and from 0 C to 60 C on the sky130A PDK.
+giant-tau is an analog IP for an implantable neurostimulator. It takes the voltage of a stimulation electrode (ve) and returns its DC residual (vout) with the biphasic pulse train removed. The filter is a 1 Hz second-order Gm-C low-pass built from reverse cascode transconductors (RCT), the topology of "Design of a Gm-C filter applied to neurostimulators using a new transconductor topology" (2015, chapter 3.2): a telescopic cascode stack is driven at the node that is normally its output, so its input impedance turns volts into picoamperes. At power-on a successive-approximation controller trims the first transconductor's offset through a 7-bit current-steering DAC and a StrongARM comparator. The IP runs from 1.62 V to 1.98 V and from 0 C to 60 C on the sky130A PDK.
 
 ```
  ve ──┬──[tgate: cal]── vcm
@@ -33,71 +33,75 @@ Gm1 and Gm2 set the output offset, so they are the large matched cell (rct_match
 
 The controller holds init and cal high in reset with code 64. The release of rst_n passes a two-stage synchroniser, after which init falls and the controller waits three clock cycles. It then tries each bit from code[6] down, three cycles a bit, strobes the comparator on the falling clock edge of each bit's third cycle and reads cmp on the next rising edge. A bit is kept when cmp is 1 (vout above vcm), since a higher code lowers vout. After the last bit done rises, cal falls (which also removes the DAC's half-unit sink and centres the residual) and the code is held.
 
-The bias reference copies are cascoded from vcm, so every bias current needs vcm above about 0.55 V. vcm may settle after the supply, but rst_n must rise only after vcm is within 1 mV of its final value, because a search made on an unsettled bias or filter holds its code until the next power-on. The first decision comes 6.5 to 7.5 s after rst_n rises, which leaves this rule a margin of about 4 s (doc/datasheet.md, power-up order).
+The bias reference copies are cascoded from vcm, so every bias current needs vcm above about 0.55 V. vcm and iref may settle after the supply, but rst_n must rise only after vcm is within 1 mV of its final value and every bias output has settled, because a search made on an unsettled bias or filter holds its code until the next power-on. The first decision comes 6.5 to 7.5 s after rst_n rises, which leaves this rule a margin of about 4 s (doc/datasheet.md, power-up order).
 
 ## Results
 
-Every figure below comes from the clean-clone run of .ci/run on commit 2b8da9a (`signoff run` on signoff/residual_monitor.toml and signoff/biquad.toml, with an empty HOME), unless the row names another run. The biquad core in that run is the one extracted from its layout, with Magic's fingers merged back into the schematic's devices (`make extracted`), and the other blocks are schematics. signoff's own tables call such a run "on the schematic", because bias, trim_dac, buffer, comparator and tgate are schematics. Eight fixed mismatch seeds run at each corner where a row asks for samples. The run took 18 min 19 s of wall time and 77.0 CPU minutes on 8 cores (user and system time of .ci/run and its children, /usr/bin/time), shared with other work on the machine. It ended SIGNOFF OPEN on residual_monitor, whose open rows are transconductor_gain and transconductor_offset_sigma, both in signoff/pending, and SIGNOFF PASS on biquad, with pytest 171 passed. The commits after 2b8da9a change documents and the reasons in signoff/pending only.
+Every figure below comes from the clean-clone run of .ci/run on commit f736a45 (`signoff run` on signoff/residual_monitor.toml and signoff/biquad.toml, with an empty HOME), unless the row names another run. The biquad core in that run is the one extracted from its layout, with Magic's fingers merged back into the schematic's devices (`make extracted`), and the other blocks are schematics. signoff's own tables call such a run "on the schematic", because bias, trim_dac, buffer, comparator and tgate are schematics. Eight fixed mismatch seeds run at each corner where a row asks for samples. The run took 24 min 36 s of wall time and 129.4 CPU minutes on 8 cores (user and system time of .ci/run and its children, /usr/bin/time). It ended SIGNOFF OPEN on residual_monitor, whose open items are transconductor_offset_sigma and the planted fault miller_capacitor_half, both in signoff/pending, and SIGNOFF PASS on biquad, with pytest 186 passed. The commits after f736a45 change documents, the generated records and signoff/pending only.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| offset after calibration (8 seeds, worst) | at most 3 mV | 1.21 | 1.09 | 1.28 | met; the 1 mV stretch row is missed |
-| offset before trim (8 seeds, least to greatest; sigma) | reported | -12.8 to +13.9; 7.9 | -12.2 to +14.4; 7.8 | -14.5 to +18.7; 9.3 | final codes 32 to 104, none at a rail |
+| offset after calibration (8 seeds, worst) | at most 3 mV | 0.417 | 0.342 | 0.240 | met, and the 1 mV stretch row is met in all 24 |
+| offset before trim (8 seeds, least to greatest; sigma) | reported | +0.64 to +11.9; 4.8 | +1.38 to +12.5; 4.7 | +0.31 to +14.3; 6.0 | final codes 64 to 94, none at a rail |
 | calibration time | at most 30 s | 25.8 | 25.8 | 25.8 | met |
-| tracking error, whole circuit | at most 6 mV | 1.32 | 1.75 | 2.73 | met |
-| supply current while tracking | at most 0.5 uA | 0.336 | | | met |
-| pulse rejection, first transconductor (schematic cell) | at most 2 mV | 1.71 | 1.57 | 1.34 | met |
-| corner frequency | 0.4 to 2.5 Hz | 0.817 | 0.815 | 0.705 | met |
-| attenuation at 50 Hz | at least 45 dB | 76.1 | 76.0 | 75.8 | met |
-| DC gain over +/-200 mV (8 seeds, least and greatest) | -1 to +1 dB | -0.07, +0.05 | -0.07, +0.05 | -0.11, +0.08 | met |
-| buffer phase margin, 5 pF and the comparator branch | at least 55 deg | 67.2 | 67.1 | 67.0 | met |
-| replica loop phase margin, lesser loop | at least 45 deg | 87.5 | 87.5 | 88.2 | met |
-| noise 0.05 to 5 Hz (.noise estimate) | at most 2 mVrms (stretch) | 2.31 | 2.12 | 3.24 | stretch, unmet |
-| model against transistors, f3db | at most 10% | 5.4 | 4.7 | 2.4 | met |
+| tracking error, whole circuit | at most 6 mV | 0.31 | 0.67 | 1.95 | met |
+| supply current while tracking | at most 0.5 uA | 0.440 | | | met |
+| pulse rejection, first transconductor (schematic cell) | at most 2 mV | 1.47 | 1.54 | 1.28 | met |
+| corner frequency | 0.4 to 2.5 Hz | 0.926 | 0.924 | 0.801 | met |
+| attenuation at 50 Hz | at least 45 dB | 72.7 | 72.6 | 72.4 | met |
+| DC gain over +/-200 mV (8 seeds, least and greatest) | -1 to +1 dB | -0.09, +0.06 | -0.08, +0.06 | -0.09, +0.04 | met |
+| buffer phase margin, 5 pF and the comparator branch | at least 55 deg | 68.4 | 69.4 | 67.0 | met |
+| replica loop phase margin, lesser loop | at least 45 deg | 87.5 | 87.5 | 88.1 | met |
+| noise 0.05 to 5 Hz (.noise estimate) | at most 2 mVrms (stretch) | 1.10 | 1.00 | 1.60 | stretch, met |
+| model against transistors, f3db | at most 10% | 6.8 | 6.2 | 3.7 | met |
 | controller bench failures, unknown outputs | 0 | 0, 0 | | | met |
 | controller flow: route violations, slack slow, slack fast | 0, at least 0 ns | 0, 1.52 ns, 0.18 ns | | | met |
 
-The untrimmed offset's spread over the eight seeds (7.9, 7.8 and 9.3 mV) agrees with the block bench's estimate from each device's threshold sigma (6.8, 6.7 and 8.5 mV, rows below), within the +/-25% to which eight seeds give a sigma. The pulse rejection row runs Gm1 alone on its schematic cell. At reltol 1e-5 and abstol 1e-16 it reads 1.86 mV at tt and 1.91 mV at ss_cold (review runs outside CI on commit 023cae5, before the chain devices took their drawn junction areas), so the CI figure sits up to 0.37 mV low and the row holds with less than 0.1 mV to spare at ss_cold (doc/design_review.rst, K1). With the drawn junction areas and Gm1's extracted wire capacitance typed into the cell, the layout review's run outside CI on commit da8a110 read 1.46, 1.62 and 1.24 mV. Before the chains of four in rct_matched the same setting read 1.74, 1.89 and 1.26 mV (runs outside CI on commit 9f3875e; doc/design_notes.md, signoff/pending).
+The untrimmed offset's spread over the eight seeds (4.8, 4.7 and 6.0 mV about means of +5.6, +6.0 and +7.3 mV, against +1.3 to +1.5 mV without mismatch) lies under the block bench's estimate from each device's threshold sigma (6.6, 6.6 and 8.7 mV, rows below); eight seeds give a sigma to about +/-25%. The pulse rejection row runs Gm1 alone on its schematic cell at the deck's own reltol of 1e-5 and abstol of 1e-16. A 300 ms record of the same cell at that setting reads 1.46, 1.52 and 1.22 mV (runs outside CI on commit b4fce92, doc/design_notes.md), within 0.07 mV of the deck, which always reads the higher.
 
 The project adds rows of its own for the blocks and the power-up order, held at every corner in the same run:
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| comparator systematic threshold | at most 0.5 mV | 0.024 | 0.019 | 0.057 | met |
+| comparator threshold, mean of both ramps | at most 0.5 mV | 0.058 | 0.016 | 0.011 | met |
+| comparator threshold on a rising and a falling input | at most 0.5 mV each | 0.112, 0.004 | 0.029, 0.062 | 0.043, 0.066 | met |
+| comparator rising less falling threshold | at most 0.4 mV | 0.109 | 0.091 | 0.108 | met |
 | comparator output flips during reset | 0 | 0 | 0 | 0 | met |
-| trim DAC worst DNL | at most 0.5 LSB | 0.01 | 0.05 | 0.06 | met |
-| bias output error, worst of six | at most 10% | 2.0 | 0.8 | 3.2 | met |
-| filter start from x = y = 0 V, y after 4 s | at most 1 mV | 0.005 | 0.019 | 0.025 | met |
-| least open-loop gain of the four transconductors | at least 300 | 587 | 642 | 287 | pending at ff_hot (rct, Gm3 and Gm4) |
-| untrimmed output offset sigma of Gm1 and Gm2, by contribution | at most 8 mV | 6.84 | 6.71 | 8.49 | pending at ff_hot |
-| systematic output offset of Gm1 and Gm2 | at most 3 mV | 0.68 | 0.82 | 2.41 | met |
-| offset after calibration, vcm within 1 mV 0.98 s after the supply | at most 3 mV | 0.20 | 0.25 | 0.13 | met |
+| trim DAC worst DNL | at most 0.5 LSB | 0.007 | 0.048 | 0.064 | met |
+| bias output error, worst of eight | at most 10% | 2.0 | 0.8 | 3.2 | met |
+| filter start from x = y = 0 V, y after 4 s | at most 1 mV | 0.001 | 0.031 | 0.006 | met |
+| least open-loop gain of the transconductor cells | at least 300 | 948 | 987 | 478 | met |
+| untrimmed output offset sigma of Gm1 and Gm2, by contribution | at most 8 mV | 6.64 | 6.61 | 8.71 | pending at ff_hot |
+| systematic output offset of Gm1 and Gm2 | at most 3 mV | 0.56 | 0.74 | 2.92 | met |
+| offset after calibration, vcm within 1 mV 0.98 s after the supply | at most 3 mV | 0.018 | 0.110 | 0.319 | met |
 | calibration time in the same run | at most 30 s | 25.8 | 25.8 | 25.8 | met |
+| rst_n after vcm within 1 mV, and after the bias settled, in the same run | at least 0 s | 0.22, 0.31 | 0.22, 0.20 | 0.22, 0.31 | met |
 
-The two offset rows come from benches/rct_offset.sp and benches/rct.sp on the schematic Gm1 cell with its bias; the 8 and 3 mV budgets keep three sigma and the systematic part inside the trim DAC's reach. The last two rows come from the cal_vcm_late bench, in which vcm rises through 10 kOhm and 10 uF from 0.3 s after the supply and rst_n rises at 1.2 s, 0.22 s after vcm is within 1 mV of its final value; they are nominal runs with the core extracted, and the mismatch samples stay with the cal bench.
+The two offset rows come from benches/rct_offset.sp and benches/rct.sp on the schematic Gm1 cell with its bias; the 8 and 3 mV budgets keep three sigma and the systematic part inside the trim DAC's reach. The systematic offset at ff_hot reads 2.78 mV at reltol 1e-5 and abstol 1e-16 (a run outside CI on commit a298947), so the shared setting errs 0.14 mV on the safe side. The comparator rows come from slow ramps through the real input branches, each threshold read to +/-0.1 mV. The last rows come from the cal_vcm_late bench, in which vcm rises through 10 kOhm and 10 uF from 0.3 s after the supply and rst_n rises at 1.2 s; they are nominal runs with the core extracted, and the mismatch samples stay with the cal bench.
 
-Block figures from runs outside CI (schematic, nominal):
+Block figures from runs outside CI (schematic):
 
 | figure | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|
-| DAC step fed by the circuit's own bias (mV) | 0.572 | 0.637 | 0.499 | benches/dac.sp |
-| DAC shift when cal falls (mV) | 0.282 | 0.313 | 0.248 | benches/dac.sp |
+| DAC step fed by the circuit's own bias (mV) | 0.572 | 0.637 | 0.499 | benches/dac.sp, nominal |
+| DAC shift when cal falls (mV) | 0.282 | 0.313 | 0.248 | benches/dac.sp, nominal |
+| comparator input-referred sigma over sixteen seeds (mV) | 0.157 | 0.141 | 0.149 | benches/comparator.sp, seeds 1 and 2 of `signoff sim`, commit f26876d |
 
-The Python model (model/records.py, parameters from block runs at each corner and the extracted core's capacitance on x and y) runs 60 s pulse records with the imbalance stepped to +/-3.5% and +/-7%, and the calibration residual over 10,000 seeds with the comparator's offset and the filter's noise at each decision. Its untrimmed offset sigma is 9.3 mV, the largest of the cal bench's corners over eight seeds in the run above (7.9, 7.8 and 9.3 mV), and its comparator sigma is 0.157 mV, the largest of the comparator bench's corners over sixteen seeds (0.157, 0.141 and 0.149 mV at tt, ss_cold and ff_hot, schematic, seeds 1 and 2 of `signoff sim`, runs outside CI on commit f26876d). Eight seeds give a sigma to about +/-25% and sixteen to about +/-18%. The model takes each corner's own DAC step from the block runs above, so the reach is about +/-36, +/-41 and +/-32 mV. These are `signoff sim` runs of model/records.py outside CI on the netlists of commit f26876d (`make records OFFSET_SIGMA=9.3e-3 COMPARATOR_SIGMA=0.157e-3`).
+The Python model (model/records.py, parameters from block runs at each corner and the extracted core's capacitance on x and y) runs 60 s pulse records with the imbalance stepped to +/-3.5% and +/-7%, and the calibration residual over 10,000 seeds with the comparator's offset and the filter's noise at each decision. Its untrimmed offset sigma is 9.3 mV, the largest corner's over eight seeds in the CI run on commit 2b8da9a and above the 6.0 mV of the run above, and its comparator sigma is 0.157 mV, the largest of the block figures above. The model takes each corner's own DAC step, so the reach is about +/-36, +/-41 and +/-32 mV. These are `signoff sim` runs of model/records.py outside CI on the circuits of commit f4e2b03 (`make records OFFSET_SIGMA=9.3e-3 COMPARATOR_SIGMA=0.157e-3`).
 
 | model figure, 10,000 seeds | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | DAC step (mV) | 0.572 | 0.637 | 0.499 |
-| worst tracking error (mV) | 0.25 | 0.28 | 0.07 |
-| residual sigma after calibration (mV) | 0.314 | 0.318 | 0.321 |
-| worst residual (mV) | 1.18 | 1.18 | 5.13 |
+| worst tracking error (mV) | 0.23 | 0.28 | 0.09 |
+| residual sigma after calibration (mV) | 0.293 | 0.298 | 0.298 |
+| worst residual (mV) | 1.17 | 1.18 | 5.13 |
 | seeds beyond 3 mV (budget 0.01%) | 0 | 0 | 0.04% |
-| seeds beyond 1 mV (budget 1%) | 0.11% | 0.15% | 0.18% |
+| seeds beyond 1 mV (budget 1%) | 0.05% | 0.06% | 0.09% |
 | seeds at a code rail | 1 | 0 | 12 |
 
-At ff_hot the 3 mV budget is missed by the seeds whose untrimmed offset lies beyond the DAC's reach (3.4 sigma at 9.3 mV). The same draws with the design-value filter put all four seeds beyond 3 mV among the twelve at a rail, and the worst seed off the rails at 1.16 mV.
+At ff_hot the 3 mV budget is missed by the seeds whose untrimmed offset lies beyond the DAC's reach (3.4 sigma at 9.3 mV), which stays open in signoff/pending (calibration_yield).
 
-The crossings of the ranges (ff at 1.62 V and 60 C, and process against passives at 1.8 V and 27 C) are tabled in doc/design_review.rst, and the tolerance-halving record is doc/tolerance_halving.md. Rows still open stand in signoff/pending, which CI prints at the end of every run.
+The crossings of the ranges (ff at 1.62 V and 60 C, and process against passives at 1.8 V and 27 C) are tabled in doc/design_review.rst and doc/crossings.md, and the tolerance-halving record is doc/tolerance_halving.md. Rows still open stand in signoff/pending, which CI prints at the end of every run.
 
 ## Layout
 
@@ -105,23 +109,23 @@ The biquad core is drawn by layout/biquad.tcl and layout/transconductor.tcl from
 
 C1 (24 units at x) and C2 (27 units at y) form one MIM array of 5 x 11 units inside a ring of 36 dummy units tied to vss. It is a checkerboard with y on the centre unit and on its colour and x on the other colour, whose four corners are dummies, so both capacitors are point-symmetric about the array's centre. The array (428 x 231 um) lies over Gm1 and Gm2 below the routing channel, where its vss bottom plates form one met3 sheet between x and y and the cells' own wiring. ve and vt enter on their own tracks and reach only Gm1's pins. The init switches sit under the channel, in the strip that the taller column of rct cells leaves above Gm1 and Gm2, and each switch's enable has a 1.6 um square antenna diode. init leaves the core on the left, so its met3 track is 528 um long, a side-area ratio of 3355 against the 4650 that the kit's table allows with the 5.12 um2 of diode on the net (by hand from the GDS, because Magic's antenna check counts any loose diffusion as a tie-down). Met5 over the core must stay empty or at vss (doc/datasheet.md).
 
-The core measures 1030 x 927 um, 0.955 mm2 (biquad.area_um2 9.5522e5 in a run of signoff/biquad.toml outside CI on commit 36bcb90), against 0.735 mm2 for the core with one cell each for Gm3 and Gm4 (CI run on commit 2b8da9a). That is over the 0.3 mm2 budget of the architecture, because the gates alone take 0.319 mm2, and the row stays open in signoff/pending. The compaction is recorded in doc/design_notes.md.
+The core measures 1030 x 927 um, 0.955 mm2 (biquad.area_um2 9.5522e5 in the CI run on commit f736a45, and the same in a run of signoff/biquad.toml on commit 36bcb90), against 0.735 mm2 for the core with one cell each for Gm3 and Gm4 (CI run on commit 2b8da9a). That is over the 0.3 mm2 budget of the architecture, because the gates alone take 0.319 mm2, and the row stays open in signoff/pending. The compaction is recorded in doc/design_notes.md.
 
-`make extracted` runs `signoff extract` on the core and merges Magic's parallel fingers back into 186 devices (tools/merge_fingers.py), keeping every wire capacitance. Both configurations simulate that netlist. signoff/biquad.toml holds the core's own checks: DRC in the KLayout deck and in Magic, LVS (206 devices and 147 nets), capacitance extraction, corner_frequency and attenuation_50hz with the core extracted and the other blocks as schematics, and the layout fault. In the run on commit 36bcb90 it ended SIGNOFF PASS, with f3db at 0.926, 0.924 and 0.801 Hz and the 50 Hz attenuation at 72.7, 72.5 and 72.4 dB at tt, ss_cold and ff_hot. With the same extracted core the models configuration's noise bench reads 1.10, 1.00 and 1.60 mV from 0.05 to 5 Hz at the three corners (`signoff sim signoff/residual_monitor.toml noise ac --samples 0`, outside CI, no mismatch), and its ac bench gives the figures above. Magic adds about 79 fF from each MIM unit's top plate to its bottom plate, so C1 and C2 extract high, and at ff_hot the extracted junctions leak more, because Magic gives each finger the whole of both strips beside it (doc/design_notes.md).
+`make extracted` runs `signoff extract` on the core and merges Magic's parallel fingers back into 186 devices (tools/merge_fingers.py), keeping every wire capacitance. Both configurations simulate that netlist. signoff/biquad.toml holds the core's own checks: DRC in the KLayout deck and in Magic, LVS (206 devices and 147 nets), capacitance extraction, corner_frequency and attenuation_50hz with the core extracted and the other blocks as schematics, and the layout fault. In the CI run on commit f736a45 it ended SIGNOFF PASS, with f3db at 0.926, 0.924 and 0.801 Hz and the 50 Hz attenuation at 72.7, 72.6 and 72.4 dB at tt, ss_cold and ff_hot, and the models configuration's noise bench read 1.10, 1.00 and 1.60 mV from 0.05 to 5 Hz with the same extracted core. Magic adds about 79 fF from each MIM unit's top plate to its bottom plate, so C1 and C2 extract high, and at ff_hot the extracted junctions leak more, because Magic gives each finger the whole of both strips beside it (doc/design_notes.md).
 
 ## Planted faults
 
-Each fault is a patch in tests/faults that signoff applies to a copy of the project, and each was caught in the clean-clone CI run on commit 2b8da9a.
+Each fault is a patch in tests/faults that signoff applies to a copy of the project. The figures are those of the clean-clone CI run on commit f736a45.
 
 | fault | slip | caught by |
 |---|---|---|
 | strobe_one_cycle_early | the controller strobes in each bit slot's second cycle | controller_bench (126 failures) |
-| pmos_reference_unit_missing | one of the four PMOS reference diode units left out of bias | bias_current_error (33.6 to 36.8%); in a run outside CI on the schematic core the model's f3db moved from 0.775 to 1.042 Hz at tt |
-| miller_capacitor_half | one of the buffer's two Miller units left out | buffer_phase_margin (51.1 to 51.8 deg) |
-| miller_side_half | both Miller units drawn at 12 um a side instead of 24 um | buffer_phase_margin (44.6 to 47.8 deg in a run of buffer_ac on a patched copy outside CI, commit f26876d) |
-| layout_open_stack | the via that takes enb to each init switch's pfet gate left out | lvs of signoff/biquad.toml |
+| pmos_reference_unit_missing | one of the four PMOS reference diode units left out of bias | bias_current_error (33.6 to 36.8%); in a run outside CI on the schematic core of an earlier commit the model's f3db moved from 0.775 to 1.042 Hz at tt |
+| miller_side_half | both Miller units drawn at 12 um a side instead of 24 um | buffer_phase_margin (46.7, 49.2 and 43.2 deg at tt, ss_cold and ff_hot) |
+| layout_open_stack | the via that takes enb to each init switch's pfet gate left out | lvs of signoff/biquad.toml (149 nets in the layout against 147) |
+| miller_capacitor_half | one of the buffer's two Miller units left out | not caught: 58.2, 60.1 and 55.6 deg, above the 55 deg row |
 
-Since the comparator branches became 1.0 MOhm (commit f26876d), miller_capacitor_half leaves the buffer 56.7 to 59.1 deg and is no longer caught, so it stands in signoff/pending, and miller_side_half was added (runs of buffer_ac on patched copies outside CI).
+Since the comparator branches became 1.0 MOhm (commit f26876d), the buffer with one Miller unit left out keeps 55.6 to 60.1 deg, so that fault stands in signoff/pending as a listed miss, and miller_side_half was added.
 
 ## Using it
 

@@ -235,6 +235,8 @@ Every row met that the schematic core can judge, except the 1 mV stretch row of 
 
 **Faults of the halving tool.** Adding the comparator to the halving record showed two faults of tools/halving.py. It read a deck's step limit across a line break ("tran 1u $&stop" followed by a comment), and it judged a figure sitting exactly on its limit (no reset flips against at most 0) as a missed limit. The step limit is now read from its own line, a figure on its limit holds when it does not move, and a deck's own .option tolerance is the one halved, because it wins over the configuration's. Each has a test.
 
+**Filter start behind the comparator's 1 MOhm branches.** The first clean-clone CI run with every change merged (commit 282878d) failed filter_start at ss_cold: ngspice had not finished the 8 s start after 20 minutes. The bench held x and y at 0 V by .ic and took its operating point with the supply up. With the comparator's input branches at 1.0 MOhm that operating point failed Newton, gmin stepping and source stepping at ss_cold, and the transient fallback's start then advanced only a few points a minute. A copy of the deck with the branches at 0.1 MOhm found its point by gmin stepping and ran the first second in 38 CPU seconds, while res_xhigh_po bodies of the same 1 MOhm crawled as res_high_po did, so the value and not the resistor's model sets it. The bench now ramps the supply, vcm, iref, the input and the static controls from 0 V in 1 ms and runs with uic, as the cal bench does, so x and y still start at 0 V. It takes 65 to 71 CPU seconds a corner and reads 0.001, 0.031 and 0.006 mV after 4 s at tt, ss_cold and ff_hot (runs outside CI on commit c48f834 and the CI run on commit f736a45).
+
 ## Buffer
 
 **Phase margin with the comparator branch.** The loop-gain bench loaded the buffer with 5 pF alone. With the comparator's input branch on the output as in the analog top (94 kOhm, three 30 um MIM units and the comparator), the phase margin reads 67.0 to 67.2 deg at the three corners instead of 73.8 deg, close to the 68 deg found by hand.
