@@ -257,7 +257,7 @@ ROWS = [
      "comparator and input branches, schematic"),
     ("dac_dnl", "trim DAC differential non-linearity, magnitude", "trim DAC and bias, schematic"),
     ("bias_current_error", "bias output error", "bias, schematic"),
-    ("transconductor_gain", "least open-loop gain of a transconductor", "block runs of the four cells, schematic"),
+    ("transconductor_gain", "least open-loop gain of a transconductor", "block runs of the six transconductor cells, schematic"),
     ("transconductor_offset_sigma", "untrimmed output offset sigma of Gm1 and Gm2, by contribution",
      "Gm1 cell and bias, schematic"),
     ("transconductor_systematic_offset", "systematic output offset of Gm1 and Gm2, magnitude",
