@@ -101,7 +101,7 @@ The Python model (model/records.py, parameters from block runs at each corner an
 
 At ff_hot the 3 mV budget is missed by the seeds whose untrimmed offset lies beyond the DAC's reach (3.4 sigma at 9.3 mV), which stays open in signoff/pending (calibration_yield).
 
-The crossings of the ranges (ff at 1.62 V and 60 C, and process against passives at 1.8 V and 27 C) are tabled in doc/design_review.rst and doc/crossings.md, and the tolerance-halving record is doc/tolerance_halving.md. Rows still open stand in signoff/pending, which CI prints at the end of every run.
+The crossings of the ranges (ff at 1.62 V and 60 C, and process against passives at 1.8 V and 27 C) are tabled in doc/design_review.rst and doc/crossings.md from a run on commit cc799f6, which has not been repeated on the present circuits (signoff/pending, crossings), and the tolerance-halving record is doc/tolerance_halving.md. Rows still open stand in signoff/pending, which CI prints at the end of every run.
 
 ## Layout
 
