@@ -412,12 +412,12 @@ The landed circuit was then read as a whole, with a clean-clone CI run on commit
      - transconductor_gain 287 (rct) and transconductor_offset_sigma 8.49 mV at ff_hot pending with routes untried.
      - medium
      - rct's chains of four lift sp, so its M26 saturates (gain 946 at ff_hot). Three new attempts on the sigma (sinks doubled, followers at 200/0.9, followers at 100/1.8 without a model bin) leave 8.67 mV.
-     - transconductor_gain met in CI (least 478, Gm2 at ff_hot); transconductor_offset_sigma pending (8.71 mV at ff_hot in the CI run on commit f736a45, after three recorded attempts).
+     - transconductor_gain met in CI (least 478, Gm2 at ff_hot); transconductor_offset_sigma pending (8.71 mV at ff_hot in the CI run on commit f736a45, after three recorded attempts). doc/crossings.md was not regenerated (W8).
    * - W6
      - The benches' optran starts were not in the halving record, and ac and noise accepted y within 0.25 V of vcm.
      - low
      - tools/halving.py doubles each optran start (bench includes written out); the ac and noise start checks are 50 mV.
-     - ``make halving`` (doc/tolerance_halving.md, commit 282878d). @HALVING@
+     - ``make halving`` on commit f736a45 (doc/tolerance_halving.md): every doubled start holds. Two other items stand in the pending row tolerance (cal's step limit against the 1 mV stretch row, rect's halved abstol not finished in 30 minutes).
    * - W7
      - cal_vcm_late did not hold its own premise.
      - low
@@ -427,7 +427,7 @@ The landed circuit was then read as a whole, with a clean-clone CI run on commit
      - Halving, crossings and model records made on older circuits.
      - low
      - Rerun on the final circuits.
-     - doc/tolerance_halving.md, doc/crossings.md and the datasheet's model record name commit 282878d (records f4e2b03, the same filter). @RECORDS@
+     - The halving record names commit f736a45 and the model record commit f4e2b03 (the same filter). The crossings were not rerun, because the rerun was stopped for time (pending row crossings). Open.
    * - W9
      - attenuation_50hz not held in the analog configuration.
      - low
