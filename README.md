@@ -37,7 +37,7 @@ The bias reference copies are cascoded from vcm, so every bias current needs vcm
 
 ## Results
 
-Every figure below comes from the clean-clone run of .ci/run on commit f736a45 (`signoff run` on signoff/residual_monitor.toml and signoff/biquad.toml, with an empty HOME), unless the row names another run. The biquad core in that run is the one extracted from its layout, with Magic's fingers merged back into the schematic's devices (`make extracted`), and the other blocks are schematics. signoff's own tables call such a run "on the schematic", because bias, trim_dac, buffer, comparator and tgate are schematics. Eight fixed mismatch seeds run at each corner where a row asks for samples. The run took 24 min 36 s of wall time and 129.4 CPU minutes on 8 cores (user and system time of .ci/run and its children, /usr/bin/time). It ended SIGNOFF OPEN on residual_monitor, whose open items are transconductor_offset_sigma and the planted fault miller_capacitor_half, both in signoff/pending, and SIGNOFF PASS on biquad, with pytest 186 passed. The commits after f736a45 change documents, the generated records and signoff/pending only.
+Every figure below comes from the clean-clone run of .ci/run on commit f736a45 (`signoff run` on signoff/residual_monitor.toml and signoff/biquad.toml, with an empty HOME), unless the row names another run. The biquad core in that run is the one extracted from its layout, with Magic's fingers merged back into the schematic's devices (`make extracted`), and the other blocks are schematics. signoff's own tables call such a run "on the schematic", because bias, trim_dac, buffer, comparator and tgate are schematics. Eight fixed mismatch seeds run at each corner where a row asks for samples. The run took 24 min 36 s of wall time and 129.4 CPU minutes on 8 cores (user and system time of .ci/run and its children, /usr/bin/time). It ended SIGNOFF OPEN on residual_monitor, whose open items are transconductor_offset_sigma and the planted fault miller_capacitor_half, both in signoff/pending, and SIGNOFF PASS on biquad, with pytest 186 passed. The commits after f736a45 change documents, the generated halving record, signoff/pending and one label of tools/datasheet.py only.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
