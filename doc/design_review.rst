@@ -503,6 +503,11 @@ The landed circuit was then read as a whole, with a clean-clone CI run on commit
      - low
      - Removed once the extracted runs met the row.
      - signoff/pending. Closed.
+   * - M10
+     - The datasheet did not say the held code ignores later supply or temperature changes, and gave tt strobe steps on vout as a bound.
+     - low
+     - Stated under Power-up order and in the README, steps as tt figures.
+     - doc/datasheet.md, README.md. Closed.
 
 Crossings
 ---------
