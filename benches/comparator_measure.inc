@@ -79,6 +79,48 @@ while k < strobes
 end
 echo "reset_flips = $&reset_flips"
 
+* kick on vout at each strobe edge, from its level 5 us before the edge to its extreme within
+* 0.4 ms after it, the largest in magnitude over the ramps with its sign, and what is left at 0.4 ms
+let vout_line = v(vout)
+let step_rise = 0
+let step_fall = 0
+let left_most = 0
+let k = 1
+while k < strobes
+  let edge = 0
+  while edge < 2
+    let t_edge = first_edge + k*period + edge*period/2
+    let index_before = floor((t_edge - 5u)/step + 0.5)
+    let index_first = floor(t_edge/step + 0.5) + 1
+    let index_last = floor((t_edge + 0.4m)/step + 0.5)
+    let window = vout_line[$&index_first,$&index_last]
+    let high = vecmax(window) - vout_line[index_before]
+    let low = vecmin(window) - vout_line[index_before]
+    let extreme = high
+    if abs(low) > abs(high)
+      let extreme = low
+    end
+    if edge = 0 & abs(extreme) > abs(step_rise)
+      let step_rise = extreme
+    end
+    if edge = 1 & abs(extreme) > abs(step_fall)
+      let step_fall = extreme
+    end
+    let left = abs(vout_line[index_last] - vout_line[index_before])
+    if left > left_most
+      let left_most = left
+    end
+    let edge = edge + 1
+  end
+  let k = k + 1
+end
+let vout_step_rise_mv = 1000*step_rise
+let vout_step_fall_mv = 1000*step_fall
+let vout_left_mv = 1000*left_most
+echo "vout_step_rise_mv = $&vout_step_rise_mv"
+echo "vout_step_fall_mv = $&vout_step_fall_mv"
+echo "vout_left_mv = $&vout_left_mv"
+
 if found_up = 1
   echo "thr_up_mv = $&thr_up_mv"
 else

@@ -5,7 +5,8 @@ import conftest
 # each threshold lies between the two ramp levels that bracket it, 0.2 mV apart
 LEVEL_MV = 0.2
 FIGURES = ("reset_flips", "thr_up_mv", "thr_down_mv", "thr_mv", "thr_magnitude_mv", "thr_up_magnitude_mv",
-           "thr_down_magnitude_mv", "thr_split_mv", "thr_split_magnitude_mv", "dp_overshoot_mv")
+           "thr_down_magnitude_mv", "thr_split_mv", "thr_split_magnitude_mv", "dp_overshoot_mv",
+           "vout_step_rise_mv", "vout_step_fall_mv", "vout_left_mv")
 
 
 def run_case(tmp_path, parameters, remove=None):
@@ -57,6 +58,33 @@ def test_output_lost_in_reset_is_counted(tmp_path):
     assert figures["reset_flips"] >= 10
 
 
+def test_quiet_vout_reads_only_the_ramp(tmp_path):
+    figures = run_case(tmp_path, {})
+    assert abs(figures["vout_step_rise_mv"]) < 0.2
+    assert abs(figures["vout_step_fall_mv"]) < 0.2
+    assert figures["vout_left_mv"] < 0.2
+
+
+def test_strobe_kicks_keep_their_edges_and_signs(tmp_path):
+    figures = run_case(tmp_path, {"kick_rise": "-40m", "kick_fall": "120m"})
+    assert figures["vout_step_rise_mv"] == pytest.approx(-40, abs=1.5)
+    assert figures["vout_step_fall_mv"] == pytest.approx(120, abs=3)
+    assert figures["vout_left_mv"] < 0.3
+
+
+def test_largest_kick_is_taken_in_either_order(tmp_path):
+    held_high_larger = run_case(tmp_path, {"kick_fall": "60m", "kick_fall_held": "30m"})
+    held_low_larger = run_case(tmp_path, {"kick_fall": "90m", "kick_fall_held": "-30m"})
+    assert held_high_larger["vout_step_fall_mv"] == pytest.approx(90, abs=2)
+    assert held_low_larger["vout_step_fall_mv"] == pytest.approx(90, abs=2)
+
+
+def test_slow_return_is_left_after_the_window(tmp_path):
+    # 120 mV decaying with 200 us leaves about 120 exp(-2) = 16 mV after 0.4 ms
+    figures = run_case(tmp_path, {"kick_fall": "120m", "kick_decay": "200u"})
+    assert 12 < figures["vout_left_mv"] < 18
+
+
 def test_threshold_beyond_the_ramp_fails(tmp_path):
     with pytest.raises(RuntimeError):
         run_case(tmp_path, {"threshold": "5m"})
@@ -65,6 +93,11 @@ def test_threshold_beyond_the_ramp_fails(tmp_path):
 def test_missing_output_fails(tmp_path):
     with pytest.raises(RuntimeError):
         run_case(tmp_path, {}, remove="bout")
+
+
+def test_missing_vout_fails(tmp_path):
+    with pytest.raises(RuntimeError):
+        run_case(tmp_path, {}, remove="bvout")
 
 
 def test_missing_drain_node_fails(tmp_path):
