@@ -504,10 +504,10 @@ The landed circuit was then read as a whole, with a clean-clone CI run on commit
      - Removed once the extracted runs met the row.
      - signoff/pending. Closed.
    * - M10
-     - The datasheet did not say the held code ignores later supply or temperature changes, and gave tt strobe steps on vout as a bound.
+     - The datasheet did not say the held code ignores later supply or temperature changes, and gave an old tt strobe kick on vout as a bound.
      - low
-     - Stated under Power-up order and in the README, steps as tt figures.
-     - doc/datasheet.md, README.md. Closed.
+     - Both stated with named runs, kicks at three corners.
+     - doc/datasheet.md, comparator bench. Closed.
 
 Crossings
 ---------

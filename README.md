@@ -31,7 +31,7 @@ Gm1 and Gm2 set the output offset, so they are the large matched cell (rct_match
 | residual_monitor | cells/residual_monitor.sp | analog top |
 | cal_ctrl | rtl/cal_ctrl.sv | calibration controller, SystemVerilog |
 
-The controller holds init and cal high in reset with code 64. The release of rst_n passes a two-stage synchroniser, after which init falls and the controller waits three clock cycles. It then tries each bit from code[6] down, three cycles a bit, strobes the comparator on the falling clock edge of each bit's third cycle and reads cmp on the next rising edge. A bit is kept when cmp is 1 (vout above vcm), since a higher code lowers vout. After the last bit done rises, cal falls (which also removes the DAC's half-unit sink and centres the residual) and the code is held until the next rise of rst_n. The trim therefore holds at the supply and temperature of the search (see Power-up order in doc/datasheet.md).
+The controller holds init and cal high in reset with code 64. The release of rst_n passes a two-stage synchroniser, after which init falls and the controller waits three clock cycles. It then tries each bit from code[6] down, three cycles a bit, strobes the comparator on the falling clock edge of each bit's third cycle and reads cmp on the next rising edge. A bit is kept when cmp is 1 (vout above vcm), since a higher code lowers vout. After the last bit done rises, cal falls (which also removes the DAC's half-unit sink and centres the residual) and the code is held until rst_n falls. The trim therefore holds at the supply and temperature of the search, and a change of either calls for a new search (doc/datasheet.md, power-up order).
 
 The bias reference copies are cascoded from vcm, so every bias current needs vcm above about 0.55 V. vcm and iref may settle after the supply, but rst_n must rise only after vcm is within 1 mV of its final value and every bias output has settled, because a search made on an unsettled bias or filter holds its code until the next power-on. The first decision comes 6.5 to 7.5 s after rst_n rises, which leaves this rule a margin of about 4 s (doc/datasheet.md, power-up order).
 

@@ -25,7 +25,7 @@ The analog macro is residual_monitor (cells/residual_monitor.sp); the controller
 | pin | direction | function |
 |---|---|---|
 | ve | analog in | electrode voltage, through the electrode's series resistance |
-| vout | analog out | filtered residual, drives up to 5 pF, and steps by about -50 and +120 mV at tt at each cmp_clk edge while calibrating, and by more at ff_hot (threshold bench, settled within 0.4 ms) |
+| vout | analog out | filtered residual, drives up to 5 pF. While calibrating each cmp_clk edge kicks it, at tt by about -36 mV at the rising edge and +119 mV at the falling edge (-31 and +90 mV at ss_cold, -44 and +158 mV at ff_hot), and it is back within 0.1 mV 0.4 ms later (comparator bench with a 1 us strobe edge through 10 kOhm, schematic, commit 0391f8b) |
 | vcm | analog in | common-mode reference, 0.9 V, sinks the trim DAC's constant current (below) |
 | iref | analog in | 10 nA reference current into the bias block |
 | code0 to code6 | digital in | trim code from the controller |
@@ -59,7 +59,7 @@ vcm is the reference of the calibration and of every transconductor, and it carr
 
 The bias reference copies are cascoded from vcm, so every bias current needs vcm above about 0.55 V. vcm may come up after the supply (from a reference buffer or an RC), but rst_n must rise only after the supply is up and vcm is within 1 mV of its final value. The reset synchroniser and the controller's three-cycle wait put the first comparator decision 6.5 to 7.5 s after the rise of rst_n, depending on the phase of the clock, and init falls 2 to 3 s after it. The order therefore carries a margin of about 4 s, shown by the runs below.
 
-The search trims the offset at the supply and temperature of that moment, and the code is held until the next rise of rst_n. It does not follow a later change of either, which over the operating range can move the offset by as much as the 3 mV limit, so rst_n is taken low and raised again after the temperature or the supply has moved.
+The search trims the offset at the supply and temperature of that moment, and the code is held until rst_n falls, which returns it to 64 and raises init and cal. A new search starts when rst_n rises again. The held code does not follow a later change of supply or temperature, so rst_n is taken low and raised again after either has moved. In a nominal tt part the offset at code 64 before the search is 1.32 mV at 27 C and 1.8 V, 1.93 mV at 0 C and 1.62 V and 2.46 mV at 60 C and 1.98 V, and the searches end on codes 66, 67 and 68. A code found at 27 C and 1.8 V and held therefore leaves about 1.1 mV at 60 C and 1.98 V. These are cal bench runs on a copy of signoff/residual_monitor.toml with the two tt corners added, core extracted, on commit 95aa9f0, outside CI. Mismatch seeds were not run at these points.
 
 The runs use benches/cal_vcm_late.sp, the whole circuit with the biquad core extracted. The supply and iref rise in 1 ms, vcm rises through 10 kOhm and 10 uF (100 ms) from the time vcm_start, the electrode's return is vcm, and rst_n rises at 1.2 s. That is 0.8 s before a clock edge, so the first decision falls 7.3 s after rst_n. With vcm_start at 0.3 s, vcm is within 1 mV at 0.98 s and every bias output (vcasn, vcasn1, vcasp and the six currents, read as voltages on their loads) is within 1 mV of its working point 0.43 to 0.51 s after vcm passes 0.55 V. At tt those end values agree to 1 uV with a rerun of the same deck whose vcm starts at 0 s. The calibration then ends 25.8 s after rst_n with 0.12, 0.03 and 0.19 mV left at tt, ss_cold and ff_hot (`signoff sim signoff/residual_monitor.toml cal_vcm_late` on commit 24948d9, project rows offset_after_cal_vcm_late and cal_time_vcm_late).
 
