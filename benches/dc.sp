@@ -37,6 +37,8 @@ cnext vout 0 5p
 * a slow mode of the integrators, so the gain is taken from dc solutions instead; 1 pohm on
 * every node keeps newton off the singular matrix that stopped the sweep where a follower is off
 .options rshunt=1e15
+* klu takes about a fifth off each run; it stays out of the shared options because it breaks .noise
+.options klu
 .include $ROOT/benches/monitor_start.inc
 
 .control

@@ -27,6 +27,8 @@ vholdx1 outx1 vcm 0
 xgm1 inx1 vcm outx1 vcasn1 vcasp ib_gm1 vdd 0 rct_matched
 xl2 ib_gm2 ib_gm2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* klu takes about a sixth off each power-up; it stays out of the shared options because it breaks .noise
+.options klu
 .control
 set num_threads=1
 save i(vholdx1)
