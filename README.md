@@ -37,7 +37,7 @@ The bias reference copies are cascoded from vcm, so every bias current needs vcm
 
 ## Results
 
-Every figure below comes from the clean-clone run of .ci/run on commit f736a45 (`signoff run` on signoff/residual_monitor.toml and signoff/biquad.toml, with an empty HOME), unless the row names another run. The biquad core in that run is the one extracted from its layout, with Magic's fingers merged back into the schematic's devices (`make extracted`), and the other blocks are schematics. signoff's own tables call such a run "on the schematic", because bias, trim_dac, buffer, comparator and tgate are schematics. Eight fixed mismatch seeds run at each corner where a row asks for samples. The run took 24 min 36 s of wall time and 129.4 CPU minutes on 8 cores (user and system time of .ci/run and its children, /usr/bin/time). It ended SIGNOFF OPEN on residual_monitor, whose open items are transconductor_offset_sigma and the planted fault miller_capacitor_half, both in signoff/pending, and SIGNOFF PASS on biquad, with pytest 186 passed. The commits after f736a45 change documents, the generated halving record, signoff/pending and one label of tools/datasheet.py only.
+Every figure below comes from the clean-clone run of .ci/run on commit f736a45 (`signoff run` on signoff/residual_monitor.toml and signoff/biquad.toml, with an empty HOME), unless the row names another run. The biquad core in that run is the one extracted from its layout, with Magic's fingers merged back into the schematic's devices (`make extracted`), and the other blocks are schematics. signoff's own tables call such a run "on the schematic", because bias, trim_dac, buffer, comparator and tgate are schematics. Eight fixed mismatch seeds run at each corner where a row asks for samples. The run took 24 min 36 s of wall time and 129.4 CPU minutes on 8 cores (user and system time of .ci/run and its children, /usr/bin/time). It ended SIGNOFF OPEN on residual_monitor, whose open items are transconductor_offset_sigma and the planted fault miller_capacitor_half, both in signoff/pending, and SIGNOFF PASS on biquad, with pytest 186 passed. The commits after f736a45 change documents, the generated halving record, signoff/pending and one label of tools/datasheet.py, and besides these the comparator bench prints its kicks on vout (commit 0391f8b) and dc and rct_offset run on KLU (commit 85fc29b). A clean-clone run on commit 7300f9c, which holds both, took 28 min 29 s and 146.8 CPU minutes on 8 cores of a slower machine, where commit 95aa9f0 had taken 150.2, and ended with the same verdicts and pytest 191 passed. Its figures equal the table's except in the dc and rct_offset rows, which give both.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -49,7 +49,7 @@ Every figure below comes from the clean-clone run of .ci/run on commit f736a45 (
 | pulse rejection, first transconductor (schematic cell) | at most 2 mV | 1.47 | 1.54 | 1.28 | met |
 | corner frequency | 0.4 to 2.5 Hz | 0.926 | 0.924 | 0.801 | met |
 | attenuation at 50 Hz | at least 45 dB | 72.7 | 72.6 | 72.4 | met |
-| DC gain over +/-200 mV (8 seeds, least and greatest) | -1 to +1 dB | -0.09, +0.06 | -0.08, +0.06 | -0.09, +0.04 | met |
+| DC gain over +/-200 mV (8 seeds, least and greatest) | -1 to +1 dB | -0.09, +0.06 | -0.08, +0.06 | -0.09, +0.04 | met, and on KLU (run on commit 7300f9c) -0.11, +0.06 at tt, -0.09, +0.06 at ss_cold and -0.09, +0.05 at ff_hot |
 | buffer phase margin, 5 pF and the comparator branch | at least 55 deg | 68.4 | 69.4 | 67.0 | met |
 | replica loop phase margin, lesser loop | at least 45 deg | 87.5 | 87.5 | 88.1 | met |
 | noise 0.05 to 5 Hz (.noise estimate) | at most 2 mVrms (stretch) | 1.10 | 1.00 | 1.60 | stretch, met |
@@ -71,7 +71,7 @@ The project adds rows of its own for the blocks and the power-up order, held at 
 | bias output error, worst of eight | at most 10% | 2.0 | 0.8 | 3.2 | met |
 | filter start from x = y = 0 V, y after 4 s | at most 1 mV | 0.001 | 0.031 | 0.006 | met |
 | least open-loop gain of the transconductor cells | at least 300 | 948 | 987 | 478 | met |
-| untrimmed output offset sigma of Gm1 and Gm2, by contribution | at most 8 mV | 6.64 | 6.61 | 8.71 | pending at ff_hot |
+| untrimmed output offset sigma of Gm1 and Gm2, by contribution | at most 8 mV | 6.64 | 6.61 | 8.71 | pending at ff_hot, and on KLU (run on commit 7300f9c) 6.74, 6.66 and 8.39 |
 | systematic output offset of Gm1 and Gm2 | at most 3 mV | 0.56 | 0.74 | 2.92 | met |
 | offset after calibration, vcm within 1 mV 0.98 s after the supply | at most 3 mV | 0.018 | 0.110 | 0.319 | met |
 | calibration time in the same run | at most 30 s | 25.8 | 25.8 | 25.8 | met |
